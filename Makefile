@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM_DIR := build/signoff/shovane.sim.function/spec/function/tt
+
+.PHONY: sim test pytest signoff lock clean
+
+sim:
+	signoff sim signoff/shovane.toml function --corner tt
+	$(PYTHON) -m shovane.plots function $(SIM_DIR)/function.txt doc/function_tt.png
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,155 @@
+"""Decks for the whole macro, run in ngspice by the command testbenches."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+RUN_LIMIT_S = 600
+
+
+class SimulationFailed(RuntimeError):
+    """ngspice did not run, or did not print a figure that the testbench needs."""
+
+
+def parse_figures(text, names):
+    """The last value printed as 'name = number' for each name, all of them finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationFailed(f"unreadable value in {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationFailed("not printed: " + ", ".join(missing))
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise SimulationFailed("not finite: " + ", ".join(bad))
+    return found
+
+
+def trim_bits(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} is outside 0 to 31")
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def macro_deck(title, supply, code, temp, control, extra=""):
+    """A deck of the whole macro: supply is a PWL list, control the lines after the temperature."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    points = " ".join(f"{time:.9g} {volts:.6g}" for time, volts in supply)
+    bits = trim_bits(code)
+    trim_lines = "\n".join(
+        f"etrim{4 - index} trimdrive{4 - index} 0 vdd 0 {bit}\n"
+        f"rtrim{4 - index} trimdrive{4 - index} trim{4 - index} 1k"
+        for index, bit in enumerate(bits))
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice' / 'shovane.spice'}
+
+* SUPPLY AND REFERENCE
+vvdd vdd 0 pwl({points})
+vrefsource refsource 0 0.9
+rref refsource ref 10k
+
+* TRIM PINS
+{trim_lines}
+
+xdut vdd 0 ref trim4 trim3 trim2 trim1 trim0 nrst shovane
+cload nrst 0 1p
+{extra}
+.control
+set num_threads=1
+option temp={temp}
+{control}
+.endc
+.end
+"""
+
+
+def run_deck(deck, folder, name, figures):
+    """Write the deck, run it in batch mode and return the figures it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{name} ran over {RUN_LIMIT_S} s") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationFailed(f"{name}: ngspice exited with {result.returncode}")
+    if re.search(r"^\s*(Error|error)\b", result.stdout + result.stderr, re.MULTILINE):
+        raise SimulationFailed(f"{name}: ngspice reported an error, see {name}.log")
+    return parse_figures(result.stdout, figures)
+
+
+# FALLING TRIP
+
+COARSE_RATE_V_PER_US = 0.005
+FINE_RATE_V_PER_US = 0.00025
+FINE_ABOVE_V = 0.020
+FINE_BELOW_V = 0.015
+
+
+def _trip_control(start_us, stop_us, step_ns):
+    return f"""tran {step_ns}n {stop_us}u 0 {step_ns}n
+meas tran okbefore find v(xdut.ok) at={start_us - 0.5}u
+meas tran vddbefore find v(vdd) at={start_us - 0.5}u
+meas tran tfall when v(xdut.ok)=v(half) fall=1 from={start_us}u
+meas tran trip find v(vdd) at=tfall
+meas tran vcmp find v(xdut.vcmp) at=tfall
+let okratio = okbefore / vddbefore
+echo "okratio = $&okratio"
+echo "trip = $&trip"
+echo "vcmp = $&vcmp"
+"""
+
+
+def falling_trip(folder, name, code, temp, coarse=None):
+    """Supply where OK falls on a slow ramp; a coarse ramp first finds where to look."""
+    half = "bhalf half 0 v=v(vdd)/2\n.save v(vdd) v(half) v(xdut.ok) v(xdut.vcmp)"
+    if coarse is None:
+        top, bottom, start = 1.80, 1.45, 40.0
+        stop = start + (top - bottom) / COARSE_RATE_V_PER_US
+        supply = [(0, 0), (20e-6, top), (start * 1e-6, top), (stop * 1e-6, bottom)]
+        deck = macro_deck(f"{name} coarse falling trip", supply, code, temp,
+                          _trip_control(start, stop, 20), half)
+        figures = run_deck(deck, folder, f"{name}_coarse", ["okratio", "trip", "vcmp"])
+        if figures["okratio"] < 0.8:
+            raise SimulationFailed(f"{name}: OK was not high before the coarse ramp")
+        coarse = figures["trip"]
+
+    top, bottom = coarse + FINE_ABOVE_V, coarse - FINE_BELOW_V
+    start = 45.0
+    stop = start + (top - bottom) / FINE_RATE_V_PER_US
+    supply = [(0, 0), (20e-6, 1.80), (35e-6, 1.80), (40e-6, top), (start * 1e-6, top),
+              (stop * 1e-6, bottom)]
+    deck = macro_deck(f"{name} falling trip", supply, code, temp,
+                      _trip_control(start, stop, 20), half)
+    figures = run_deck(deck, folder, name, ["okratio", "trip", "vcmp"])
+    if figures["okratio"] < 0.8:
+        raise SimulationFailed(f"{name}: OK was not high before the fine ramp")
+    return figures["trip"], figures["vcmp"]
+
+
+def production_trim(folder, codes=(8, 24), temp=27):
+    """The code that the production procedure picks from trips read at two codes."""
+    from shovane import trim
+
+    readings = []
+    for code in codes:
+        trip, _ = falling_trip(folder, f"read_code{code}", code, temp)
+        readings.append((code, trip))
+    (code_a, trip_a), (code_b, trip_b) = readings
+    return trim.choose_code(code_a, trip_a, code_b, trip_b), readings
