@@ -1,0 +1,40 @@
+Shovane hysteresis at code 16 on a slow triangle
+.include $ROOT/spice/shovane.spice
+
+vvdd vdd 0 pwl(0 0 20u 1.54 30u 1.54 430u 1.74 830u 1.54)
+vrefsource refsource 0 0.9
+rref refsource ref 10k
+etrim4 trimdrive4 0 vdd 0 1
+rtrim4 trimdrive4 trim4 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xdut vdd 0 ref trim4 trim3 trim2 trim1 trim0 nrst shovane
+cload nrst 0 1p
+bhalf half 0 v=v(vdd)/2
+
+.save v(vdd) v(half) v(xdut.ok)
+.control
+set num_threads=1
+tran 10n 830u 0 100n
+let trise = -1
+let tfall = -1
+meas tran trise when v(xdut.ok)=v(half) rise=1 from=30u
+meas tran tfall when v(xdut.ok)=v(half) fall=1 from=430u
+if trise gt 0
+  if tfall gt 0
+    meas tran rising find v(vdd) at=$&trise
+    meas tran falling find v(vdd) at=$&tfall
+    let hysteresis = (rising - falling) * 1e3
+    echo "rising_trip_v = $&rising"
+    echo "falling_trip_v = $&falling"
+    echo "hysteresis_mv = $&hysteresis"
+  else
+    echo "error: OK did not fall on the way down"
+  end
+else
+  echo "error: OK did not rise on the way up"
+end
+.endc
+.end
