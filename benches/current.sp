@@ -30,6 +30,7 @@ if nrstend gt 1.44
   echo "idd_ua = $&idd_ua"
 else
   echo "error: NRST was not released, so the macro had not settled"
+  quit 1
 end
 .endc
 .end

@@ -32,9 +32,11 @@ if trise gt 0
     echo "hysteresis_mv = $&hysteresis"
   else
     echo "error: OK did not fall on the way down"
+    quit 1
   end
 else
   echo "error: OK did not rise on the way up"
+  quit 1
 end
 .endc
 .end

@@ -69,8 +69,8 @@ foreach code 0 16 31
       let error_hot = error
     end
   end
-  echo "error_cold_code_$code = $&error_cold"
-  echo "error_hot_code_$code = $&error_hot"
+  echo "loading_cold_code_$code = $&error_cold"
+  echo "loading_hot_code_$code = $&error_hot"
   let change = abs(error_hot - error_cold)
   if change gt drift
     let drift = change

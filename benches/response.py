@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from shovane import trim  # noqa: E402
 from shovane.spice import SimulationFailed, macro_deck, production_trim, run_deck  # noqa: E402
 
-DIP_US = 60.0
-STEP_US = 80.0
-STOP_US = 90.0
+DIP_US = 35.0
+STEP_US = 50.0
+STOP_US = 58.0
 EDGE_NS = 10.0
 DIP_WIDTH_NS = 100.0
 
@@ -20,17 +20,22 @@ def supply():
     edge = EDGE_NS * 1e-9
     dip = DIP_US * 1e-6
     step = STEP_US * 1e-6
-    return [(0, 0), (20e-6, 1.80), (30e-6, 1.80), (35e-6, 1.70),
+    return [(0, 0), (10e-6, 1.80), (20e-6, 1.80), (25e-6, 1.70),
             (dip, 1.70), (dip + edge, 1.50), (dip + edge + DIP_WIDTH_NS * 1e-9, 1.50),
             (dip + 2 * edge + DIP_WIDTH_NS * 1e-9, 1.70),
             (step, 1.70), (step + edge, 1.55), (STOP_US * 1e-6, 1.55)]
 
 
 CONTROL = f"""tran 5n {STOP_US}u 0 5n
+let tlow = -1
 meas tran nrstbefore find v(nrst) at={DIP_US - 0.5}u
 meas tran dipmin min v(nrst) from={DIP_US - 0.5}u to={STEP_US - 0.1}u
 meas tran tlow when v(nrst)=0.775 fall=1 from={STEP_US}u
-let delay = (tlow - {STEP_US}e-6) * 1e6
+if tlow gt 0
+  let delay = (tlow - {STEP_US}e-6) * 1e6
+else
+  let delay = -1
+end
 let nrstratio = nrstbefore / 1.70
 echo "nrstratio = $&nrstratio"
 echo "dip_nrst_min_v = $&dipmin"
@@ -42,7 +47,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/response"))
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     try:
-        code, _ = production_trim(folder)
+        code, _, _ = production_trim(folder)
         print(f"code = {code}")
         deck = macro_deck("response to a dip and a step", supply(), code, temp, CONTROL,
                           ".save v(vdd) v(nrst)")
@@ -52,6 +57,9 @@ def main():
         return 1
     if figures["nrstratio"] < 0.8:
         print("response testbench failed: NRST was not released before the dip", file=sys.stderr)
+        return 1
+    if figures["delay_us"] < 0:
+        print("response testbench failed: NRST did not fall after the step", file=sys.stderr)
         return 1
     print(f"dip_nrst_min_v = {figures['dip_nrst_min_v']:.4f}")
     print(f"delay_us = {figures['delay_us']:.4f}")

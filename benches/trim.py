@@ -16,7 +16,7 @@ TEMPERATURES = (-40, 27, 125)
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
     try:
-        code, readings = production_trim(folder)
+        code, readings, predicted = production_trim(folder)
         for read_code, trip in readings:
             print(f"read_code{read_code}_v = {trip:.6f}")
         print(f"code = {code}")
@@ -24,7 +24,7 @@ def main():
         trips = []
         for temp in TEMPERATURES:
             label = f"m{-temp}" if temp < 0 else str(temp)
-            trip, vcmp = falling_trip(folder, f"trip_{label}", code, temp)
+            trip, vcmp = falling_trip(folder, f"trip_{label}", code, temp, predicted)
             print(f"trip_{label}_v = {trip:.6f}")
             print(f"vcmp_{label}_v = {vcmp:.6f}")
             trips.append(trip)

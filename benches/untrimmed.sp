@@ -29,9 +29,11 @@ if tfall gt 0
     echo "error_mv = $&error"
   else
     echo "error: OK was not high before the ramp"
+    quit 1
   end
 else
   echo "error: OK did not fall on the ramp"
+  quit 1
 end
 .endc
 .end

@@ -97,54 +97,77 @@ def run_deck(deck, folder, name, figures):
 # FALLING TRIP
 
 COARSE_RATE_V_PER_US = 0.005
+COARSE_TOP_V = 1.75
+COARSE_BOTTOM_V = 1.45
 FINE_RATE_V_PER_US = 0.00025
-FINE_ABOVE_V = 0.020
-FINE_BELOW_V = 0.015
+FINE_ABOVE_V = 0.008
+FINE_BELOW_V = 0.004
+SETTLE_US = 25.0
 
 
 def _trip_control(start_us, stop_us, step_ns):
     return f"""tran {step_ns}n {stop_us}u 0 {step_ns}n
+let okbefore = -1
+let vddbefore = -1
+let tfall = -1
 meas tran okbefore find v(xdut.ok) at={start_us - 0.5}u
 meas tran vddbefore find v(vdd) at={start_us - 0.5}u
 meas tran tfall when v(xdut.ok)=v(half) fall=1 from={start_us}u
-meas tran trip find v(vdd) at=tfall
-meas tran vcmp find v(xdut.vcmp) at=tfall
+if tfall gt 0
+  meas tran trip find v(vdd) at=tfall
+  meas tran vcmp find v(xdut.vcmp) at=tfall
+else
+  let trip = 0
+  let vcmp = 0
+end
 let okratio = okbefore / vddbefore
 echo "okratio = $&okratio"
+echo "fell = $&tfall"
 echo "trip = $&trip"
 echo "vcmp = $&vcmp"
 """
 
 
-def falling_trip(folder, name, code, temp, coarse=None):
-    """Supply where OK falls on a slow ramp; a coarse ramp first finds where to look."""
+def _ramp(folder, name, code, temp, top, bottom, rate):
+    """Falling trip on one ramp from top to bottom, or None if OK did not fall on it."""
     half = "bhalf half 0 v=v(vdd)/2\n.save v(vdd) v(half) v(xdut.ok) v(xdut.vcmp)"
-    if coarse is None:
-        top, bottom, start = 1.80, 1.45, 40.0
-        stop = start + (top - bottom) / COARSE_RATE_V_PER_US
-        supply = [(0, 0), (20e-6, top), (start * 1e-6, top), (stop * 1e-6, bottom)]
-        deck = macro_deck(f"{name} coarse falling trip", supply, code, temp,
-                          _trip_control(start, stop, 20), half)
-        figures = run_deck(deck, folder, f"{name}_coarse", ["okratio", "trip", "vcmp"])
-        if figures["okratio"] < 0.8:
-            raise SimulationFailed(f"{name}: OK was not high before the coarse ramp")
-        coarse = figures["trip"]
-
-    top, bottom = coarse + FINE_ABOVE_V, coarse - FINE_BELOW_V
-    start = 45.0
-    stop = start + (top - bottom) / FINE_RATE_V_PER_US
-    supply = [(0, 0), (20e-6, 1.80), (35e-6, 1.80), (40e-6, top), (start * 1e-6, top),
-              (stop * 1e-6, bottom)]
-    deck = macro_deck(f"{name} falling trip", supply, code, temp,
-                      _trip_control(start, stop, 20), half)
-    figures = run_deck(deck, folder, name, ["okratio", "trip", "vcmp"])
-    if figures["okratio"] < 0.8:
-        raise SimulationFailed(f"{name}: OK was not high before the fine ramp")
+    start = SETTLE_US + 5.0
+    stop = start + (top - bottom) / rate
+    supply = [(0, 0), (10e-6, 1.80), (SETTLE_US * 1e-6, 1.80), ((SETTLE_US + 2) * 1e-6, top),
+              (start * 1e-6, top), (stop * 1e-6, bottom)]
+    deck = macro_deck(f"{name} falling trip", supply, code, temp, _trip_control(start, stop, 100),
+                      half)
+    figures = run_deck(deck, folder, name, ["okratio", "fell", "trip", "vcmp"])
+    if figures["okratio"] < 0.8 or figures["fell"] <= 0:
+        return None
     return figures["trip"], figures["vcmp"]
 
 
+def falling_trip(folder, name, code, temp, expected=None):
+    """Supply where OK falls on a slow ramp near the expected trip, found coarsely if needed."""
+    if expected is not None:
+        found = _ramp(folder, name, code, temp, expected + FINE_ABOVE_V,
+                      expected - FINE_BELOW_V, FINE_RATE_V_PER_US)
+        if found is not None:
+            return found
+
+    coarse = _ramp(folder, f"{name}_coarse", code, temp, COARSE_TOP_V, COARSE_BOTTOM_V,
+                   COARSE_RATE_V_PER_US)
+    if coarse is None:
+        raise SimulationFailed(f"{name}: OK did not fall between {COARSE_TOP_V} and "
+                               f"{COARSE_BOTTOM_V} V, or was not high before the ramp")
+
+    # The coarse ramp reads late, so the trip lies just above its reading.
+    found = _ramp(folder, name, code, temp, coarse[0] + FINE_ABOVE_V, coarse[0] - FINE_BELOW_V,
+                  FINE_RATE_V_PER_US)
+    if found is None:
+        raise SimulationFailed(f"{name}: OK did not fall on the fine ramp near {coarse[0]:.4f} V")
+    return found
+
+
 def production_trim(folder, codes=(8, 24), temp=27):
-    """The code that the production procedure picks from trips read at two codes."""
+    """The code that the production procedure picks from trips read at two codes, and the
+    trip that the fit predicts at that code."""
     from shovane import trim
 
     readings = []
@@ -152,4 +175,6 @@ def production_trim(folder, codes=(8, 24), temp=27):
         trip, _ = falling_trip(folder, f"read_code{code}", code, temp)
         readings.append((code, trip))
     (code_a, trip_a), (code_b, trip_b) = readings
-    return trim.choose_code(code_a, trip_a, code_b, trip_b), readings
+    code = trim.choose_code(code_a, trip_a, code_b, trip_b)
+    intercept, slope, _ = trim.fit(code_a, trip_a, code_b, trip_b)
+    return code, readings, trim.predicted_trip(intercept, slope, code)
