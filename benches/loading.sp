@@ -33,7 +33,7 @@ xrefdivcopy refcopy vdd 0 trim4 trim3 trim2 trim1 trim0 reflocopy refdiv
 
 bdsense dsense 0 v=v(sense)-v(sensecopy)
 bdreflo dreflo 0 v=v(reflo)-v(reflocopy)
-.save v(dsense) v(dreflo) v(sensecopy)
+.save v(dsense) v(dreflo) v(sensecopy) v(vcmp) v(reflo)
 .control
 set num_threads=1
 let drift = 0
@@ -55,15 +55,21 @@ foreach code 0 16 31
   end
   let error_cold = 0
   let error_hot = 0
-  foreach temp -40 125
+  foreach tc -40 125
     reset
-    option temp=$temp
+    option temp=$tc
     tran 10n 30u 0 50n
     meas tran dsenseavg avg v(dsense) from=25u to=30u
     meas tran drefloavg avg v(dreflo) from=25u to=30u
     meas tran ratio avg v(sensecopy) from=25u to=30u
+    meas tran vcmpavg avg v(vcmp) from=25u to=30u
+    meas tran refloavg avg v(reflo) from=25u to=30u
     let error = (dsenseavg - drefloavg) * 1.62 / ratio * 1e3
-    if $temp eq -40
+    let sense_part = dsenseavg * 1.62 / ratio * 1e3
+    let reflo_part = drefloavg * 1.62 / ratio * 1e3
+    let vcmp_offset = (vcmpavg - refloavg) * 1e3
+    echo "code $code at $tc C: sense part $&sense_part mV, reflo part $&reflo_part mV, VCMP - REFLO $&vcmp_offset mV"
+    if $tc eq -40
       let error_cold = error
     else
       let error_hot = error

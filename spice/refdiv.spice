@@ -1,7 +1,10 @@
 .subckt refdiv REF VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 REFLO
 
-* Every resistor is the same res_high_po unit as in divider (w=1 l=100, about
-* 32.9 kOhm), so both ratios are free of temperature coefficient.
+* Every resistor is the same res_high_po unit (w=1 l=100, about 32.9 kOhm), so
+* the 2:1 ratio is free of temperature coefficient. The unit is four times
+* divider's, because REF must see at least 2 MOhm. In the comparator VCMP settles
+* at REFLO, so REFLO carries almost no summer current and its higher impedance
+* adds little loading error.
 
 * 2:1 DIVIDER, 2.1 MOHM FROM REF
 xupper1 REF ref1 VSS sky130_fd_pr__res_high_po w=1 l=100 $ unit, 64 in all keep 2 MOhm on REF
@@ -73,8 +76,8 @@ xlower32 gnd31 VSS VSS sky130_fd_pr__res_high_po w=1 l=100 $ unit
 * The replica ladder carries no current, so REFLO stays at REF/2 at every code
 * and the reciprocal of the trip stays linear in the code. It hangs from the
 * midpoint through arms of 1.33 and 4.5 units, close to the ratio of the lower
-* and upper strings of divider, so REFLO's impedance follows the code as
-* SENSE's does.
+* and upper strings of divider, so REFLO's impedance changes with the code
+* in the same proportion as SENSE's.
 xbottomarm1 middle arm_a VSS sky130_fd_pr__res_high_po w=1 l=100 $ 1.33 units to the ladder bottom
 xbottomarm2 arm_a lad0 VSS sky130_fd_pr__res_high_po w=1 l=100 $ third unit
 xbottomarm3 arm_a lad0 VSS sky130_fd_pr__res_high_po w=1 l=100 $ third unit

@@ -1,0 +1,81 @@
+comparator common-mode loop gain, loop broken at VCMP
+
+* SUPPLY AND INPUTS
+vsup vdd 0 {vdd}
+vinn innsrc 0 0.45
+vinp inpsrc 0 0.45
+rinp inpsrc inp 830k
+rinn innsrc inn 830k
+vhold hold 0 0
+
+* LOOP BROKEN AT VCMP
+* The inductor closes the loop for the operating point and opens it for .ac, where the
+* capacitor injects the test signal. A second front loads the cmfb output with the
+* summer it drives in the closed loop.
+xfront vdd 0 inp inn vcmpin p n pbias nbias comparator_front
+xcmfb vdd 0 p n okb hold inn vcmp pbias nbias comparator_cmfb
+xlatch vdd 0 p n hold pbias nbias ok okb comparator_latch
+lbreak vcmp vcmpin 1e9
+cinject vcmpin inject 1
+vinject inject 0 dc 0 ac 1
+
+xload vdd 0 inpl innl vcmp pl nl pbiasl nbiasl comparator_front
+vinpl inplsrc 0 0.45
+vinnl innlsrc 0 0.45
+rinpl inplsrc inpl 830k
+rinnl innlsrc innl 830k
+
+* CLOSED-LOOP REFERENCE
+* The whole cell, fed alike, gives the operating point that the broken loop must rest at.
+xref vdd 0 inpr innr holdr resetr hysr okr vcmpr comparator
+vinpr inprsrc 0 0.45
+vinnr innrsrc 0 0.45
+rinpr inprsrc inpr 830k
+rinnr innrsrc innr 830k
+vholdr holdr 0 0
+vresetr resetr 0 0
+rhysr vdd hysr 100k
+rloadr okr okfr 400k
+cloadr okfr 0 2p
+
+* DEGLITCH FILTER INPUT AS LOAD
+rload ok okf 400k
+cload okf 0 2p
+
+.control
+set num_threads=1
+op
+let vcmp_rest = v(vcmp)
+let p_rest = v(p)
+let n_rest = v(n)
+echo "vcmp_rest_v = $&vcmp_rest"
+echo "p_rest_v = $&p_rest"
+let vcmp_closed = v(vcmpr)
+echo "n_rest_v = $&n_rest"
+echo "vcmp_closed_v = $&vcmp_closed"
+
+ac dec 40 1 100meg
+let loop = -v(vcmp) / v(vcmpin)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+let ugf = -1
+meas ac ugf when loop_db=0 fall=1
+if ugf lt 0
+  echo "error: loop gain never crosses unity"
+  quit 1
+end
+let phase_at = -1000
+meas ac phase_at find loop_deg at=$&ugf
+if phase_at lt -900
+  echo "error: loop phase at unity gain not read"
+  quit 1
+end
+let dc_db = loop_db[0]
+let phase_margin_deg = 180 + phase_at
+let ugf_khz = ugf / 1e3
+echo "loop_dc_db = $&dc_db"
+echo "ugf_khz = $&ugf_khz"
+echo "phase_margin_deg = $&phase_margin_deg"
+quit 0
+.endc
+.end
