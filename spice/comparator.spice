@@ -36,7 +36,7 @@ xccasc VSS CASC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58
 * current (CASC low, replica off, PBIAS at VDD), which a slow VDD ramp finds. STB is
 * high while CASC is low, and xstinj lifts CASC until the replica conducts. Once CASC
 * is up, STB sits far below CASC plus a threshold and xstinj is off.
-xstpu STB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, tens of nA, the only standing cost
+xstpu STB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, tens of nA, the only standing cost
 xstsense STB CASC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ far stronger than xstpu once CASC passes a threshold
 xstinj VDD STB CASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, cannot lift CASC above STB less a threshold
 cw_stb STB VSS 1f
@@ -73,7 +73,7 @@ cw_pbias PBIAS VSS 5f
 * Limiters sit next to VCMP and switches next to the rail, so the switched nodes
 * recharge from the rail and never share their charge with VCMP. The pump is kept
 * weak because its slew times the loop delay sets the limit cycle on VCMP.
-xdisw VCMP NBIAS DB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/100 of the replica current, holds VCMP against the summer
+xdisw VCMP NBIAS DB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/100 of the replica current, holds VCMP against the summer
 xdisbl VCMP NBIAS DC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 of the replica current
 xdisb DC OKB DB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost only while a set is pending
 xdisn DB N DA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so N rests where the strong reader xreadn is on
@@ -86,8 +86,8 @@ xchgp CA P CH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 xchgn CB N CA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so N rests where the strong reader xreadp is on
 xchgb CC OKB CB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost only while a reset is pending
 xchgbl VCMP PBIAS CC VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 of the replica current
-xchgw VCMP PBIAS CW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series, 1/100 of the replica current
-xchgw2 CW PBIAS CB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchgw VCMP PBIAS CW VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, 1/100 of the replica current
+xchgw2 CW PBIAS CB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HOLD INVERTER
 xholdbp HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
