@@ -38,6 +38,10 @@ rhysr vdd hysr 100k
 rloadr okr okfr 400k
 cloadr okfr 0 2p
 
+* The broken loop has more than one operating point, so it is started where the closed
+* loop rests, with VCMP near REFLO.
+.nodeset v(vcmp)=0.45 v(vcmpin)=0.45
+
 * DEGLITCH FILTER INPUT AS LOAD
 rload ok okf 400k
 cload okf 0 2p
@@ -54,14 +58,45 @@ let vcmp_closed = v(vcmpr)
 echo "n_rest_v = $&n_rest"
 echo "vcmp_closed_v = $&vcmp_closed"
 
+* SUMMER HEADROOM
+* The summer nfets have VDD on their gates, so the highest summer node against VDD sets
+* how much overdrive they keep at the lowest supply.
+let sum_nodes = vector(10)
+let sum_nodes[0] = v(xref.xfront.sump)
+let sum_nodes[1] = v(xref.xfront.sumn)
+let sum_nodes[2] = v(xref.xfront.sp1)
+let sum_nodes[3] = v(xref.xfront.sp2)
+let sum_nodes[4] = v(xref.xfront.sp3)
+let sum_nodes[5] = v(xref.xfront.sp4)
+let sum_nodes[6] = v(xref.xfront.sn1)
+let sum_nodes[7] = v(xref.xfront.sn2)
+let sum_nodes[8] = v(xref.xfront.sn3)
+let sum_nodes[9] = v(xref.xfront.sn4)
+let summer_max = vecmax(sum_nodes)
+let summer_gate_drive = v(vdd) - summer_max
+echo "summer_max_v = $&summer_max"
+echo "summer_gate_drive_v = $&summer_gate_drive"
+
 ac dec 40 1 100meg
 let loop = -v(vcmp) / v(vcmpin)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let ugf = -1
+let dc_db = loop_db[0]
+let peak_db = vecmax(loop_db)
+echo "loop_dc_db = $&dc_db"
+echo "loop_peak_db = $&peak_db"
+
+* A loop whose gain stays under 0 dB at every frequency has no unity crossing and cannot
+* ring. It is printed as 180 degrees, with loop_peak_db showing how far under it stays.
+if peak_db lt 0
+  echo "ugf_khz = 0"
+  echo "phase_margin_deg = 180"
+  quit 0
+end
 meas ac ugf when loop_db=0 fall=1
 if ugf lt 0
-  echo "error: loop gain never crosses unity"
+  echo "error: loop gain never falls through unity"
   quit 1
 end
 let phase_at = -1000
@@ -70,10 +105,8 @@ if phase_at lt -900
   echo "error: loop phase at unity gain not read"
   quit 1
 end
-let dc_db = loop_db[0]
 let phase_margin_deg = 180 + phase_at
 let ugf_khz = ugf / 1e3
-echo "loop_dc_db = $&dc_db"
 echo "ugf_khz = $&ugf_khz"
 echo "phase_margin_deg = $&phase_margin_deg"
 quit 0

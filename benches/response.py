@@ -28,13 +28,16 @@ def supply():
 
 CONTROL = f"""tran 5n {STOP_US}u 0 5n
 let tlow = -1
+let delay = -1
 meas tran nrstbefore find v(nrst) at={DIP_US - 0.5}u
 meas tran dipmin min v(nrst) from={DIP_US - 0.5}u to={STEP_US - 0.1}u
-meas tran tlow when v(nrst)=0.775 fall=1 from={STEP_US}u
-if tlow gt 0
-  let delay = (tlow - {STEP_US}e-6) * 1e6
-else
-  let delay = -1
+meas tran nrststep find v(nrst) at={STEP_US}u
+meas tran nrstafter min v(nrst) from={STEP_US}u to={STOP_US}u
+if nrststep gt 0.775
+  if nrstafter lt 0.775
+    meas tran tlow when v(nrst)=0.775 fall=1 from={STEP_US}u
+    let delay = (tlow - {STEP_US}e-6) * 1e6
+  end
 end
 let nrstratio = nrstbefore / 1.70
 echo "nrstratio = $&nrstratio"
@@ -55,14 +58,15 @@ def main():
     except (SimulationFailed, trim.TrimRefused) as failure:
         print(f"response testbench failed: {failure}", file=sys.stderr)
         return 1
-    if figures["nrstratio"] < 0.8:
-        print("response testbench failed: NRST was not released before the dip", file=sys.stderr)
-        return 1
-    if figures["delay_us"] < 0:
-        print("response testbench failed: NRST did not fall after the step", file=sys.stderr)
-        return 1
+    # A macro that never released NRST still has its dip figure, which then reads low.
+    # It has no delay, so the response row gets no value and fails.
     print(f"dip_nrst_min_v = {figures['dip_nrst_min_v']:.4f}")
-    print(f"delay_us = {figures['delay_us']:.4f}")
+    if figures["nrstratio"] < 0.8:
+        print("NRST was not released before the dip, so no delay is printed", file=sys.stderr)
+    elif figures["delay_us"] < 0:
+        print("NRST did not fall after the step, so no delay is printed", file=sys.stderr)
+    else:
+        print(f"delay_us = {figures['delay_us']:.4f}")
     return 0
 
 

@@ -274,6 +274,11 @@ xpass5_1p sel4_1 trim4_b REFLO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 
 * END OF GENERATED SECTION
 
+* REFLO FILTER
+* The tree's pfet wells and gates sit on VDD and moved REFLO by a quarter of every fast VDD
+* step, for microseconds behind the 0.5 MOhm source. The capacitor holds it to about 1%.
+xcreflo REFLO VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, tau near 1 us
+
 * WIRE LOADS
 cw_reflo REFLO VSS 5f
 cw_middle middle VSS 3f
