@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/shovane.sim.function/spec/function/tt
 
@@ -15,7 +16,7 @@ pytest:
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+		signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 lock:
