@@ -17,7 +17,7 @@ VDD -----> holdoff ---- HOLD --> latch reset, VCMP preset, deglitch discharge, N
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from `signoff run signoff/shovane.toml` on this tree. Met rows are marked yes, and every row marked no stands in `signoff/pending` with what was tried.
+Figures from the schematic (no layout is drawn yet), printed by the CI run of `make test` (`signoff run signoff/shovane.toml`) on this tree. Met rows are marked yes, and every row marked no stands in `signoff/pending` with what was tried.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Figures from the schematic (no layout is drawn yet), from `signoff run signoff/s
 | loading | ≤ 2 mV | 9.03 | 8.11 | 10.35 | no |
 | brownout_deep (errors, own row) | 0 | 0 | 2 | 0 | no |
 
-The comparator at ss_cold is the main open problem. Its replica nfet runs at VGS = 0.45 V in deep subthreshold, so every bias and pump current is about 400 times smaller than at ff_hot, and the common-mode loop has no design that holds its phase margin over that spread. At ss_cold and VDD = 1.5 V the `cmfb` bench prints the summer's highest node (0.450 V, so 1.05 V of gate drive on the summer nfets) and VCMP (0.449 V), which leave room to raise the inputs' common mode. The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip never moves OK (see `doc/failures.md`).
+The comparator at ss_cold is the main open problem. Its replica nfet runs at VGS = 0.45 V in deep subthreshold, so every bias and pump current is about 400 times smaller than at ff_hot, and no common-mode loop tried so far holds its phase margin over that spread. At ss_cold and VDD = 1.5 V the `cmfb` bench prints the summer's highest node (0.450 V, so 1.05 V of gate drive on the summer nfets) and VCMP (0.449 V). These bound how far the inputs' common mode could rise to give the replica more current. The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip never moves OK (see `doc/failures.md`).
 
 ## Ports
 
@@ -80,7 +80,7 @@ make sim     # function bench on the whole macro at tt, writes doc/function_tt.p
 make test    # pytest, then signoff run on each configuration
 ```
 
-`make lock` copies the locked limits. Every bench takes at most 2 minutes at one corner on one core.
+`make lock` copies the locked limits. CI prints the longest run of each bench after `make test`, and fails if one takes more than 2 minutes.
 
 ## Documents
 

@@ -32,7 +32,7 @@ With the macro resting below its trip, the CM loop holds buffer N at its decisio
 
 ## REFLO followed VDD steps
 
-In the response bench at tt REFLO fell from 0.448 to 0.398 V when VDD stepped from 1.70 to 1.50 V, and took about 2 µs to come back through its 0.5 MΩ source. The pfet wells and the on gates of refdiv's TG tree sit on VDD and couple a quarter of every fast step into REFLO. For the first half microsecond after a brown-out step the comparator saw SENSE above REFLO. A 2 pF capacitor from REFLO to VSS holds it within about 1% of the step, and the response at tt went from 2.76 to 2.15 µs.
+In the response bench at tt REFLO fell from 0.448 to 0.398 V when VDD stepped from 1.70 to 1.50 V, and took about 2 µs to come back through its 0.5 MΩ source. The pfet wells and the on gates of refdiv's TG tree sit on VDD and couple a quarter of every fast step into REFLO. For the first half microsecond after a brown-out step the comparator saw SENSE above REFLO. A 2 pF capacitor from REFLO to VSS holds it within about 1% of the step, and the response at tt went from 2.76 to 2.11 µs. REFLO now settles with a 1 µs time constant at power-up, which moved the start-up at ff_hot from 4.76 to 5.36 µs. With 1 pF the start-up at ff_hot stayed at 3.0 µs, but the function bench at ss_cold made 7 errors against 2, and the hysteresis run at ff_hot caught a false set, so 2 pF stays.
 
 ## The dip row does not see the deglitch filter
 
