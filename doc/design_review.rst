@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand
-from the PDK's model cards. A second reading of the plan added four cases (R1 to R4). Every
+The plan was reviewed before any circuit was drawn, by working concrete cases through it from
+the PDK's model cards without circuit simulation. A second reading of the plan, also without
+simulation, added four cases (R1 to R4), and each was then checked in simulation here. Every
 finding below names the row, testbench or run of ``signoff/shovane.toml`` that covers it. Rows
 that are not met yet are listed in ``signoff/pending`` with their figures.
 
@@ -111,10 +112,11 @@ that are not met yet are listed in ``signoff/pending`` with their figures.
      - With 12 mV of offset the two summer currents differ by offset/2R, which flows through
        the whole Thevenin impedance of SENSE and drifts with temperature.
      - medium
-     - Not fixed in this cut. The refdiv floor of 2 MΩ on REF keeps REFLO's impedance near
-       0.5 MΩ, and the error is dominated by where VCMP rests against REFLO. Open, and listed
-       with the ``loading`` row.
-     - row ``loading`` (nominal devices only)
+     - The divider unit was cut to about 8.2 kΩ, so SENSE's impedance is well under the plan's.
+       With 12 mV forced either way at code 8 the SENSE part drifts at most 0.89 mV at VDD.
+       The row is still missed, because where VCMP rests against REFLO drives current through
+       REFLO's 0.5 MΩ. Open, and listed.
+     - rows ``loading`` and ``loading_offset`` (12 mV of offset either way, code 8)
    * - R4
      - The reset hold window closed when OK rose, so a false release hidden by the filter
        delay would pass.

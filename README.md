@@ -36,6 +36,7 @@ Figures from the schematic (no layout is drawn yet), printed by the CI run of `m
 | cmfb_stability at 1.5 / 1.98 V | ≥ 45° | 27.1 / 49.1 | 63.6 / 180 (no crossing) | -96.3 / -3.5 | no |
 | cmfb_startup | ≤ 5 µs | 7.85 | 12.4 | 5.36 | no |
 | loading | ≤ 2 mV | 9.03 | 8.11 | 10.35 | no |
+| loading_offset (12 mV offset, code 8, own row) | ≤ 2 mV | 6.22 | 8.58 | 13.3 | no |
 | brownout_deep (errors, own row) | 0 | 0 | 2 | 0 | no |
 
 The comparator at ss_cold is the main open problem. Its replica nfet runs at VGS = 0.45 V in deep subthreshold, so every bias and pump current is about 400 times smaller than at ff_hot, and no common-mode loop tried so far holds its phase margin over that spread. At ss_cold and VDD = 1.5 V the `cmfb` bench prints the summer's highest node (0.450 V, so 1.05 V of gate drive on the summer nfets) and VCMP (0.449 V). These bound how far the inputs' common mode could rise to give the replica more current. The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip never moves OK (see `doc/failures.md`).
