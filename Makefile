@@ -3,11 +3,14 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/shovane.sim.function/spec/function/tt
 
-.PHONY: sim test pytest signoff lock clean
+.PHONY: sim blocks test pytest signoff lock clean
 
 sim:
 	signoff sim signoff/shovane.toml function --corner tt
 	$(PYTHON) -m shovane.plots function $(SIM_DIR)/function.txt doc/function_tt.png
+
+blocks:
+	signoff sim benches/blocks.toml divider_tb comparator_tb deglitch_tb holdoff_tb --corner tt -j $(JOBS)
 
 test: pytest signoff
 

@@ -38,13 +38,13 @@ rhysr vdd hysr 100k
 rloadr okr okfr 400k
 cloadr okfr 0 2p
 
-* The broken loop has more than one operating point, so it is started where the closed
-* loop rests, with VCMP near REFLO.
-.nodeset v(vcmp)=0.45 v(vcmpin)=0.45
-
 * DEGLITCH FILTER INPUT AS LOAD
 rload ok okf 400k
 cload okf 0 2p
+
+* The broken loop has more than one operating point, so it is started where the closed
+* loop rests, with VCMP near REFLO.
+.nodeset v(vcmp)=0.45 v(vcmpin)=0.45
 
 .control
 set num_threads=1

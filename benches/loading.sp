@@ -1,5 +1,5 @@
-Summer loading of SENSE and REFLO at 1.62 V, -40 and 125 C, codes 0, 16 and 31
-.param b4=0 b3=0 b2=0 b1=0 b0=0
+Summer loading of SENSE and REFLO at 1.62 V, -40 and 125 C, codes 0, 16 and 31, and code 8 with offset
+.param b4=0 b3=0 b2=0 b1=0 b0=0 offset=0
 
 vvdd vdd 0 {1.62 + 0}
 vrefsource refsource 0 0.9
@@ -24,7 +24,12 @@ rtrim0 trimdrive0 trim0 1k
 * LOADED BY THE COMPARATOR
 xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 hys sense divider
 xrefdiv ref vdd 0 trim4 trim3 trim2 trim1 trim0 reflo refdiv
-xcomparator vdd 0 sense reflo hold reset hys ok vcmp comparator
+
+* OFFSET
+* A part with offset trips with SENSE and REFLO apart, so the two summer currents differ by
+* the offset over twice the summer resistance. The source stands in for that offset.
+voffset sense sensein dc {offset}
+xcomparator vdd 0 sensein reflo hold reset hys ok vcmp comparator
 cok ok 0 5f
 
 * UNLOADED COPY
@@ -37,24 +42,40 @@ bdreflo dreflo 0 v=v(reflo)-v(reflocopy)
 .control
 set num_threads=1
 let drift = 0
-foreach code 0 16 31
+let offset_drift = 0
+let sense_offset_drift = 0
+
+* CASES
+* 1 to 3 are codes 0, 16 and 31. 4 and 5 are code 8 with 12 mV of offset either way.
+foreach case 1 2 3 4 5
   alterparam b4 = 0
   alterparam b3 = 0
   alterparam b2 = 0
   alterparam b1 = 0
   alterparam b0 = 0
-  if $code eq 16
+  alterparam offset = 0
+  if $case eq 2
     alterparam b4 = 1
   end
-  if $code eq 31
+  if $case eq 3
     alterparam b4 = 1
     alterparam b3 = 1
     alterparam b2 = 1
     alterparam b1 = 1
     alterparam b0 = 1
   end
+  if $case eq 4
+    alterparam b3 = 1
+    alterparam offset = 0.012
+  end
+  if $case eq 5
+    alterparam b3 = 1
+    alterparam offset = -0.012
+  end
   let error_cold = 0
   let error_hot = 0
+  let sense_cold = 0
+  let sense_hot = 0
   foreach tc -40 125
     reset
     option temp=$tc
@@ -68,20 +89,33 @@ foreach code 0 16 31
     let sense_part = dsenseavg * 1.62 / ratio * 1e3
     let reflo_part = drefloavg * 1.62 / ratio * 1e3
     let vcmp_offset = (vcmpavg - refloavg) * 1e3
-    echo "code $code at $tc C: sense part $&sense_part mV, reflo part $&reflo_part mV, VCMP - REFLO $&vcmp_offset mV"
+    echo "case $case at $tc C: sense part $&sense_part mV, reflo part $&reflo_part mV, VCMP - REFLO $&vcmp_offset mV"
     if $tc eq -40
       let error_cold = error
+      let sense_cold = sense_part
     else
       let error_hot = error
+      let sense_hot = sense_part
     end
   end
-  echo "loading_cold_code_$code = $&error_cold"
-  echo "loading_hot_code_$code = $&error_hot"
+  echo "case $case: $&error_cold mV at -40 C, $&error_hot mV at 125 C"
   let change = abs(error_hot - error_cold)
-  if change gt drift
-    let drift = change
+  let sense_change = abs(sense_hot - sense_cold)
+  if $case lt 4
+    if change gt drift
+      let drift = change
+    end
+  else
+    if change gt offset_drift
+      let offset_drift = change
+    end
+    if sense_change gt sense_offset_drift
+      let sense_offset_drift = sense_change
+    end
   end
 end
 echo "drift_mv = $&drift"
+echo "offset_drift_mv = $&offset_drift"
+echo "sense_offset_drift_mv = $&sense_offset_drift"
 .endc
 .end

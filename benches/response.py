@@ -29,7 +29,6 @@ def supply():
 CONTROL = f"""tran 5n {STOP_US}u 0 5n
 let tlow = -1
 let delay = -1
-meas tran nrstbefore find v(nrst) at={DIP_US - 0.5}u
 meas tran dipmin min v(nrst) from={DIP_US - 0.5}u to={STEP_US - 0.1}u
 meas tran nrststep find v(nrst) at={STEP_US}u
 meas tran nrstafter min v(nrst) from={STEP_US}u to={STOP_US}u
@@ -39,8 +38,6 @@ if nrststep gt 0.775
     let delay = (tlow - {STEP_US}e-6) * 1e6
   end
 end
-let nrstratio = nrstbefore / 1.70
-echo "nrstratio = $&nrstratio"
 echo "dip_nrst_min_v = $&dipmin"
 echo "delay_us = $&delay"
 """
@@ -54,17 +51,16 @@ def main():
         print(f"code = {code}")
         deck = macro_deck("response to a dip and a step", supply(), code, temp, CONTROL,
                           ".save v(vdd) v(nrst)")
-        figures = run_deck(deck, folder, "response", ["nrstratio", "dip_nrst_min_v", "delay_us"])
+        figures = run_deck(deck, folder, "response", ["dip_nrst_min_v", "delay_us"])
     except (SimulationFailed, trim.TrimRefused) as failure:
         print(f"response testbench failed: {failure}", file=sys.stderr)
         return 1
     # A macro that never released NRST still has its dip figure, which then reads low.
     # It has no delay, so the response row gets no value and fails.
     print(f"dip_nrst_min_v = {figures['dip_nrst_min_v']:.4f}")
-    if figures["nrstratio"] < 0.8:
-        print("NRST was not released before the dip, so no delay is printed", file=sys.stderr)
-    elif figures["delay_us"] < 0:
-        print("NRST did not fall after the step, so no delay is printed", file=sys.stderr)
+    if figures["delay_us"] < 0:
+        print("NRST was not high at the step or did not fall after it, so no delay is printed",
+              file=sys.stderr)
     else:
         print(f"delay_us = {figures['delay_us']:.4f}")
     return 0

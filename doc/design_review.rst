@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 the PDK's model cards without circuit simulation. A second reading of the plan, also without
 simulation, added four cases (R1 to R4), and each was then checked in simulation here. Every
 finding below names the row, testbench or run of ``signoff/shovane.toml`` that covers it. Rows
-that are not met yet are listed in ``signoff/pending`` with their figures.
+that are not met yet are listed in ``signoff/pending`` with their figures. Figures quoted below
+are from the schematic, in the whole ``signoff run``, except where a probed copy of a testbench
+deck is named.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +103,9 @@ that are not met yet are listed in ``signoff/pending`` with their figures.
        pump path just conducts. If the latch reads that level as undecided, a brown-out is
        never latched, and a slow pump leaves no time in the response budget.
      - high
-     - The case holds in simulation. After a step to 1.55 V, P falls within about 0.3 µs,
-       N falls with it, and OK waits about 1 µs for the pump to lift VCMP. Readers on N were
+     - The case holds in a probed copy of the ``response`` deck at tt. After a step to
+       1.55 V, P falls within about 0.3 µs, N falls with it, and OK waits about 1 µs for the
+       pump to lift VCMP. Readers on N were
        added so that its resting level reads as decided, but the pump is not yet fast enough.
        Open, and listed with the ``response`` row and the deglitch capacitor fault, which the
        ``dip`` row cannot catch while a 100 ns dip never moves OK.
@@ -115,7 +118,7 @@ that are not met yet are listed in ``signoff/pending`` with their figures.
      - The divider unit was cut to about 8.2 kΩ, so SENSE's impedance is well under the plan's.
        With 12 mV forced either way at code 8 the SENSE part drifts at most 0.89 mV at VDD.
        The row is still missed, because where VCMP rests against REFLO drives current through
-       REFLO's 0.5 MΩ. Open, and listed.
+       REFLO's 0.6 to 0.8 MΩ. Open, and listed.
      - rows ``loading`` and ``loading_offset`` (12 mV of offset either way, code 8)
    * - R4
      - The reset hold window closed when OK rose, so a false release hidden by the filter

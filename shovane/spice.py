@@ -109,16 +109,22 @@ def _trip_control(start_us, stop_us, step_ns):
     return f"""tran {step_ns}n {stop_us}u 0 {step_ns}n
 let okbefore = -1
 let vddbefore = -1
+let okend = -1
+let vddend = -1
 let tfall = -1
+let trip = 0
+let vcmp = 0
 meas tran okbefore find v(xdut.ok) at={start_us - 0.5}u
 meas tran vddbefore find v(vdd) at={start_us - 0.5}u
-meas tran tfall when v(xdut.ok)=v(half) fall=1 from={start_us}u
-if tfall gt 0
+meas tran okend find v(xdut.ok) at={stop_us - 0.2:.6g}u
+meas tran vddend find v(vdd) at={stop_us - 0.2:.6g}u
+
+* A crossing search that finds nothing is an ngspice error, so it runs only where OK
+* ends low and the caller can widen the ramp.
+if okend lt vddend / 2
+  meas tran tfall when v(xdut.ok)=v(half) fall=1 from={start_us}u
   meas tran trip find v(vdd) at=tfall
   meas tran vcmp find v(xdut.vcmp) at=tfall
-else
-  let trip = 0
-  let vcmp = 0
 end
 let okratio = okbefore / vddbefore
 echo "okratio = $&okratio"

@@ -3,8 +3,9 @@
 * Every resistor is the same res_high_po unit (w=1 l=100, about 32.9 kOhm), so
 * the 2:1 ratio is free of temperature coefficient. The unit is four times
 * divider's, because REF must see at least 2 MOhm. In the comparator VCMP settles
-* at REFLO, so REFLO carries almost no summer current and its higher impedance
-* adds little loading error.
+* near REFLO, so REFLO carries only the summer current of VCMP's resting error.
+* That error, a few mV over codes and temperature, still sets most of the loading
+* drift through REFLO's higher impedance.
 
 * 2:1 DIVIDER, 2.1 MOHM FROM REF
 xupper1 REF ref1 VSS sky130_fd_pr__res_high_po w=1 l=100 $ unit, 64 in all keep 2 MOhm on REF
@@ -275,9 +276,10 @@ xpass5_1p sel4_1 trim4_b REFLO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 * END OF GENERATED SECTION
 
 * REFLO FILTER
-* The tree's pfet wells and gates sit on VDD and moved REFLO by a quarter of every fast VDD
-* step, for microseconds behind the 0.5 MOhm source. The capacitor holds it to about 1%.
-xcreflo REFLO VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, tau near 1 us
+* The tree's pfet wells and gates sit on VDD and moved REFLO by a quarter of every fast
+* VDD step, for microseconds behind its 0.6 to 0.8 MOhm source impedance. The capacitor
+* holds it to about 1%.
+xcreflo REFLO VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, tau 1.2 to 1.7 us
 
 * WIRE LOADS
 cw_reflo REFLO VSS 5f

@@ -1,86 +1,0 @@
-Summer loading with 12 mV of comparator offset at code 8, 1.62 V, -40 and 125 C
-.param b4=0 b3=1 b2=0 b1=0 b0=0 offset=0
-
-vvdd vdd 0 {1.62 + 0}
-vrefsource refsource 0 0.9
-rref refsource ref 10k
-vrefcopy refcopysource 0 0.9
-rrefcopy refcopysource refcopy 10k
-vhold hold 0 pwl(0 {1.62 + 0} 2u {1.62 + 0} 2.01u 0)
-vreset reset 0 0
-
-* TRIM PINS
-etrim4 trimdrive4 0 vdd 0 {b4}
-rtrim4 trimdrive4 trim4 1k
-etrim3 trimdrive3 0 vdd 0 {b3}
-rtrim3 trimdrive3 trim3 1k
-etrim2 trimdrive2 0 vdd 0 {b2}
-rtrim2 trimdrive2 trim2 1k
-etrim1 trimdrive1 0 vdd 0 {b1}
-rtrim1 trimdrive1 trim1 1k
-etrim0 trimdrive0 0 vdd 0 {b0}
-rtrim0 trimdrive0 trim0 1k
-
-* LOADED BY THE COMPARATOR
-xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 hys sense divider
-xrefdiv ref vdd 0 trim4 trim3 trim2 trim1 trim0 reflo refdiv
-* OFFSET
-* A part with offset trips with SENSE and REFLO apart, so the two summer currents differ by
-* the offset over twice the summer resistance. The source stands in for that offset.
-voffset sense sensein dc {offset}
-xcomparator vdd 0 sensein reflo hold reset hys ok vcmp comparator
-cok ok 0 5f
-
-* UNLOADED COPY
-xdividercopy vdd 0 trim4 trim3 trim2 trim1 trim0 hyscopy sensecopy divider
-xrefdivcopy refcopy vdd 0 trim4 trim3 trim2 trim1 trim0 reflocopy refdiv
-
-bdsense dsense 0 v=v(sense)-v(sensecopy)
-bdreflo dreflo 0 v=v(reflo)-v(reflocopy)
-.save v(dsense) v(dreflo) v(sensecopy) v(vcmp) v(reflo)
-.control
-set num_threads=1
-let drift = 0
-let sense_drift = 0
-foreach offset_v 0.012 -0.012
-  alterparam offset = $offset_v
-  let error_cold = 0
-  let error_hot = 0
-  let sense_cold = 0
-  let sense_hot = 0
-  foreach tc -40 125
-    reset
-    option temp=$tc
-    tran 10n 30u 0 50n
-    meas tran dsenseavg avg v(dsense) from=25u to=30u
-    meas tran drefloavg avg v(dreflo) from=25u to=30u
-    meas tran ratio avg v(sensecopy) from=25u to=30u
-    meas tran vcmpavg avg v(vcmp) from=25u to=30u
-    meas tran refloavg avg v(reflo) from=25u to=30u
-    let error = (dsenseavg - drefloavg) * 1.62 / ratio * 1e3
-    let sense_part = dsenseavg * 1.62 / ratio * 1e3
-    let reflo_part = drefloavg * 1.62 / ratio * 1e3
-    let vcmp_offset = (vcmpavg - refloavg) * 1e3
-    echo "offset $offset_v V at $tc C: sense part $&sense_part mV, reflo part $&reflo_part mV, VCMP - REFLO $&vcmp_offset mV"
-    if $tc eq -40
-      let error_cold = error
-      let sense_cold = sense_part
-    else
-      let error_hot = error
-      let sense_hot = sense_part
-    end
-  end
-  echo "offset $offset_v V: $&error_cold mV at -40 C, $&error_hot mV at 125 C"
-  let change = abs(error_hot - error_cold)
-  if change gt drift
-    let drift = change
-  end
-  let sense_change = abs(sense_hot - sense_cold)
-  if sense_change gt sense_drift
-    let sense_drift = sense_change
-  end
-end
-echo "sense_drift_mv = $&sense_drift"
-echo "drift_mv = $&drift"
-.endc
-.end

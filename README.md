@@ -35,7 +35,7 @@ Figures from the schematic (no layout is drawn yet), printed by the CI run of `m
 | function (errors) | 0 | 0 | 2 | 0 | no |
 | cmfb_stability at 1.5 / 1.98 V | ≥ 45° | 27.1 / 49.1 | 63.6 / 180 (no crossing) | -96.3 / -3.5 | no |
 | cmfb_startup | ≤ 5 µs | 7.85 | 12.4 | 5.36 | no |
-| loading | ≤ 2 mV | 9.03 | 8.11 | 10.35 | no |
+| loading | ≤ 2 mV | 8.88 | 8.09 | 10.35 | no |
 | loading_offset (12 mV offset, code 8, own row) | ≤ 2 mV | 6.22 | 8.58 | 13.3 | no |
 | brownout_deep (errors, own row) | 0 | 0 | 2 | 0 | no |
 
@@ -81,7 +81,7 @@ make sim     # function bench on the whole macro at tt, writes doc/function_tt.p
 make test    # pytest, then signoff run on each configuration
 ```
 
-`make lock` copies the locked limits. CI prints the longest run of each bench after `make test`, and fails if one takes more than 2 minutes.
+`make blocks` runs the block testbenches (divider with refdiv, comparator, deglitch, holdoff) at tt. They print figures for design work and judge nothing. `make lock` copies the locked limits. CI prints the longest run of each bench after `make test`, and fails if one takes more than 2 minutes.
 
 ## Documents
 
