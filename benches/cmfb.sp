@@ -1,50 +1,46 @@
 comparator common-mode loop gain, loop broken at VCMP
 
 * SUPPLY AND INPUTS
+* Both inputs sit at REFLO's level behind the Thevenin impedances of SENSE and REFLO, with
+* REFLO's filter capacitor.
 vsup vdd 0 {vdd}
-vinn innsrc 0 0.45
-vinp inpsrc 0 0.45
-rinp inpsrc inp 830k
-rinn innsrc inn 830k
-vhold hold 0 0
+vinn innsrc 0 0.672
+vinp inpsrc 0 0.672
+rinp inpsrc inp 400k
+rinn innsrc inn 400k
+cinn inn 0 2p
 
 * LOOP BROKEN AT VCMP
 * The inductor closes the loop for the operating point and opens it for .ac, where the
-* capacitor injects the test signal. A second front loads the cmfb output with the
-* summer it drives in the closed loop.
-xfront vdd 0 inp inn vcmpin p n pbias nbias comparator_front
-xcmfb vdd 0 p n okb hold inn vcmp pbias nbias comparator_cmfb
-xlatch vdd 0 p n hold pbias nbias ok okb comparator_latch
+* capacitor injects the test signal. A second front loads the cmfb output with the summer
+* that it drives in the closed loop.
+xreplica vdd 0 inn pbias comparator_replica
+xfront vdd 0 inp inn vcmpin pbias 0 ap an p n comparator_front
+xcmfb vdd 0 ap an pbias vcmp 0 vdd comparator_cmfb
 lbreak vcmp vcmpin 1e9
 cinject vcmpin inject 1
 vinject inject 0 dc 0 ac 1
 
-xload vdd 0 inpl innl vcmp pl nl pbiasl nbiasl comparator_front
-vinpl inplsrc 0 0.45
-vinnl innlsrc 0 0.45
-rinpl inplsrc inpl 830k
-rinnl innlsrc innl 830k
+xload vdd 0 inpl innl vcmp pbias 0 apl anl pl nl comparator_front
+vinpl inplsrc 0 0.672
+vinnl innlsrc 0 0.672
+rinpl inplsrc inpl 400k
+rinnl innlsrc innl 400k
+cinnl innl 0 2p
 
 * CLOSED-LOOP REFERENCE
 * The whole cell, fed alike, gives the operating point that the broken loop must rest at.
-xref vdd 0 inpr innr holdr resetr hysr okr vcmpr comparator
-vinpr inprsrc 0 0.45
-vinnr innrsrc 0 0.45
-rinpr inprsrc inpr 830k
-rinnr innrsrc innr 830k
-vholdr holdr 0 0
-vresetr resetr 0 0
+xref vdd 0 inpr innr 0 0 hysr okr vcmpr comparator
+vinpr inprsrc 0 0.672
+vinnr innrsrc 0 0.672
+rinpr inprsrc inpr 400k
+rinnr innrsrc innr 400k
+cinnr innr 0 2p
 rhysr vdd hysr 100k
-rloadr okr okfr 400k
-cloadr okfr 0 2p
-
-* DEGLITCH FILTER INPUT AS LOAD
-rload ok okf 400k
-cload okf 0 2p
 
 * The broken loop has more than one operating point, so it is started where the closed
 * loop rests, with VCMP near REFLO.
-.nodeset v(vcmp)=0.45 v(vcmpin)=0.45
+.nodeset v(vcmp)=0.672 v(vcmpin)=0.672
 
 .control
 set num_threads=1
@@ -57,6 +53,8 @@ echo "p_rest_v = $&p_rest"
 let vcmp_closed = v(vcmpr)
 echo "n_rest_v = $&n_rest"
 echo "vcmp_closed_v = $&vcmp_closed"
+let vcmp_gap_mv = 1e3 * (vcmp_rest - vcmp_closed)
+echo "vcmp_gap_mv = $&vcmp_gap_mv"
 
 * SUMMER HEADROOM
 * The summer nfets have VDD on their gates, so the highest summer node against VDD sets

@@ -1,11 +1,13 @@
 comparator input offset, slow ramp both ways through the trip
 
 * SUPPLY AND INPUTS
+* Both inputs sit at REFLO's level behind the Thevenin impedances of SENSE and REFLO.
 vsup vdd 0 {1.62 + 0}
-vinn innsrc 0 0.45
-vinp inpsrc 0 pwl(0 0.41 5u 0.41 165u 0.49 170u 0.49 330u 0.41)
-rinp inpsrc inp 830k
-rinn innsrc inn 830k
+vinn innsrc 0 0.672
+vinp inpsrc 0 pwl(0 0.632 5u 0.632 165u 0.712 170u 0.712 330u 0.632)
+rinp inpsrc inp 400k
+rinn innsrc inn 400k
+cinn inn 0 2p
 vhold hold 0 pwl(0 {1.62 + 0} 2u {1.62 + 0} 2.01u 0)
 vreset reset 0 0
 rhys vdd hys 100k
@@ -34,8 +36,8 @@ if tdn lt 0
   quit 1
 end
 
-* source differential, REFLO held at 0.45 V
-let vdiff = v(inpsrc) - 0.45
+* source differential, REFLO held at 0.672 V
+let vdiff = v(inpsrc) - 0.672
 let vup = -1
 let vdn = -1
 meas tran vup find vdiff at=$&tup

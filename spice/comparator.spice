@@ -1,13 +1,29 @@
 * Digital-based comparator after "Design and Analysis of Smart Voltage Comparator", Chapter 3
 
-.subckt comparator_front VDD VSS INP INN VCMPIN P N PBIAS NBIAS
+* Every ratio below is a count of identical units, a pfet of w=4 l=4 and an nfet of w=1 l=4,
+* because both devices change their current per micron with width in this PDK.
+
+.subckt comparator_replica VDD VSS REFLO PBIAS
+xreplica PBIAS REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 um2 for matching, long for 0.7 uA at tt
+xrepload1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight pfet units, as each first-gate load
+xrepload2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepload3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepload4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepload5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepload6 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepload7 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepload8 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_pbias PBIAS VSS 5f
+.ends
+
+.subckt comparator_front VDD VSS INP INN VCMPIN PBIAS OKB AP AN P N
 
 * SUMMER
-* Each arm is three nfets of l=16 in series (the kit bins stop at l=20).
-xsump1a INP VDD SP1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arm near Rs, so SUMP sees a third of the input step
+* Each arm is three nfets of l=16 in series, about 2 MOhm near the trip supply.
+xsump1a INP VDD SP1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arm from SENSE
 xsump1b SP1 VDD SP2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsump1c SP2 VDD SUMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsump2a SUMP VDD SP3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal weight
+xsump2a SUMP VDD SP3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal weight from VCMP
 xsump2b SP3 VDD SP4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsump2c SP4 VDD VCMPIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsumn1a INN VDD SN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xsump1a
@@ -17,146 +33,250 @@ xsumn2a SUMN VDD SN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218
 xsumn2b SN3 VDD SN4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsumn2c SN4 VDD VCMPIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* REPLICA BIAS
-xreplica RC INN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.75 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as the input nfets
-xrcasc PBIAS CASC RC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the input cascodes
-xpdiode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong inversion at tt, PBIAS above 0.35 V at ff_hot and 1.62 V
-xnbsrc NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the replica current
-xndiode NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the nfet limiters
-
-* CASCODE BIAS
-* The diode runs at about 130 times the replica's current density and the cascodes at
-* about 2.6 times, so the input drains sit near 0.13 V, a few thermal voltages clear.
-xcsrc CASC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/8 of the replica current
-xcdiode CASC CASC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low W/L sets the cascode gate near 0.6 V
-xccasc VSS CASC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF, holds CASC while one input drain steps
-
-* START-UP
-* The replica, its cascode and the cascode bias make a loop that also rests at zero
-* current (CASC low, replica off, PBIAS at VDD), which a slow VDD ramp finds. STB is
-* high while CASC is low, and xstinj lifts CASC until the replica conducts. Once CASC
-* is up, STB sits far below CASC plus a threshold and xstinj is off.
-xstpu STB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, tens of nA, the only standing cost
-xstsense STB CASC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ far stronger than xstpu once CASC passes a threshold
-xstinj VDD STB CASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, cannot lift CASC above STB less a threshold
-cw_stb STB VSS 1f
-
 * FIRST GATES
-* The cascodes keep the Miller capacitance of the wide input nfets off SUMP and SUMN.
-xinp CP SUMP VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.75 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 30 um2 for offset, W/L for speed at ss_cold
-xcascp AP CASC CP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small drain on AP
-xloadp AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2, the load mismatch reads about 0.45 mV at SUMP
-xinn CN SUMN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.75 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xinp
-xcascn AN CASC CN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xcascp
-xloadn AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xloadp
+* Current-starved inverters whose load is seven source units on PBIAS and one diode unit, so
+* AP sits at PBIAS when SUMP equals REFLO. Above that AP falls softly with a gain near 8, and
+* a few mV below it AP rises to VDD. The diode current carries the common-mode error.
+xinp AP SUMP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the replica
+xloadp1 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source units
+xloadp2 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadp3 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadp4 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadp5 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadp6 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadp7 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiodep AP AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, an eighth of the replica current at balance
+xinn AN SUMN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xinp
+xloadn1 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xloadp
+xloadn2 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn3 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn4 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn5 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn6 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn7 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdioden AN AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xdiodep
+
+* SINK BIAS
+* Two pfet units into eight nfet units, so one nfet unit carries a quarter of a diode current.
+xnbfeed1 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbfeed2 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbdiode1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdiode2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdiode3 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdiode4 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdiode5 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdiode6 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdiode7 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdiode8 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND GATES
-* A pfet copy of the load against a matched sink flips exactly where its first gate
-* balances (AP at PBIAS), so the second gate adds no systematic offset.
-xupp P AP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the W/L of a quarter copy, so P flips just past the balance
-xsnkp P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the replica current, bounds the rest current
-xupn N AN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xupp
-xsnkn N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xsnkp
+* Two copies of the diode against eight nfet units flip exactly where the diode carries its
+* balance current. One more unit on P while OKB is high raises the set point by an eighth,
+* a few mV at VDD, which holds OK until RESET closes the hysteresis switch.
+xcopyp1 P AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopyp2 P AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkp1 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp2 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp3 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp4 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp5 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp6 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp7 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp8 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhystp P NBIAS PH VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhystsw PH OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcopyn1 N AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xcopyp
+xcopyn2 N AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinkn1 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xsinkp
+xsinkn2 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn3 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn4 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn5 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn6 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn7 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn8 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 cw_sump SUMP VSS 2f
 cw_sumn SUMN VSS 2f
+cw_ap AP VSS 3f
+cw_an AN VSS 3f
 cw_p P VSS 3f
 cw_n N VSS 3f
-cw_pbias PBIAS VSS 5f
-
+cw_nbias NBIAS VSS 5f
 .ends
 
-.subckt comparator_cmfb VDD VSS P N OKB HOLD INN VCMP PBIAS NBIAS
+.subckt comparator_cmfb VDD VSS AP AN PBIAS VCMP PRE PREB
 
-* DISCHARGE WHEN P AND N HIGH
-* Limiters sit next to VCMP and switches next to the rail, so the switched nodes
-* recharge from the rail and never share their charge with VCMP. The pump is kept
-* weak because its slew times the loop delay sets the limit cycle on VCMP.
-xdisw VCMP NBIAS DB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/100 of the replica current, holds VCMP against the summer
-xdisbl VCMP NBIAS DC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 of the replica current
-xdisb DC OKB DB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost only while a set is pending
-xdisn DB N DA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so N rests where the strong reader xreadn is on
-xdisp DA P DH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdish DH HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while the preset holds VCMP
+* COMMON-MODE SENSE
+* A copy of each diode sums the common-mode error into eight nfet units, and two units pull
+* a quarter of it from VCMP. The reference takes a quarter of the balance sum from PBIAS
+* through the same ratio, so the loop rests where both diodes carry their balance current.
+xcmsp CMS AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmsn CMS AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmsdiode1 CMS CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmsdiode2 CMS CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmsdiode3 CMS CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmsdiode4 CMS CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmsdiode5 CMS CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmsdiode6 CMS CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmsdiode7 CMS CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmsdiode8 CMS CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmsink1 VCMP CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units set the loop gain
+xcmsink2 VCMP CMS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CHARGE WHEN P AND N LOW
-xchgh CH HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while the preset holds VCMP
-xchgp CA P CH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xchgn CB N CA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so N rests where the strong reader xreadp is on
-xchgb CC OKB CB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost only while a reset is pending
-xchgbl VCMP PBIAS CC VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 of the replica current
-xchgw VCMP PBIAS CW VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, 1/100 of the replica current
-xchgw2 CW PBIAS CB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* COMMON-MODE REFERENCE
+xcmr1 CMR PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmr2 CMR PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmrdiode1 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xcmsdiode
+xcmrdiode2 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmrdiode3 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmrdiode4 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmrdiode5 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmrdiode6 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmrdiode7 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmrdiode8 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmrcopy1 PRD CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xcmsink
+xcmrcopy2 PRD CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmrdiodep PRD PRD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmsource VCMP PRD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* HOLD INVERTER
-xholdbp HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xholdbn HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* HOLDING CAPACITOR
+xhold VSS VCMP VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ accumulation, about 3.4 pF, the dominant pole
 
-* HOLDING CAPACITOR AND PRESET
-xhold VSS VCMP VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ accumulation, about 3 pF
-xpreset VCMP HOLD INN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ must pass 0.45 V with HOLD near 1 V
+* PRECHARGE
+* A diode-connected copy of the replica at about the same current density and eight times
+* the current brings VCMP to REFLO's level in well under a microsecond without loading
+* REFLO. It draws current only while PRE is high.
+xpcsw PCS PREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off outside the precharge
+xpcsource RCOPY PBIAS PCS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 63 to 80 pfet units, short to stay small
+xpcdiode RCOPY RCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight replicas
+xpcn RCOPY PRE VCMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcp RCOPY PREB VCMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 cw_vcmp VCMP VSS 5f
-
+cw_cms CMS VSS 2f
+cw_rcopy RCOPY VSS 3f
 .ends
 
-.subckt comparator_latch VDD VSS P N HOLD PBIAS NBIAS OK OKB
+.subckt comparator_detect VDD VSS REFLO PBIAS READY ALIVE BOOST
 
-* N READERS
-* N rests mid-level while the weak pump device on N supplies the summer current. The
-* readers are about 30 times stronger than the pump devices against 1/16 of the replica
-* current, so the set reader sees the charge rest as low and the reset reader sees the
-* discharge rest as high, and OK never waits for VCMP to move.
-xsrcl NHIGHB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 of the replica current
-xreadn NHIGHB N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short, light load on N
-xreadp NLOW N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, light load on N
-xsnkl NLOW NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 of the replica current
+* MIRROR CHECK
+* One pfet unit of the mirrored replica current against a long nfet on REFLO that takes about
+* half of it. RDS rises once the mirror works, and BOOST holds PBIAS low until then. With REF
+* absent both are off and the leaker keeps RDS low.
+xrdsource RDS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdref1 RDS REFLO RD1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ about half a pfet unit on REFLO
+xrdref2 RD1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xrdleak RDS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state leakage only
+xbstp BOOST RDS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so BOOST falls once RDS passes a low threshold
+xbstn BOOST RDS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* HOLD INVERTER
+* BIAS-READY
+* The same comparison charges RDT only once BOOST has ended, so READY rises a few us after the
+* bias has settled, and the precharge has tracked REFLO by then.
+xrtsource RTS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrtswitch RDT BOOST RTS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrtreset RDT BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrtref1 RDT REFLO RT1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as xrdref1
+xrtref2 RT1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xrdcap RDT VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 63 fF, about 1.4 us at tt
+xrdi1p RDB RDT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, RDT moves slowly
+xrdi1n RDB RDT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdi2p READY RDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdi2n READY RDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REFLO COPY
+xacopysource1 ACOPY PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacopysource2 ACOPY PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacopydiode ACOPY ACOPY VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=10 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter replica at a quarter of its current
+
+* SUMMER-ALIVE
+* The summer replica must sink one pfet unit with only tens of mV across it. As VDD falls
+* towards REFLO plus a body-raised threshold it stops, SAS rises and ALIVE falls.
+xsummer SAS VDD ACOPY VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ about twelve summer nfets wide
+xsassource SAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsasread1 SAR SAS SA1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ an eighth of the copy's strength, flips near 50 mV above ACOPY
+xsasread2 SA1 SAS SA2 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xsasread3 SA2 SAS SA3 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xsasread4 SA3 SAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xsarsource SAR PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xari1p SAB SAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, SAR moves slowly
+xari1n SAB SAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xari2p ALIVE SAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xari2n ALIVE SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+cw_rds RDS VSS 2f
+cw_rdt RDT VSS 2f
+cw_boost BOOST VSS 2f
+cw_sas SAS VSS 2f
+cw_sar SAR VSS 2f
+cw_acopy ACOPY VSS 2f
+.ends
+
+.subckt comparator_latch VDD VSS P N READY ALIVE HOLD OK OKB PRE PREB
+
+* INPUT BUFFERS
+* Long channels, because P and N can rest mid-level near balance.
+xpb1p PB P VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb1n PB P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb2p PD PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb2n PD PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnl1p NLOW N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnl1n NLOW N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ENABLE, NAND OF READY, ALIVE AND NOT HOLD
 xholdbp HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xholdbn HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp1 ENB READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenp2 ENB ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenp3 ENB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenn1 ENB READY E1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn2 E1 ALIVE E2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn3 E2 HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenip EN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenin EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* SET, NAND OF P, NLOW AND HOLDB
-xsetp1 SETB P VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetp2 SETB NLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetp3 SETB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetn1 SETB P S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, P can rest mid-level
-xsetn2 S1 NLOW S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsetn3 S2 HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PRECHARGE WHILE THE BIAS OR THE SUMMER IS NOT UP
+xprep1 PRE READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprep2 PRE ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpren1 PRE READY P1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpren2 P1 ALIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprebp PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprebn PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* RESET, NOR OF P AND NHIGHB, THEN NOR WITH HOLD
-xrstp1 R1 P RP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, P can rest mid-level
-xrstp2 RP1 NHIGHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrstn1 R1 P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrstn2 R1 NHIGHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbp1 RSTB R1 RP2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrbp2 RP2 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrbn1 RSTB R1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbn2 RSTB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* NAND LATCH
-xqp1 Q SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqp2 Q OKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqn1 Q SETB Q1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqn2 Q1 OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqbp1 OKB RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqbp2 OKB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqbn1 OKB RSTB Q2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqbn2 Q2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* LATCH, OK = EN AND PD AND (NLOW OR OK)
+* Reset by P low, HOLD, a dead summer or a bias that is not ready. Set only by P high with N
+* low, so a common-mode error that reads both buffers alike leaves OK unchanged or low.
+xlp1 OKB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlp2 OKB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlp3 OKB NLOW L1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlp4 L1 OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xln1 OKB EN L2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln2 L2 PD L3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln3 L3 NLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln4 L3 OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT
 xokp OK OKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the deglitch filter
 xokn OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 cw_ok OK VSS 5f
-
+cw_okb OKB VSS 2f
 .ends
 
 .subckt comparator VDD VSS INP INN HOLD RESET HYS OK VCMP
-xfront VDD VSS INP INN VCMP P N PBIAS NBIAS comparator_front
-xcmfb VDD VSS P N OKB HOLD INN VCMP PBIAS NBIAS comparator_cmfb
-xlatch VDD VSS P N HOLD PBIAS NBIAS OK OKB comparator_latch
+xreplica VDD VSS INN PBIAS comparator_replica
+xfront VDD VSS INP INN VCMP PBIAS OKB AP AN P N comparator_front
+xcmfb VDD VSS AP AN PBIAS VCMP PRE PREB comparator_cmfb
+xdetect VDD VSS INN PBIAS READY ALIVE BOOST comparator_detect
+xlatch VDD VSS P N READY ALIVE HOLD OK OKB PRE PREB comparator_latch
+
+* BIAS START-UP
+* The gates of every pfet unit hang on PBIAS, and the replica alone would take over 10 us
+* to pull them down at ss_cold after a fast power-up. BOOST pulls PBIAS low until RDS shows
+* the mirror working, and the diodes then bring it back up from below within a few ns.
+xboost PBIAS BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ some uA, far above the replica
 
 * HYSTERESIS SWITCH
 xhys HYS RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 1.4 kOhm at ss_cold, 1.5 V
