@@ -1,12 +1,13 @@
-Summer loading of SENSE and REFLO at 1.62 V, -40 and 125 C, codes 0, 16 and 31, and code 8 with offset
-.param b4=0 b3=0 b2=0 b1=0 b0=0 offset=0
+Summer loading of SENSE and REFLO at each code's own trip, -40 and 125 C, codes 0, 16 and 31, and code 8 with offset
+.param b4=0 b3=0 b2=0 b1=0 b0=0 offset=0 supply=1.62
 
-vvdd vdd 0 {1.62 + 0}
+* VDD sits at the code's own trip, which the control section finds from the unloaded copies.
+vvdd vdd 0 {supply}
 vrefsource refsource 0 0.9
 rref refsource ref 10k
 vrefcopy refcopysource 0 0.9
 rrefcopy refcopysource refcopy 10k
-vhold hold 0 pwl(0 {1.62 + 0} 2u {1.62 + 0} 2.01u 0)
+vhold hold 0 pwl(0 {supply} 2u {supply} 2.01u 0)
 vreset reset 0 0
 
 * TRIM PINS
@@ -38,12 +39,20 @@ xrefdivcopy refcopy vdd 0 trim4 trim3 trim2 trim1 trim0 reflocopy refdiv
 
 bdsense dsense 0 v=v(sense)-v(sensecopy)
 bdreflo dreflo 0 v=v(reflo)-v(reflocopy)
-.save v(dsense) v(dreflo) v(sensecopy) v(vcmp) v(reflo)
+.save v(vdd) v(dsense) v(dreflo) v(sensecopy) v(reflocopy) v(vcmp) v(reflo)
 .control
 set num_threads=1
+
+* Every vector that outlives a plot is made here, before the first analysis.
 let drift = 0
 let offset_drift = 0
 let sense_offset_drift = 0
+let error_cold = 0
+let error_hot = 0
+let sense_cold = 0
+let sense_hot = 0
+let trip = 0
+let missing = 1e30
 
 * CASES
 * 1 to 3 are codes 0, 16 and 31. 4 and 5 are code 8 with 12 mV of offset either way.
@@ -72,24 +81,52 @@ foreach case 1 2 3 4 5
     alterparam b3 = 1
     alterparam offset = -0.012
   end
-  let error_cold = 0
-  let error_hot = 0
-  let sense_cold = 0
-  let sense_hot = 0
+
   foreach tc -40 125
+
+    * TRIP OF THE UNLOADED COPIES
+    * The copies carry no current, so the tap ratio does not depend on VDD, and the trip is
+    * REFLO over that ratio. Old plots are dropped first, so a failed operating point
+    * cannot leave a stale tap behind.
+    destroy all
+    let trip = 0
+    reset
+    option temp=$tc
+    op
+    let trip = v(reflocopy) * v(vdd) / v(sensecopy)
+    if trip lt 1.3 or trip gt 1.9
+      echo "error: case $case at $tc C has no trip supply from the unloaded copies ($&trip V)"
+      quit 1
+    end
+    alterparam supply = $&trip
+
+    * LOADED COMPARATOR AT THE TRIP
+    destroy all
     reset
     option temp=$tc
     tran 10n 30u 0 50n
+    let dsenseavg = missing
+    let drefloavg = missing
+    let tapavg = missing
+    let vcmpavg = missing
+    let refloavg = missing
     meas tran dsenseavg avg v(dsense) from=25u to=30u
     meas tran drefloavg avg v(dreflo) from=25u to=30u
-    meas tran ratio avg v(sensecopy) from=25u to=30u
+    meas tran tapavg avg v(sensecopy) from=25u to=30u
     meas tran vcmpavg avg v(vcmp) from=25u to=30u
     meas tran refloavg avg v(reflo) from=25u to=30u
-    let error = (dsenseavg - drefloavg) * 1.62 / ratio * 1e3
-    let sense_part = dsenseavg * 1.62 / ratio * 1e3
-    let reflo_part = drefloavg * 1.62 / ratio * 1e3
+    if abs(dsenseavg) + abs(drefloavg) + abs(tapavg) + abs(vcmpavg) + abs(refloavg) ge missing
+      echo "error: a measure of case $case at $tc C did not run"
+      quit 1
+    end
+
+    * ERROR REFERRED TO VDD
+    let scale = trip / tapavg * 1e3
+    let error = (dsenseavg - drefloavg) * scale
+    let sense_part = dsenseavg * scale
+    let reflo_part = drefloavg * scale
     let vcmp_offset = (vcmpavg - refloavg) * 1e3
-    echo "case $case at $tc C: sense part $&sense_part mV, reflo part $&reflo_part mV, VCMP - REFLO $&vcmp_offset mV"
+    echo "case $case at $tc C: VDD $&trip V, sense part $&sense_part mV, reflo part $&reflo_part mV, VCMP - REFLO $&vcmp_offset mV"
     if $tc eq -40
       let error_cold = error
       let sense_cold = sense_part
@@ -98,6 +135,7 @@ foreach case 1 2 3 4 5
       let sense_hot = sense_part
     end
   end
+
   echo "case $case: $&error_cold mV at -40 C, $&error_hot mV at 125 C"
   let change = abs(error_hot - error_cold)
   let sense_change = abs(sense_hot - sense_cold)
@@ -114,6 +152,7 @@ foreach case 1 2 3 4 5
     end
   end
 end
+
 echo "drift_mv = $&drift"
 echo "offset_drift_mv = $&offset_drift"
 echo "sense_offset_drift_mv = $&sense_offset_drift"
