@@ -1,155 +1,247 @@
 Divider and refdiv testbench
 
 * SUPPLIES AND REFERENCE
-* The tap ratio is measured at the nominal trip, so VDD is held at 1.62 V at
-* every corner and stepped to 1.8 V only for the supply current.
+* The tap ratio, the hysteresis and the temperature drift are taken at the nominal
+* trip, with VDD held at 1.62 V at every corner. Each code's impedances and loading
+* are taken at that code's own trip, where SENSE equals REFLO and both TG trees pass
+* the same level, because the comparator decides nowhere else.
 vvdd VDD 0 dc {1.62 + 0}
 vrefsrc refsrc 0 dc {0.9 + 0}
 rref refsrc REF 10k
 
 * TRIM CODE
-* The control block overrides the DC levels for each code of its sweep.
-.param code = 16
-.param bit0 = {code - 2 * floor(code / 2)}
-.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
-.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
-.param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
-.param bit4 = {floor(code / 16)}
-vtrim0 TRIM0 0 dc {1.62 * bit0} pwl(0 0 1n {1.62 * bit0})
-vtrim1 TRIM1 0 dc {1.62 * bit1} pwl(0 0 1n {1.62 * bit1})
-vtrim2 TRIM2 0 dc {1.62 * bit2} pwl(0 0 1n {1.62 * bit2})
-vtrim3 TRIM3 0 dc {1.62 * bit3} pwl(0 0 1n {1.62 * bit3})
-vtrim4 TRIM4 0 dc {1.62 * bit4} pwl(0 0 1n {1.62 * bit4})
+* CMOS levels referred to VDD. The control block sets each gain to the code's bit.
+etrim0 TRIM0 0 VDD 0 0
+etrim1 TRIM1 0 VDD 0 0
+etrim2 TRIM2 0 VDD 0 0
+etrim3 TRIM3 0 VDD 0 0
+etrim4 TRIM4 0 VDD 0 1
 
 * HYSTERESIS SWITCH
 * Open by default, 1.5 kOhm when closed.
 rswitch HYS 0 1e12
 
 * IMPEDANCE PROBES
-* Zero at DC, 1 A at 1 Hz, so the AC node voltage is the Thevenin impedance.
+* Zero at DC, 1 A at the probe frequency, so the AC node voltage is the impedance.
 izsense 0 SENSE dc 0 ac 1
 izreflo 0 REFLO dc 0 ac 1
 
 xdivider VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYS SENSE divider
 xrefdiv REF VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 REFLO refdiv
 
-.save v(SENSE) v(REFLO) v(REF) v(VDD) i(vvdd) i(vrefsrc)
+.save v(SENSE) v(REFLO) v(REF) v(VDD) i(vvdd) v(xdivider.lad16) v(xrefdiv.lad16)
 
 .control
 set num_threads=1
 setplot const
-let supply = 1.62
 let load = 50e-9
 let trip = vector(32)
 let ratio = vector(32)
+let zsense = vector(32)
+let zreflo = vector(32)
+let shift = vector(32)
+let code = 0
+let own = 0
+let ok = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let bit4 = 0
+let unloaded = 0
+let zs = 0
+let zr = 0
 let dzmax = 0
+let dzcode = 0
 let loadshift = 0
-let zs0 = 0
-let zr0 = 0
-let zs31 = 0
-let zr31 = 0
-let zs16 = 0
-let zr16 = 0
 let reflo16 = 0
 let iref = 0
 let triphys = 0
 let idd = 0
+let treesense = 0
+let treereflo = 0
+let tau = 0
 let tripcold = 0
 let triproom = 0
 let triphot = 0
 
 * CODE SWEEP
-let code = 0
 while const.code < 32
-  let level0 = const.supply * (const.code - 2 * floor(const.code / 2))
-  let level1 = const.supply * (floor(const.code / 2) - 2 * floor(const.code / 4))
-  let level2 = const.supply * (floor(const.code / 4) - 2 * floor(const.code / 8))
-  let level3 = const.supply * (floor(const.code / 8) - 2 * floor(const.code / 16))
-  let level4 = const.supply * floor(const.code / 16)
-  alter vtrim0 dc = $&const.level0
-  alter vtrim1 dc = $&const.level1
-  alter vtrim2 dc = $&const.level2
-  alter vtrim3 dc = $&const.level3
-  alter vtrim4 dc = $&const.level4
+  let const.bit0 = const.code - 2 * floor(const.code / 2)
+  let const.bit1 = floor(const.code / 2) - 2 * floor(const.code / 4)
+  let const.bit2 = floor(const.code / 4) - 2 * floor(const.code / 8)
+  let const.bit3 = floor(const.code / 8) - 2 * floor(const.code / 16)
+  let const.bit4 = floor(const.code / 16)
+  alter etrim0 gain = $&const.bit0
+  alter etrim1 gain = $&const.bit1
+  alter etrim2 gain = $&const.bit2
+  alter etrim3 gain = $&const.bit3
+  alter etrim4 gain = $&const.bit4
+
+  * ratio at 1.62 V
+  alter vvdd dc = 1.62
+  destroy all
+  let const.ok = 0
   op
-  if v(SENSE) < 0.3
+  let const.ok = (v(SENSE) gt 0.3) * (v(SENSE) lt 1) * (v(REFLO) gt 0.3) * (v(REFLO) lt 1)
+  if const.ok eq 0
     echo "error: no operating point at code $&const.code"
     quit 1
   end
   let const.ratio[const.code] = v(SENSE) / v(VDD)
   let const.trip[const.code] = v(REFLO) / const.ratio[const.code]
-  * impedances at the listed codes
-  let listed = (const.code eq 0) + (const.code eq 1) + (const.code eq 8) + (const.code eq 15) + (const.code eq 16) + (const.code eq 17) + (const.code eq 24) + (const.code eq 30) + (const.code eq 31)
-  if listed > 0
-    ac lin 1 1 1
-    let zs = real(v(SENSE))
-    let zr = real(v(REFLO))
-    if abs(zs - zr) > const.dzmax
-      let const.dzmax = abs(zs - zr)
-    end
-    if const.code eq 0
-      let const.zs0 = zs
-      let const.zr0 = zr
-    end
-    if const.code eq 16
-      let const.zs16 = zs
-      let const.zr16 = zr
-    end
-    if const.code eq 31
-      let const.zs31 = zs
-      let const.zr31 = zr
-    end
-    * summer load on both inputs
-    alter izsense dc = -$&const.load
-    alter izreflo dc = -$&const.load
-    op
-    let loaded = v(REFLO) / const.ratio[const.code] + (const.supply - v(SENSE) / const.ratio[const.code])
-    if abs(loaded - const.trip[const.code]) > const.loadshift
-      let const.loadshift = abs(loaded - const.trip[const.code])
-    end
-    alter izsense dc = 0
-    alter izreflo dc = 0
+
+  * impedances at the code's own trip
+  let const.own = const.trip[const.code]
+  alter vvdd dc = $&const.own
+  destroy all
+  let const.ok = 0
+  op
+  let const.ok = abs(v(SENSE) - v(REFLO)) lt 0.1e-3
+  if const.ok eq 0
+    echo "error: SENSE and REFLO differ at the trip of code $&const.code"
+    quit 1
   end
+  let const.unloaded = v(REFLO) / const.ratio[const.code] + (const.own - v(SENSE) / const.ratio[const.code])
+  destroy all
+  let const.ok = 0
+  ac lin 1 1 1
+  let const.ok = (real(v(SENSE)) gt 1e3) * (real(v(REFLO)) gt 1e3)
+  if const.ok eq 0
+    echo "error: no impedance at code $&const.code"
+    quit 1
+  end
+  let const.zsense[const.code] = real(v(SENSE))
+  let const.zreflo[const.code] = real(v(REFLO))
+  if abs(const.zsense[const.code] - const.zreflo[const.code]) gt const.dzmax
+    let const.dzmax = abs(const.zsense[const.code] - const.zreflo[const.code])
+    let const.dzcode = const.code
+  end
+
+  * equal summer currents drawn from both taps
+  alter izsense dc = -$&const.load
+  alter izreflo dc = -$&const.load
+  destroy all
+  let const.ok = 0
+  op
+  let const.ok = (v(SENSE) gt 0.3) * (v(REFLO) gt 0.3)
+  if const.ok eq 0
+    echo "error: no loaded operating point at code $&const.code"
+    quit 1
+  end
+  let const.shift[const.code] = v(REFLO) / const.ratio[const.code] + (const.own - v(SENSE) / const.ratio[const.code]) - const.unloaded
+  if abs(const.shift[const.code]) gt const.loadshift
+    let const.loadshift = abs(const.shift[const.code])
+  end
+  alter izsense dc = 0
+  alter izreflo dc = 0
   let const.code = const.code + 1
 end
 
-* HYSTERESIS AND CURRENTS AT CODE 16
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 1.62
+* CODE 16
+alter etrim0 gain = 0
+alter etrim1 gain = 0
+alter etrim2 gain = 0
+alter etrim3 gain = 0
+alter etrim4 gain = 1
+
+* tree resistance at the lowest trip supply
+* The probe current flows through each selected path into its ladder node.
+alter vvdd dc = 1.55
+destroy all
+let const.ok = 0
+ac lin 1 1 1
+let const.ok = (real(v(SENSE)) gt 1e3) * (real(v(REFLO)) gt 1e3)
+if const.ok eq 0
+  echo "error: no tree resistance"
+  quit 1
+end
+let const.treesense = real(v(SENSE) - v(xdivider.lad16))
+let const.treereflo = real(v(REFLO) - v(xrefdiv.lad16))
+
+* REFLO filter time constant at the trip
+* One pole at 160 kHz, near 1/(2 pi tau), from the phase of REFLO's impedance.
+let const.own = const.trip[16]
+alter vvdd dc = $&const.own
+destroy all
+let const.ok = 0
+ac lin 1 160e3 160e3
+let const.ok = real(v(REFLO)) gt 1e3
+if const.ok eq 0
+  echo "error: no REFLO impedance at 160 kHz"
+  quit 1
+end
+let const.tau = -imag(v(REFLO)) / real(v(REFLO)) / (2 * pi * 160e3)
+
+* reference, hysteresis and supply current
+alter vvdd dc = 1.62
+destroy all
+let const.ok = 0
 op
+let const.ok = (v(REFLO) gt 0.3) * (v(REF) gt 0.8)
+if const.ok eq 0
+  echo "error: no operating point at code 16"
+  quit 1
+end
 let const.reflo16 = v(REFLO)
 let const.iref = (0.9 - v(REF)) / 10e3
 alter rswitch = 1.5e3
+destroy all
+let const.ok = 0
 op
+let const.ok = v(SENSE) gt 0.3
+if const.ok eq 0
+  echo "error: no operating point with the hysteresis switch closed"
+  quit 1
+end
 let const.triphys = v(REFLO) / (v(SENSE) / v(VDD))
 alter rswitch = 1e12
 alter vvdd dc = 1.8
-alter vtrim4 dc = 1.8
+destroy all
+let const.ok = 0
 op
+let const.ok = -i(vvdd) gt 0
+if const.ok eq 0
+  echo "error: no supply current at 1.8 V"
+  quit 1
+end
 let const.idd = -i(vvdd)
 alter vvdd dc = 1.62
-alter vtrim4 dc = 1.62
 
-* TEMPERATURE AT CODE 16
+* temperature
 option temp = -40
+destroy all
+let const.ok = 0
 op
+let const.ok = v(SENSE) gt 0.3
+if const.ok eq 0
+  echo "error: no operating point at -40 C"
+  quit 1
+end
 let const.tripcold = v(REFLO) / (v(SENSE) / v(VDD))
 option temp = 27
+destroy all
+let const.ok = 0
 op
+let const.ok = v(SENSE) gt 0.3
+if const.ok eq 0
+  echo "error: no operating point at 27 C"
+  quit 1
+end
 let const.triproom = v(REFLO) / (v(SENSE) / v(VDD))
 option temp = 125
+destroy all
+let const.ok = 0
 op
+let const.ok = v(SENSE) gt 0.3
+if const.ok eq 0
+  echo "error: no operating point at 125 C"
+  quit 1
+end
 let const.triphot = v(REFLO) / (v(SENSE) / v(VDD))
 
 * FIGURES
 setplot const
-if trip[16] < 1.4 or trip[16] > 1.9 or zs16 <= 0 or zr16 <= 0 or idd <= 0
-  echo "error: code 16 operating point or impedance missing"
-  quit 1
-end
 let k16 = ratio[16]
 let trip16 = trip[16]
 let trip0 = trip[0]
@@ -170,24 +262,31 @@ echo "trip16_v = $&trip16"
 echo "step_mv = $&step"
 echo "trip0_v = $&trip0"
 echo "trip31_v = $&trip31"
+echo "linearity_mv = $&linearity"
 echo "hyst_mv = $&hyst"
-let zsense = zs16 / 1e3
-let zreflo = zr16 / 1e3
-let zsense0 = zs0 / 1e3
-let zreflo0 = zr0 / 1e3
-let zsense31 = zs31 / 1e3
-let zreflo31 = zr31 / 1e3
+let zsense0 = zsense[0] / 1e3
+let zreflo0 = zreflo[0] / 1e3
+let zsense16 = zsense[16] / 1e3
+let zreflo16 = zreflo[16] / 1e3
+let zsense31 = zsense[31] / 1e3
+let zreflo31 = zreflo[31] / 1e3
 let dz = dzmax / 1e3
-echo "zsense_kohm = $&zsense"
-echo "zreflo_kohm = $&zreflo"
 echo "zsense0_kohm = $&zsense0"
 echo "zreflo0_kohm = $&zreflo0"
+echo "zsense16_kohm = $&zsense16"
+echo "zreflo16_kohm = $&zreflo16"
 echo "zsense31_kohm = $&zsense31"
 echo "zreflo31_kohm = $&zreflo31"
 echo "dz_max_kohm = $&dz"
+echo "dz_code = $&dzcode"
+let tree0 = treesense / 1e3
+let tree1 = treereflo / 1e3
+echo "tree_sense_kohm = $&tree0"
+echo "tree_reflo_kohm = $&tree1"
+let tauus = 1e6 * tau
+echo "reflo_tau_us = $&tauus"
 let loadmv = 1e3 * loadshift
 echo "load_shift_mv = $&loadmv"
-echo "linearity_mv = $&linearity"
 let iddua = 1e6 * idd
 let irefua = 1e6 * iref
 echo "idd_ua = $&iddua"
