@@ -164,16 +164,17 @@ cw_cms CMS VSS 2f
 cw_rcopy RCOPY VSS 3f
 .ends
 
-.subckt comparator_detect VDD VSS REFLO PBIAS READY ALIVE BOOST
+.subckt comparator_detect VDD VSS REFLO PBIAS HOLD READY ALIVE BOOST
 
 * MIRROR CHECK
 * One pfet unit of the mirrored replica current against a long nfet on REFLO that takes about
-* half of it. RDS rises once the mirror works, and BOOST holds PBIAS low until then. With REF
-* absent both are off and the leaker keeps RDS low.
+* half of it. RDS rises once the mirror works, and BOOST holds PBIAS low until then. HOLD
+* clears RDS on the way up. With REF absent both are off and the leaker keeps RDS low.
 xrdsource RDS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdref1 RDS REFLO RD1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ about half a pfet unit on REFLO
 xrdref2 RD1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xrdleak RDS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state leakage only
+xrdhold RDS HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears RDS, which the rising VDD lifts through the pfet well
 xbstp BOOST RDS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so BOOST falls once RDS passes a low threshold
 xbstn BOOST RDS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -274,7 +275,7 @@ cw_okb OKB VSS 2f
 xreplica VDD VSS INN PBIAS comparator_replica
 xfront VDD VSS INP INN VCMP PBIAS OKB AP AN P N comparator_front
 xcmfb VDD VSS AP AN PBIAS VCMP PRE PREB comparator_cmfb
-xdetect VDD VSS INN PBIAS READY ALIVE BOOST comparator_detect
+xdetect VDD VSS INN PBIAS HOLD READY ALIVE BOOST comparator_detect
 xlatch VDD VSS P N READY ALIVE HOLD OK OKB PRE PREB comparator_latch
 
 * BIAS START-UP

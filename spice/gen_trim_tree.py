@@ -13,9 +13,10 @@ LADDER = 32
 SHUNT = 8
 
 # TREE DEVICES
-# At ss_cold and a 1.55 V trip the pfets are off and each nfet passes 0.67 V with
-# about 0.9 V of gate drive. Short nfets are slowed there by their raised threshold,
-# so the channel is 0.5 um long.
+# The tree passes 0.67 V, where a pfet with its gate at VSS is off at every corner, so
+# the tree is nfets alone. Pfets would only couple every VDD step into the taps through
+# their wells. At ss_cold and a 1.55 V trip each nfet has about 0.9 V of gate drive, and
+# short nfets are slowed there by their raised threshold, so the channel is 0.5 um long.
 PASS_WIDTH = 6
 PASS_LENGTH = 0.5
 
@@ -72,16 +73,11 @@ def ladder(shunt):
     return lines
 
 
-def transmission_gate(name, a, y, bit, value):
+def pass_gate(name, a, y, bit, value):
     """Passes a to y when TRIM<bit> equals value."""
-    true_rail, false_rail = f"TRIM{bit}", f"trim{bit}_b"
-    on_nfet, on_pfet = (true_rail, false_rail) if value else (false_rail, true_rail)
-    return [
-        mos(f"{name}n", a, on_nfet, y, "VSS", "nfet", PASS_WIDTH, PASS_LENGTH,
-            "passes 0.67 V, under 4 kOhm at ss_cold and 1.55 V"),
-        mos(f"{name}p", a, on_pfet, y, "VDD", "pfet", PASS_WIDTH, PASS_LENGTH,
-            "as wide as the nfet, so junction leakage cancels hot"),
-    ]
+    gate = f"TRIM{bit}" if value else f"trim{bit}_b"
+    return [mos(f"{name}n", a, gate, y, "VSS", "nfet", PASS_WIDTH, PASS_LENGTH,
+                "passes 0.67 V, under 4 kOhm at ss_cold and 1.55 V")]
 
 
 def selector(output):
@@ -102,7 +98,7 @@ def selector(output):
         for pair in range(len(inputs) // 2):
             y = output if len(inputs) == 2 else f"sel{level}_{pair}"
             for value in (0, 1):
-                lines.extend(transmission_gate(f"pass{level}_{2 * pair + value}",
+                lines.extend(pass_gate(f"pass{level}_{2 * pair + value}",
                                                inputs[2 * pair + value], y, bit, value))
             outputs.append(y)
         inputs = outputs
