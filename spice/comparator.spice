@@ -147,14 +147,14 @@ xcmrdiodep PRD PRD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 xcmsource VCMP PRD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HOLDING CAPACITOR
-xhold VSS VCMP VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ accumulation, about 3.4 pF, the dominant pole
+xhold VSS VCMP VSS VSS sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ accumulation, about 2.2 pF, the dominant pole
 
 * PRECHARGE
 * A diode-connected copy of the replica at about the same current density and eight times
 * the current brings VCMP to REFLO's level in well under a microsecond without loading
 * REFLO. It draws current only while PRE is high.
 xpcsw PCS PREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off outside the precharge
-xpcsource RCOPY PBIAS PCS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 63 to 80 pfet units, short to stay small
+xpcsource RCOPY PBIAS PCS VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 63 to 80 pfet units, short to stay small
 xpcdiode RCOPY RCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight replicas
 xpcn RCOPY PRE VCMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp RCOPY PREB VCMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -167,12 +167,12 @@ cw_rcopy RCOPY VSS 3f
 .subckt comparator_detect VDD VSS REFLO PBIAS HOLD READY ALIVE BOOST
 
 * MIRROR CHECK
-* One pfet unit of the mirrored replica current against a long nfet on REFLO that takes about
-* half of it. RDS rises once the mirror works, and BOOST holds PBIAS low until then. HOLD
+* One pfet unit of the mirrored replica current against a small nfet stack on REFLO that
+* takes about half of it. RDS rises once the mirror works, and BOOST holds PBIAS low until then. HOLD
 * clears RDS on the way up. With REF absent both are off and the leaker keeps RDS low.
 xrdsource RDS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdref1 RDS REFLO RD1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ about half a pfet unit on REFLO
-xrdref2 RD1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xrdref1 RDS REFLO RD1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about half a pfet unit, small gates to keep REFLO light
+xrdref2 RD1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdleak RDS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state leakage only
 xrdhold RDS HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears RDS, which the rising VDD lifts through the pfet well
 xbstp BOOST RDS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so BOOST falls once RDS passes a low threshold
@@ -184,9 +184,9 @@ xbstn BOOST RDS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xrtsource RTS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrtswitch RDT BOOST RTS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrtreset RDT BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrtref1 RDT REFLO RT1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as xrdref1
-xrtref2 RT1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xrdcap RDT VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 63 fF, about 1.4 us at tt
+xrtref1 RDT REFLO RT1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xrdref1
+xrtref2 RT1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdcap RDT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, about 2 us at tt and 5 us at ss_cold, as long as REFLO takes to settle
 xrdi1p RDB RDT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, RDT moves slowly
 xrdi1n RDB RDT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdi2p READY RDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
