@@ -29,7 +29,7 @@ izreflo 0 REFLO dc 0 ac 1
 xdivider VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYS SENSE divider
 xrefdiv REF VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 REFLO refdiv
 
-.save v(SENSE) v(REFLO) v(REF) v(VDD) i(vvdd) v(xdivider.lad16) v(xrefdiv.lad16)
+.save v(SENSE) v(REFLO) v(REF) v(VDD) i(vvdd) v(xdivider.lad32) v(xrefdiv.lad32)
 
 .control
 set num_threads=1
@@ -61,6 +61,7 @@ let idd = 0
 let treesense = 0
 let treereflo = 0
 let tau = 0
+let tausense = 0
 let tripcold = 0
 let triproom = 0
 let triphot = 0
@@ -138,16 +139,17 @@ while const.code < 32
   let const.code = const.code + 1
 end
 
-* CODE 16
+* LOWEST TRIP
+* At code 0 the trip supply is lowest, and both trees pass the same level with the
+* least gate drive. The probe current flows through each selected path into its
+* ladder node.
 alter etrim0 gain = 0
 alter etrim1 gain = 0
 alter etrim2 gain = 0
 alter etrim3 gain = 0
-alter etrim4 gain = 1
-
-* tree resistance at the lowest trip supply
-* The probe current flows through each selected path into its ladder node.
-alter vvdd dc = 1.55
+alter etrim4 gain = 0
+let const.own = const.trip[0]
+alter vvdd dc = $&const.own
 destroy all
 let const.ok = 0
 ac lin 1 1 1
@@ -156,22 +158,27 @@ if const.ok eq 0
   echo "error: no tree resistance"
   quit 1
 end
-let const.treesense = real(v(SENSE) - v(xdivider.lad16))
-let const.treereflo = real(v(REFLO) - v(xrefdiv.lad16))
+let const.treesense = real(v(SENSE) - v(xdivider.lad32))
+let const.treereflo = real(v(REFLO) - v(xrefdiv.lad32))
 
-* REFLO filter time constant at the trip
-* One pole at 160 kHz, near 1/(2 pi tau), from the phase of REFLO's impedance.
+* CODE 16
+alter etrim4 gain = 1
+
+* time constants at the trip
+* One pole at 160 kHz, from the phase of each node's impedance. SENSE is loaded
+* by the string's poly capacitance, the speed-up capacitor, the tree and the wiring.
 let const.own = const.trip[16]
 alter vvdd dc = $&const.own
 destroy all
 let const.ok = 0
 ac lin 1 160e3 160e3
-let const.ok = real(v(REFLO)) gt 1e3
+let const.ok = (real(v(SENSE)) gt 1e3) * (real(v(REFLO)) gt 1e3)
 if const.ok eq 0
-  echo "error: no REFLO impedance at 160 kHz"
+  echo "error: no impedance at 160 kHz"
   quit 1
 end
 let const.tau = -imag(v(REFLO)) / real(v(REFLO)) / (2 * pi * 160e3)
+let const.tausense = -imag(v(SENSE)) / real(v(SENSE)) / (2 * pi * 160e3)
 
 * reference, hysteresis and supply current
 alter vvdd dc = 1.62
@@ -284,7 +291,9 @@ let tree1 = treereflo / 1e3
 echo "tree_sense_kohm = $&tree0"
 echo "tree_reflo_kohm = $&tree1"
 let tauus = 1e6 * tau
+let tausenseus = 1e6 * tausense
 echo "reflo_tau_us = $&tauus"
+echo "sense_tau_us = $&tausenseus"
 let loadmv = 1e3 * loadshift
 echo "load_shift_mv = $&loadmv"
 let iddua = 1e6 * idd

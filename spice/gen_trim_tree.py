@@ -14,10 +14,11 @@ SHUNT = 8
 
 # TREE DEVICES
 # At ss_cold and a 1.55 V trip the pfets are off and each nfet passes 0.67 V with
-# about 0.9 V of gate drive. Short nfets are slowed there by their raised threshold,
-# so the channel is 0.5 um long.
-PASS_WIDTH = 6
-PASS_LENGTH = 0.5
+# about 0.9 V of gate drive, where a 0.15 um channel has a raised threshold. Half
+# the nfets of every level have their gates on VDD, and their gate area couples VDD
+# steps into both taps, so the devices are no larger than the tree resistance needs.
+PASS_WIDTH = 4
+PASS_LENGTH = 0.3
 
 # STRING LENGTHS IN UNITS, AS (SERIES UNITS, PARALLEL GROUPS)
 # A group of m units in parallel adds 1/m of a unit.
@@ -78,7 +79,7 @@ def transmission_gate(name, a, y, bit, value):
     on_nfet, on_pfet = (true_rail, false_rail) if value else (false_rail, true_rail)
     return [
         mos(f"{name}n", a, on_nfet, y, "VSS", "nfet", PASS_WIDTH, PASS_LENGTH,
-            "passes 0.67 V, under 4 kOhm at ss_cold and 1.55 V"),
+            "passes 0.67 V, about 7 kOhm at ss_cold and 1.55 V"),
         mos(f"{name}p", a, on_pfet, y, "VDD", "pfet", PASS_WIDTH, PASS_LENGTH,
             "as wide as the nfet, so junction leakage cancels hot"),
     ]
