@@ -14,11 +14,13 @@ SHUNT = 8
 
 # TREE DEVICES
 # The tree passes 0.67 V, where a pfet with its gate at VSS is off at every corner, so
-# the tree is nfets alone. Pfets would only couple every VDD step into the taps through
-# their wells. At ss_cold and a 1.55 V trip each nfet has about 0.9 V of gate drive, and
-# short nfets are slowed there by their raised threshold, so the channel is 0.5 um long.
-PASS_WIDTH = 6
-PASS_LENGTH = 0.5
+# the tree is nfets alone, and no pfet well couples VDD steps into the taps. At ss_cold
+# and a 1.55 V trip each nfet has about 0.9 V of gate drive, where a 0.15 um channel has
+# a raised threshold. Half the nfets of every level have their gates on VDD, and their
+# gate area couples VDD steps into both taps, so the devices are no larger than the
+# tree resistance needs.
+PASS_WIDTH = 4
+PASS_LENGTH = 0.3
 
 # STRING LENGTHS IN UNITS, AS (SERIES UNITS, PARALLEL GROUPS)
 # A group of m units in parallel adds 1/m of a unit.
@@ -77,7 +79,7 @@ def pass_gate(name, a, y, bit, value):
     """Passes a to y when TRIM<bit> equals value."""
     gate = f"TRIM{bit}" if value else f"trim{bit}_b"
     return [mos(f"{name}n", a, gate, y, "VSS", "nfet", PASS_WIDTH, PASS_LENGTH,
-                "passes 0.67 V, under 4 kOhm at ss_cold and 1.55 V")]
+                "passes 0.67 V, about 7 kOhm at ss_cold and 1.55 V")]
 
 
 def selector(output):
