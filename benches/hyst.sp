@@ -18,6 +18,28 @@ bhalf half 0 v=v(vdd)/2
 .control
 set num_threads=1
 tran 10n 830u 0 100n
+
+* OK EDGES ON EACH SLOPE
+* Each change of OK's side of VDD/2 between stored time points is one edge, counted at the
+* later point. The rising slope runs from 30 to 430 us, the falling one to 830 us.
+let above = v(xdut.ok) gt v(half)
+let points = length(above)
+let change = abs(above[1,points-1] - above[0,points-2])
+let later = time[1,points-1]
+let onrise = change * (later gt 30e-6) * (later le 430e-6)
+let onfall = change * (later gt 430e-6)
+let edgesrising = floor(mean(onrise) * length(onrise) + 0.5)
+let edgesfalling = floor(mean(onfall) * length(onfall) + 0.5)
+if edgesrising + edgesfalling lt 1
+  echo "error: OK never crossed VDD/2 on the triangle"
+  quit 1
+end
+let edges = max(edgesrising, edgesfalling)
+echo "edges_rising = $&edgesrising"
+echo "edges_falling = $&edgesfalling"
+echo "edges = $&edges"
+
+* TRIPS
 let trise = -1
 let tfall = -1
 meas tran trise when v(xdut.ok)=v(half) rise=1 from=30u

@@ -48,6 +48,10 @@ meas tran rising find v(vdd) at=$&trise
 let tend = rising / 1.8 * 100e-6
 let nrstmax = -1
 meas tran nrstmax max v(nrst) from=55.556u to=$&tend
+if nrstmax lt -0.5
+  echo "error: no NRST maximum in the window"
+  quit 1
+end
 let vho = tho / 100e-6 * 1.8
 echo "rising_trip_v = $&rising"
 echo "v_ho_v = $&vho"
