@@ -29,6 +29,8 @@ def supply():
 CONTROL = f"""tran 5n {STOP_US}u 0 5n
 let tlow = -1
 let delay = -1
+let pdelay = -1
+let okdelay = -1
 meas tran dipmin min v(nrst) from={DIP_US - 0.5}u to={STEP_US - 0.1}u
 meas tran nrststep find v(nrst) at={STEP_US}u
 meas tran nrstafter min v(nrst) from={STEP_US}u to={STOP_US}u
@@ -38,8 +40,31 @@ if nrststep gt 0.775
     let delay = (tlow - {STEP_US}e-6) * 1e6
   end
 end
+
+* P AND OK AFTER THE STEP
+* Each crossing is searched only where it exists, because a search that finds nothing is an
+* ngspice error. Below 0.775 V after the step means below VDD/2.
+meas tran halfstep find v(half) at={STEP_US}u
+meas tran pstep find v(xdut.xcomparator.p) at={STEP_US}u
+meas tran pafter min v(xdut.xcomparator.p) from={STEP_US}u to={STOP_US}u
+if pstep gt halfstep
+  if pafter lt 0.775
+    meas tran tplow when v(xdut.xcomparator.p)=v(half) fall=1 from={STEP_US}u
+    let pdelay = (tplow - {STEP_US}e-6) * 1e6
+  end
+end
+meas tran okstep find v(xdut.ok) at={STEP_US}u
+meas tran okafter min v(xdut.ok) from={STEP_US}u to={STOP_US}u
+if okstep gt halfstep
+  if okafter lt 0.775
+    meas tran toklow when v(xdut.ok)=v(half) fall=1 from={STEP_US}u
+    let okdelay = (toklow - {STEP_US}e-6) * 1e6
+  end
+end
 echo "dip_nrst_min_v = $&dipmin"
 echo "delay_us = $&delay"
+echo "p_delay_us = $&pdelay"
+echo "ok_delay_us = $&okdelay"
 """
 
 
@@ -50,8 +75,10 @@ def main():
         code, _, _ = production_trim(folder)
         print(f"code = {code}")
         deck = macro_deck("response to a dip and a step", supply(), code, temp, CONTROL,
-                          ".save v(vdd) v(nrst)")
-        figures = run_deck(deck, folder, "response", ["dip_nrst_min_v", "delay_us"])
+                          "bhalf half 0 v=v(vdd)/2\n"
+                          ".save v(vdd) v(nrst) v(half) v(xdut.ok) v(xdut.xcomparator.p)")
+        figures = run_deck(deck, folder, "response",
+                           ["dip_nrst_min_v", "delay_us", "p_delay_us", "ok_delay_us"])
     except (SimulationFailed, trim.TrimRefused) as failure:
         print(f"response testbench failed: {failure}", file=sys.stderr)
         return 1
@@ -63,6 +90,12 @@ def main():
               file=sys.stderr)
     else:
         print(f"delay_us = {figures['delay_us']:.4f}")
+    for name, node in (("p_delay_us", "P"), ("ok_delay_us", "OK")):
+        if figures[name] < 0:
+            print(f"{node} was not high at the step or did not fall after it, so no {name} is "
+                  "printed", file=sys.stderr)
+        else:
+            print(f"{name} = {figures[name]:.4f}")
     return 0
 
 
