@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/shovane.sim.function/spec/function/tt
 
-.PHONY: sim blocks test pytest signoff lock clean
+.PHONY: sim blocks crossings test pytest signoff lock clean
 
 sim:
 	signoff sim signoff/shovane.toml function --corner tt
@@ -12,6 +12,9 @@ sim:
 blocks:
 	signoff sim benches/blocks.toml divider_tb comparator_tb deglitch_tb holdoff_tb --corner tt -j $(JOBS)
 
+crossings:
+	$(PYTHON) benches/crossings.py
+
 test: pytest signoff
 
 pytest:
@@ -19,7 +22,9 @@ pytest:
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
+		start=$$(date +%s); \
 		signoff run -j $(JOBS) $$config || status=1; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 lock:
