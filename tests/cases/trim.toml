@@ -1,12 +1,13 @@
-# Divider with a known answer. The tap ratio is k(code) = k_zero - k_step * code and
-# the falling trip is reflo / k. Code 11 gives 1.6198 V, and codes 10 and 12 miss
+# Divider with a known answer, with REFLO at 0.75 of REF and a part whose divider
+# sits three codes off centre. The tap ratio is k(code) = k_zero - k_step * code and
+# the falling trip is reflo / k. Code 13 gives 1.6200 V, and codes 12 and 14 miss
 # 1.620 V by about 5 mV.
 [divider]
-reflo_v = 0.4478
-k_zero = 0.28614
-k_step = 0.000880
+reflo_v = 0.6720
+k_zero = 0.43150
+k_step = 0.001284
 codes = [8, 24]
-expected_code = 11
+expected_code = 13
 
 # Readings that give a code
 [[accepted]]
