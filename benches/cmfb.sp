@@ -15,13 +15,13 @@ cinn inn 0 2p
 * capacitor injects the test signal. A second front loads the cmfb output with the summer
 * that it drives in the closed loop.
 xreplica vdd 0 inn pbias comparator_replica
-xfront vdd 0 inp inn vcmpin pbias 0 ap an p n comparator_front
+xfront vdd 0 vdd inp inn vcmpin pbias 0 ap an p n comparator_front
 xcmfb vdd 0 ap an pbias vcmp 0 vdd comparator_cmfb
 lbreak vcmp vcmpin 1e9
 cinject vcmpin inject 1
 vinject inject 0 dc 0 ac 1
 
-xload vdd 0 inpl innl vcmp pbias 0 apl anl pl nl comparator_front
+xload vdd 0 vdd inpl innl vcmp pbias 0 apl anl pl nl comparator_front
 vinpl inplsrc 0 0.672
 vinnl innlsrc 0 0.672
 rinpl inplsrc inpl 400k

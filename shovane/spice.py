@@ -100,9 +100,11 @@ COARSE_RATE_V_PER_US = 0.005
 COARSE_TOP_V = 1.75
 COARSE_BOTTOM_V = 1.45
 FINE_RATE_V_PER_US = 0.00025
-FINE_ABOVE_V = 0.008
+FINE_ABOVE_V = 0.015
 FINE_BELOW_V = 0.004
 SETTLE_US = 25.0
+APPROACH_V_PER_US = 0.02
+HOLD_US = 5.0
 
 
 def _trip_control(start_us, stop_us, step_ns):
@@ -137,9 +139,13 @@ echo "vcmp = $&vcmp"
 def _ramp(folder, name, code, temp, top, bottom, rate):
     """Falling trip on one ramp from top to bottom, or None if OK did not fall on it."""
     half = "bhalf half 0 v=v(vdd)/2\n.save v(vdd) v(half) v(xdut.ok) v(xdut.vcmp)"
-    start = SETTLE_US + 5.0
+    # A fall of 100 mV/us that ends a few mV above the trip pulls SUMP and SUMN down
+    # together and can reset the latch before the ramp starts, so the supply comes down
+    # to the top of the ramp at 20 mV/us.
+    arrive = SETTLE_US + (1.80 - top) / APPROACH_V_PER_US
+    start = arrive + HOLD_US
     stop = start + (top - bottom) / rate
-    supply = [(0, 0), (10e-6, 1.80), (SETTLE_US * 1e-6, 1.80), ((SETTLE_US + 2) * 1e-6, top),
+    supply = [(0, 0), (10e-6, 1.80), (SETTLE_US * 1e-6, 1.80), (arrive * 1e-6, top),
               (start * 1e-6, top), (stop * 1e-6, bottom)]
     deck = macro_deck(f"{name} falling trip", supply, code, temp, _trip_control(start, stop, 100),
                       half)

@@ -16,22 +16,23 @@ xrepload8 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd
 cw_pbias PBIAS VSS 5f
 .ends
 
-.subckt comparator_front VDD VSS INP INN VCMPIN PBIAS OKB AP AN P N
+.subckt comparator_front VDD VSS VGATE INP INN VCMPIN PBIAS OKB AP AN P N
 
 * SUMMER
-* Each arm is three nfets of l=16 in series, about 2 MOhm near the trip supply.
-xsump1a INP VDD SP1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arm from SENSE
-xsump1b SP1 VDD SP2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsump1c SP2 VDD SUMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsump2a SUMP VDD SP3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal weight from VCMP
-xsump2b SP3 VDD SP4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsump2c SP4 VDD VCMPIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsumn1a INN VDD SN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xsump1a
-xsumn1b SN1 VDD SN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsumn1c SN2 VDD SUMN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsumn2a SUMN VDD SN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xsump2a
-xsumn2b SN3 VDD SN4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsumn2c SN4 VDD VCMPIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each arm is three nfets of l=16 in series, about 2 MOhm near the trip supply. Their
+* gates are on VGATE, a low-passed copy of VDD.
+xsump1a INP VGATE SP1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arm from SENSE
+xsump1b SP1 VGATE SP2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsump1c SP2 VGATE SUMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsump2a SUMP VGATE SP3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal weight from VCMP
+xsump2b SP3 VGATE SP4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsump2c SP4 VGATE VCMPIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsumn1a INN VGATE SN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xsump1a
+xsumn1b SN1 VGATE SN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsumn1c SN2 VGATE SUMN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsumn2a SUMN VGATE SN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xsump2a
+xsumn2b SN3 VGATE SN4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsumn2c SN4 VGATE VCMPIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FIRST GATES
 * Current-starved inverters whose load is seven source units on PBIAS and one diode unit, so
@@ -272,8 +273,30 @@ cw_okb OKB VSS 2f
 .ends
 
 .subckt comparator VDD VSS INP INN HOLD RESET HYS OK VCMP
-xreplica VDD VSS INN PBIAS comparator_replica
-xfront VDD VSS INP INN VCMP PBIAS OKB AP AN P N comparator_front
+xreplica VDD VSS REPGATE PBIAS comparator_replica
+
+* REPLICA GATE FILTER
+* Two summer arms in parallel give the replica's gate the same delay from REFLO as SUMN
+* has. A fast VDD fall kicks REFLO down by 10 to 20 mV through the trim trees' gates, and
+* a threshold that recovers ahead of SUMP and SUMN reads both buffers low. No DC current
+* flows, so the gate sits at REFLO.
+xrepfa1 INN VGATE RF1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsumn1a
+xrepfa2 RF1 VGATE RF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepfa3 RF2 VGATE REPGATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepfb1 INN VGATE RF3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second arm in parallel
+xrepfb2 RF3 VGATE RF4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrepfb3 RF4 VGATE REPGATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfront VDD VSS VGATE INP INN VCMP PBIAS OKB AP AN P N comparator_front
+
+* SUMMER GATE FILTER
+* The summer's channels couple to their gates, so a fast VDD fall pulls SUMP and SUMN
+* down together, which reads as P low and resets the latch with VDD still above the trip.
+* The gates follow VDD through a low-pass of a few us instead, and are tied to VDD while
+* PRE is high, so the summer conducts from the start of a power-up. Summer-alive keeps
+* its replica on VDD itself, so it still sees a fast fall at once.
+xrgate VDD VGATE VSS sky130_fd_pr__res_high_po w=0.35 l=1077 $ 1 MOhm
+xcgate VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, tau near 3 us with the summer gates
+xgatesw VGATE PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass during the precharge
 xcmfb VDD VSS AP AN PBIAS VCMP PRE PREB comparator_cmfb
 xdetect VDD VSS INN PBIAS HOLD READY ALIVE BOOST comparator_detect
 xlatch VDD VSS P N READY ALIVE HOLD OK OKB PRE PREB comparator_latch
@@ -287,6 +310,7 @@ xboost PBIAS BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.121
 * HYSTERESIS SWITCH
 xhys HYS RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 1.4 kOhm at ss_cold, 1.5 V
 
+cw_vgate VGATE VSS 5f
 cw_inp INP VSS 3f
 cw_inn INN VSS 3f
 .ends

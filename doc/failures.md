@@ -55,3 +55,39 @@ At ss_cold the replica carries about 10 nA and the pump about 0.1 nA. In the who
 ## Debug runs disagreed with the sign-off runs
 
 A deck copied out of a run folder and run with plain `ngspice` gave 39 mV of hysteresis where the sign-off run of the same deck gave -75 mV. The sign-off runs read the kit's ngspice start-up file, which sets HSPICE compatibility (`ngbehavior=hsa`). A copy of that file as `.spiceinit` in the debug folder reproduces the sign-off figures.
+
+## Replica starved at ss_cold with REFLO at half of REF
+
+With REFLO at 0.45 V the replica nfet sat 0.17 V under its threshold at ss and -40 °C and carried 34 nA against 7.7 µA at ff and 125 °C. Every bias, pump and loop current was a copy of it, so no common-mode loop held its phase margin over the spread, and the response, reset hold, start-up and function rows failed at ss_cold. REFLO was raised to 0.75 of REF (0.672 V) and the replica rebuilt as a long w=3 l=10 device. The `bias` testbench now prints a replica current of 0.31, 0.72 and 1.22 µA at ss_cold, tt and ff_hot.
+
+## pfet current per micron changes with width
+
+The first cut of the new first gates split a w=16 load into a w=15 source and a w=1 diode, meant to carry 1/16 of the current. At the operating point the w=1 pfet carried 3.3 times the current per micron of the w=15 one at tt and 6.7 times at ss_cold (single-device operating points at PBIAS), so the diode took 18% of the current and every ratio built on it was off. Every ratio in the comparator is now a count of identical units, a pfet of w=4 l=4 and an nfet of w=1 l=4.
+
+## Bias slow to settle after a fast power-up
+
+The gates of about thirty pfet units hang on PBIAS, and a 1 µs power-up leaves PBIAS near VDD. The replica alone took over 10 µs to pull it down at ss_cold, so VCMP and READY followed late. A start-up pull-down (BOOST) now holds PBIAS low until a mirrored unit shows the mirror working.
+
+## Start-up pull-down never engaged
+
+The mirror check node RDS is the drain of a pfet whose well is on VDD, and a fast power-up lifted it past the BOOST inverter's threshold before any current flowed, so BOOST stayed low. HOLD now clears RDS while VDD is low.
+
+## Bias-ready rose with the end of the boost
+
+READY first read the same node as BOOST. While PBIAS was pulled low the mirrored unit charged the node through both thresholds within a few ns, so the VCMP precharge had no time at the right bias. READY now comes from a second node, RDT, which charges from a unit copy only after BOOST has ended, on 0.13 pF.
+
+## Bias-ready pull-down as strong as the unit it judges
+
+A two-nfet stack of w=0.42 l=4 on REFLO, meant to take half of a pfet unit, took 1.05 units at tt (operating point of the stack against one unit at PBIAS), and READY never rose. The stack is now of l=8, which takes 0.46 to 0.63 of a unit over the corners.
+
+## REFLO kicked by a fast power-up
+
+A 1 µs power-up coupled VDD into REFLO through the pfet wells of the trim tree and through the channels of the summer nfets, whose gates are on VDD. With the 2 pF filter capacitor REFLO then took several microseconds to settle, and VCMP, which follows it, settled in 7.2 µs at tt in the `startup` testbench. The trees are now nfets alone (a pfet with its gate at VSS is off at 0.67 V on every corner) and the capacitor is 0.5 pF.
+
+## VCMP precharged below its final value
+
+The precharge copy of the replica (w=16 l=0.5 source into eight replica widths) left VCMP about 20 mV under REFLO at ss_cold, and the loop's upward slew is only a quarter of a diode current into the holding capacitor, so VCMP took 10 µs to arrive. The source is now w=32 l=0.5, which puts VCMP a little above REFLO, because the loop pulls down far faster than it pulls up. The holding capacitor went from 3.4 to 2.2 pF, which left the phase margin above 60° at every corner.
+
+## Set waited for a weak common-mode loop
+
+At VDD = 1.98 V the summer's resistance is low and the common-mode loop has only about 1 to 9 dB of DC gain, so VSUMN stayed near the threshold after VSUMP had crossed it, and a set, which needs N low, came several mV past the balance (a crossing width of up to 13 mV at the comparator's inputs in the `offset` testbench). Doubling the loop gain cut the phase margin to 47° and was reverted. N now reads high only at one and a half diode currents, so a set waits for N only on a real common-mode error, and the width fell to about 5 mV.
