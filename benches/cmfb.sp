@@ -8,7 +8,7 @@ vinn innsrc 0 0.672
 vinp inpsrc 0 0.672
 rinp inpsrc inp 400k
 rinn innsrc inn 400k
-cinn inn 0 2p
+cinn inn 0 0.5p
 
 * LOOP BROKEN AT VCMP
 * The inductor closes the loop for the operating point and opens it for .ac, where the
@@ -26,7 +26,7 @@ vinpl inplsrc 0 0.672
 vinnl innlsrc 0 0.672
 rinpl inplsrc inpl 400k
 rinnl innlsrc innl 400k
-cinnl innl 0 2p
+cinnl innl 0 0.5p
 
 * CLOSED-LOOP REFERENCE
 * The whole cell, fed alike, gives the operating point that the broken loop must rest at.
@@ -35,7 +35,7 @@ vinpr inprsrc 0 0.672
 vinnr innrsrc 0 0.672
 rinpr inprsrc inpr 400k
 rinnr innrsrc innr 400k
-cinnr innr 0 2p
+cinnr innr 0 0.5p
 rhysr vdd hysr 100k
 
 * The broken loop has more than one operating point, so it is started where the closed

@@ -1,12 +1,12 @@
 comparator block testbench, decision delay at 10 mV overdrive
 
-vsup vdd 0 {1.62 + 0}
+vsup vdd 0 {vdd}
 vinn innsrc 0 0.672
 vinp inpsrc 0 pwl(0 0.662 6u 0.662 6.01u 0.682 12u 0.682 12.01u 0.662)
 rinp inpsrc inp 400k
 rinn innsrc inn 400k
-cinn inn 0 2p
-vhold hold 0 pwl(0 {1.62 + 0} 2u {1.62 + 0} 2.01u 0)
+cinn inn 0 0.5p
+vhold hold 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vreset reset 0 0
 rhys vdd hys 100k
 xdut vdd 0 inp inn hold reset hys ok vcmp comparator

@@ -7,7 +7,7 @@ vinn innsrc 0 0.672
 vinp inpsrc 0 pwl(0 0.632 5u 0.632 165u 0.712 170u 0.712 330u 0.632)
 rinp inpsrc inp 400k
 rinn innsrc inn 400k
-cinn inn 0 2p
+cinn inn 0 0.5p
 vhold hold 0 pwl(0 {1.62 + 0} 2u {1.62 + 0} 2.01u 0)
 vreset reset 0 0
 rhys vdd hys 100k

@@ -73,7 +73,9 @@ xnbdiode8 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 * SECOND GATES
 * Two copies of the diode against eight nfet units flip exactly where the diode carries its
 * balance current. One more unit on P while OKB is high raises the set point by an eighth,
-* a few mV at VDD, which holds OK until RESET closes the hysteresis switch. N has twelve
+* a few mV at VDD, which holds OK until RESET closes the hysteresis switch. The switch
+* sits between P and the unit, because on the source side its gate kicked the unit's source
+* and the surge pulled P back across the latch threshold, so OK toggled. N has twelve
 * units, so a set waits for N only while the common mode is well above the balance.
 xcopyp1 P AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopyp2 P AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,8 +87,8 @@ xsinkp5 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xsinkp6 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp7 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp8 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhystp P NBIAS PH VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhystsw PH OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhystp PH NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, switched on its drain side
+xhystsw P OKB PH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcopyn1 N AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xcopyp
 xcopyn2 N AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkn1 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twelve units, N reads high only at one and a half diode currents

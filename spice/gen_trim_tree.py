@@ -25,8 +25,8 @@ PASS_LENGTH = 0.3
 # STRING LENGTHS IN UNITS, AS (SERIES UNITS, PARALLEL GROUPS)
 # A group of m units in parallel adds 1/m of a unit.
 DIVIDER_UPPER = (88, ())
-DIVIDER_LOWER = (59, (8,))
-DIVIDER_HYSTERESIS = (2, (3,))
+DIVIDER_LOWER = (59, (2, 8))
+DIVIDER_HYSTERESIS = (1, (2, 3))
 REFDIV_UPPER = (45, (5,))
 REFDIV_LOWER = (135, (2, 10))
 REFDIV_TOP_ARM = (4, (2,))
@@ -123,7 +123,7 @@ def divider():
     lines.append("")
     lines.append(f"* hysteresis segment, {units(DIVIDER_HYSTERESIS):.3g} units")
     lines += chain("hysteresis", "HYS", "VSS", DIVIDER_HYSTERESIS,
-                   "unit, shorted it raises the trip by 33 mV")
+                   "unit, shorted it raises the trip by 26 mV, the comparator adds 9 to 17 mV")
     lines.append("")
     lines += selector("SENSE")
     lines.append(END)
