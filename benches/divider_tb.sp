@@ -43,6 +43,7 @@ let shift = vector(32)
 let code = 0
 let own = 0
 let ok = 0
+let gap = 0
 let bit0 = 0
 let bit1 = 0
 let bit2 = 0
@@ -93,14 +94,21 @@ while const.code < 32
   let const.trip[const.code] = v(REFLO) / const.ratio[const.code]
 
   * impedances at the code's own trip
+  * Junction leakage at 125 C adds a part to SENSE that does not scale with VDD, so the
+  * trip found from the ratio at 1.62 V is corrected once from the gap left there.
   let const.own = const.trip[const.code]
+  alter vvdd dc = $&const.own
+  destroy all
+  op
+  let const.own = const.own - (v(SENSE) - v(REFLO)) / const.ratio[const.code]
   alter vvdd dc = $&const.own
   destroy all
   let const.ok = 0
   op
-  let const.ok = abs(v(SENSE) - v(REFLO)) lt 0.1e-3
+  let const.gap = 1e3 * (v(SENSE) - v(REFLO))
+  let const.ok = abs(const.gap) lt 0.1
   if const.ok eq 0
-    echo "error: SENSE and REFLO differ at the trip of code $&const.code"
+    echo "error: SENSE and REFLO differ by $&const.gap mV at the trip of code $&const.code"
     quit 1
   end
   let const.unloaded = v(REFLO) / const.ratio[const.code] + (const.own - v(SENSE) / const.ratio[const.code])
