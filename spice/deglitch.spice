@@ -1,7 +1,7 @@
 .subckt deglitch VDD VSS OK HOLD RESET NRST
 
 * RC LOW-PASS
-xrfilt OK FILT VSS sky130_fd_pr__res_high_po w=0.35 l=505 $ 0.47 MOhm, tau 1.0 us at tt with xcfilt
+xrfilt OK FILT VSS sky130_fd_pr__res_high_po w=0.35 l=565 $ 0.52 MOhm, tau 1.1 us at tt with xcfilt, so ss with low passives still rejects 0.74 us
 xcfilt FILT VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF
 cw_ok OK VSS 3f
 cw_filt FILT VSS 3f

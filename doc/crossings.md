@@ -11,7 +11,7 @@ given as its least and greatest value (a..b).
 Note that a testbench which sets its own supply sees only the process, temperature and
 passives of a corner.
 
-This file is written by `benches/crossings.py` (`make crossings`) from commit 70e85a1.
+This file is written by `benches/crossings.py` (`make crossings`) from commit b80616b.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -24,38 +24,38 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit 70
 
 | Figure | ss_cold_1v5 | ff_hot_1v5 | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| k16 | 0.41482 | failed | 0.41483 | failed |
-| reflo_v | 0.67228 | failed | 0.67141 | failed |
-| trip16_v | 1.6206 | failed | 1.6185 | failed |
-| step_mv | 5.0092 | failed | 5.0025 | failed |
-| trip0_v | 1.5442 | failed | 1.5422 | failed |
-| trip31_v | 1.6995 | failed | 1.6972 | failed |
-| linearity_mv | 0.00092061 | failed | 0.00068524 | failed |
-| hyst_mv | 26.094 | failed | 25.572 | failed |
-| zsense0_kohm | 567.96 | failed | 434.85 | failed |
-| zreflo0_kohm | 567.64 | failed | 436.01 | failed |
-| zsense16_kohm | 628.3 | failed | 474.08 | failed |
-| zreflo16_kohm | 627.78 | failed | 475.08 | failed |
-| zsense31_kohm | 536.31 | failed | 403.6 | failed |
-| zreflo31_kohm | 535.71 | failed | 404.55 | failed |
-| dz_max_kohm | 0.59926 | failed | 1.1603 | failed |
-| dz_code | 31 | failed | 0 | failed |
-| tree_sense_kohm | 34.485 | failed | 35.09 | failed |
-| tree_reflo_kohm | 34.484 | failed | 35.088 | failed |
-| reflo_tau_us | 0.90844 | failed | 0.58637 | failed |
-| sense_tau_us | 0.71411 | failed | 0.47989 | failed |
-| load_shift_mv | 0.07562 | failed | 0.13061 | failed |
-| idd_ua | 0.82945 | failed | 1.1069 | failed |
-| iref_ua | 0.35613 | failed | 0.47461 | failed |
-| trip16_cold_v | 1.6206 | failed | 1.6185 | failed |
-| trip16_room_v | 1.6208 | failed | 1.6187 | failed |
-| trip16_hot_v | 1.6212 | failed | 1.6192 | failed |
-| drift_mv | 0.5523 | failed | 0.69635 | failed |
+| k16 | 0.41482 | 0.41322 | 0.41483 | 0.41267 |
+| reflo_v | 0.67228 | 0.66915 | 0.67141 | 0.66907 |
+| trip16_v | 1.6206 | 1.6194 | 1.6185 | 1.6213 |
+| step_mv | 5.0092 | 5.023 | 5.0025 | 5.0351 |
+| trip0_v | 1.5442 | 1.5428 | 1.5422 | 1.5445 |
+| trip31_v | 1.6995 | 1.6985 | 1.6972 | 1.7006 |
+| linearity_mv | 0.00092061 | 0.021954 | 0.00068524 | 0.030104 |
+| hyst_mv | 26.094 | 25.79 | 25.572 | 26.267 |
+| zsense0_kohm | 567.96 | 459.49 | 434.86 | 608.39 |
+| zreflo0_kohm | 567.65 | 460.15 | 436.02 | 607.4 |
+| zsense16_kohm | 628.3 | 523.61 | 474.08 | 695.63 |
+| zreflo16_kohm | 627.78 | 524.09 | 475.08 | 694.4 |
+| zsense31_kohm | 536.31 | 449.22 | 403.6 | 597.19 |
+| zreflo31_kohm | 535.71 | 449.64 | 404.55 | 595.88 |
+| dz_max_kohm | 0.59926 | 0.65724 | 1.1633 | 1.3077 |
+| dz_code | 31 | 0 | 0 | 31 |
+| tree_sense_kohm | 34.485 | 13.96 | 35.09 | 13.792 |
+| tree_reflo_kohm | 34.484 | 13.972 | 35.088 | 13.807 |
+| reflo_tau_us | 0.90844 | 0.62747 | 0.58637 | 0.97371 |
+| sense_tau_us | 0.71411 | 0.51295 | 0.47989 | 0.75978 |
+| load_shift_mv | 0.07562 | 0.075436 | 0.13082 | 0.16594 |
+| idd_ua | 0.82945 | 1.0263 | 1.1069 | 0.77733 |
+| iref_ua | 0.35613 | 0.43023 | 0.47461 | 0.32381 |
+| trip16_cold_v | 1.6206 | 1.6187 | 1.6185 | 1.6208 |
+| trip16_room_v | 1.6208 | 1.6189 | 1.6187 | 1.621 |
+| trip16_hot_v | 1.6212 | 1.6194 | 1.6192 | 1.6213 |
+| drift_mv | 0.5523 | 0.68327 | 0.69635 | 0.54371 |
 
-- ss_cold_1v5: `signoff sim benches/crossings.toml divider_tb --corner ss_cold_1v5`, 5 s
-- ff_hot_1v5: `signoff sim benches/crossings.toml divider_tb --corner ff_hot_1v5`, 1 s, failed (exit status 1: ngspice: error: SENSE and REFLO differ at the trip of code 0; see build/signoff/crossings.sim.divider_tb/spec/divider_tb/ff_hot_1v5/run.log)
-- ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 5 s
-- ff_passives_high: `signoff sim benches/crossings.toml divider_tb --corner ff_passives_high`, 1 s, failed (exit status 1: ngspice: error: SENSE and REFLO differ at the trip of code 0; see build/signoff/crossings.sim.divider_tb/spec/divider_tb/ff_passives_high/run.log)
+- ss_cold_1v5: `signoff sim benches/crossings.toml divider_tb --corner ss_cold_1v5`, 6 s
+- ff_hot_1v5: `signoff sim benches/crossings.toml divider_tb --corner ff_hot_1v5`, 4 s
+- ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 6 s
+- ff_passives_high: `signoff sim benches/crossings.toml divider_tb --corner ff_passives_high`, 4 s
 
 ## comparator_tb
 
@@ -79,9 +79,9 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit 70
 | idd_ua | 3.7134 | 8.2572 | 3.7062 | 8.2958 |
 
 - ss_cold_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ss_cold_1v5`, 13 s
-- ff_hot_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ff_hot_1v5`, 13 s
-- ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 12 s
-- ff_passives_high: `signoff sim benches/crossings.toml comparator_tb --corner ff_passives_high`, 13 s
+- ff_hot_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ff_hot_1v5`, 14 s
+- ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 13 s
+- ff_passives_high: `signoff sim benches/crossings.toml comparator_tb --corner ff_passives_high`, 12 s
 
 ## deglitch_tb
 

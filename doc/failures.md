@@ -91,3 +91,19 @@ The precharge copy of the replica (w=16 l=0.5 source into eight replica widths) 
 ## Set waited for a weak common-mode loop
 
 At VDD = 1.98 V the summer's resistance is low and the common-mode loop has only about 1 to 9 dB of DC gain, so VSUMN stayed near the threshold after VSUMP had crossed it, and a set, which needs N low, came several mV past the balance (a crossing width of up to 13 mV at the comparator's inputs in the `offset` testbench). Doubling the loop gain cut the phase margin to 47° and was reverted. N now reads high only at one and a half diode currents, so a set waits for N only on a real common-mode error, and the width fell to about 5 mV.
+
+## Fast fall to just above the trip reset the latch
+
+The trip search first brought VDD from 1.8 V to 8 mV above the expected trip in 2 µs. The fall kicked SUMP, SUMN and REFLO down together through the summer nfets' gates and the trim trees' gates, both buffers read low, and P low reset the latch with VDD still above the trip (probed copy of the search deck at tt, code 8). The summer gates now follow VDD through a low-pass of about 3 µs (bypassed during the precharge), and the replica's gate follows REFLO through two summer arms, so the threshold moves as SUMN does. A 2 µs fall that ends within a few mV of the trip can still reset the latch, so the trip search now comes down at 20 mV/µs and starts its fine ramp 15 mV above the coarse reading. A reset on a fast fall is the safe direction, and it is not a row of the specification.
+
+## OK toggled on the slow hysteresis triangle
+
+The switch of P's extra sink unit sat on the unit's source side. When OKB fell, its gate kicked the unit's source below VSS, the unit's current surged and P fell back across the latch threshold, so OK made up to 293 edges on one slope at ff_hot (`hyst` testbench, `hyst_edges` row). The switch now sits between P and the unit, and OK makes one edge a slope at every corner.
+
+## Hysteresis above 50 mV at ff_hot
+
+With the fast hysteresis of the comparator (9 to 17 mV at VDD, largest hot) on top of the 33.7 mV segment, the hysteresis row read 50.5 mV at ff_hot. The segment was cut from 2.33 to 1.83 units and the half unit moved into the lower string, so the trip at code 16 is unchanged, and the row reads 35.0 to 42.8 mV.
+
+## Deglitch filter too fast with low passives
+
+The crossing run of `deglitch_tb` at ss with low resistors and capacitors gave τ = 0.71 µs, and an OK pulse of 0.74 µs reached NRST. The filter resistor was lengthened by 12%, which gives τ = 0.79 µs there and 1.12 µs at tt, and the pulse is rejected.
