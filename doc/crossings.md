@@ -11,7 +11,7 @@ given as its least and greatest value (a..b).
 Note that a testbench which sets its own supply sees only the process, temperature and
 passives of a corner.
 
-This file is written by `benches/crossings.py` (`make crossings`) from commit b80616b.
+This file is written by `benches/crossings.py` (`make crossings`) from commit 801acf8.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit b8
 
 - ss_cold_1v5: `signoff sim benches/crossings.toml divider_tb --corner ss_cold_1v5`, 6 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml divider_tb --corner ff_hot_1v5`, 4 s
-- ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 6 s
+- ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 8 s
 - ff_passives_high: `signoff sim benches/crossings.toml divider_tb --corner ff_passives_high`, 4 s
 
 ## comparator_tb
@@ -78,43 +78,43 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit b8
 | idd_low_state_ua | -3.7134e-06 | -8.2572e-06 | -3.7062e-06 | -8.2958e-06 |
 | idd_ua | 3.7134 | 8.2572 | 3.7062 | 8.2958 |
 
-- ss_cold_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ss_cold_1v5`, 13 s
-- ff_hot_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ff_hot_1v5`, 14 s
-- ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 13 s
+- ss_cold_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ss_cold_1v5`, 12 s
+- ff_hot_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ff_hot_1v5`, 13 s
+- ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 12 s
 - ff_passives_high: `signoff sim benches/crossings.toml comparator_tb --corner ff_passives_high`, 12 s
 
 ## deglitch_tb
 
 | Figure | ss_cold_1v5 | ff_hot_1v5 | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| dip1_min | 1.4993 | 1.4993 | 1.4994 | 1.4993 |
-| dip2_min | 1.4993 | 1.4993 | -5.4551e-07 | 1.4993 |
-| t_reject | 3.1172e-05 | 3.0837e-05 | 3.0708e-05 | 3.1404e-05 |
-| reject_us | 1.1671 | 0.83227 | 0.70314 | 1.3986 |
-| filt_reject | 0.6424 | 0.62444 | 0.63242 | 0.62642 |
-| schmitt_low_170_v | 0.6424 | 0.62444 | 0.63242 | 0.62642 |
-| nrst_min_060_v | 1.4993 | 1.4993 | 1.4994 | 1.4993 |
-| nrst_min_074_v | 1.4993 | 1.4993 | -5.4551e-07 | 1.4993 |
-| t_nrst | 5.228e-05 | 5.1825e-05 | 5.177e-05 | 5.2406e-05 |
-| t_reset | 5.2271e-05 | 5.1823e-05 | 5.1762e-05 | 5.2404e-05 |
-| delay_us | 1.2754 | 0.81965 | 0.76544 | 1.4006 |
-| driver_ns | 9.82 | 1.99 | 8.84 | 2 |
-| hold_max07 | 0.47269 | 6.4133e-07 | 0.38267 | 6.4133e-07 |
-| hold_max10 | 8.5408e-08 | 1.2024e-07 | 8.543e-08 | 1.2024e-07 |
-| nrst_max_from_07_v | 0.47269 | 6.4133e-07 | 0.38267 | 6.4133e-07 |
-| nrst_max_from_10_v | 8.5408e-08 | 1.2024e-07 | 8.543e-08 | 1.2024e-07 |
+| dip1_min | 1.4994 | 1.4993 | 1.4993 | 1.4993 |
+| dip2_min | 1.4993 | 1.4994 | 1.4994 | 1.4994 |
+| t_reject | 3.1307e-05 | 3.0935e-05 | 3.0789e-05 | 3.1568e-05 |
+| reject_us | 1.3015 | 0.93023 | 0.78364 | 1.5632 |
+| filt_reject | 0.64428 | 0.62495 | 0.63472 | 0.62678 |
+| schmitt_low_170_v | 0.64428 | 0.62495 | 0.63472 | 0.62678 |
+| nrst_min_060_v | 1.4994 | 1.4993 | 1.4993 | 1.4993 |
+| nrst_min_074_v | 1.4993 | 1.4993 | 1.4994 | 1.4994 |
+| t_nrst | 5.2429e-05 | 5.1925e-05 | 5.1858e-05 | 5.2575e-05 |
+| t_reset | 5.2419e-05 | 5.1923e-05 | 5.1849e-05 | 5.2573e-05 |
+| delay_us | 1.4239 | 0.91964 | 0.85334 | 1.5701 |
+| driver_ns | 10.09 | 2 | 9.06 | 1.98 |
+| hold_max07 | 0.49683 | 6.4133e-07 | 0.39576 | 6.4133e-07 |
+| hold_max10 | 8.547e-08 | 1.2024e-07 | 8.5408e-08 | 1.2024e-07 |
+| nrst_max_from_07_v | 0.49683 | 6.4133e-07 | 0.39576 | 6.4133e-07 |
+| nrst_max_from_10_v | 8.547e-08 | 1.2024e-07 | 8.5408e-08 | 1.2024e-07 |
 | vdd_v | 1.5 | 1.5 | 1.62 | 1.98 |
-| droop | -6.0368e-05 | 1.6634e-05 | 3.8632e-07 | 0.00051028 |
-| droop_mv | -0.060368 | 0.016634 | 0.00038632 | 0.51028 |
-| t_tau | 0.0001912 | 0.00019084 | 0.00019072 | 0.0001914 |
-| tau_us | 1.1973 | 0.8339 | 0.7103 | 1.3993 |
-| t_rise | 0.00034399 | 0.00034174 | 0.00034219 | 0.00035313 |
-| t_fall | 0.00053328 | 0.00052051 | 0.00052868 | 0.00050819 |
-| vth_lo | 0.57979 | 0.59371 | 0.63707 | 0.67697 |
-| schmitt_low_v | 0.57979 | 0.59371 | 0.63707 | 0.67697 |
-| vth_hi | 0.83923 | 0.74557 | 0.87293 | 0.85751 |
-| schmitt_high_v | 0.83923 | 0.74557 | 0.87293 | 0.85751 |
-| schmitt_hysteresis_v | 0.25944 | 0.15187 | 0.23586 | 0.18054 |
+| droop | -9.7808e-05 | 1.2661e-05 | -2.9817e-07 | 0.0011472 |
+| droop_mv | -0.097808 | 0.012661 | -0.00029817 | 1.1472 |
+| t_tau | 0.00019134 | 0.00019094 | 0.0001908 | 0.00019157 |
+| tau_us | 1.3396 | 0.9328 | 0.7948 | 1.565 |
+| t_rise | 0.00034414 | 0.00034181 | 0.00034228 | 0.00035332 |
+| t_fall | 0.00053339 | 0.00052061 | 0.00052875 | 0.00050838 |
+| vth_lo | 0.5798 | 0.59404 | 0.63708 | 0.67664 |
+| schmitt_low_v | 0.5798 | 0.59404 | 0.63708 | 0.67664 |
+| vth_hi | 0.83914 | 0.74557 | 0.87284 | 0.85778 |
+| schmitt_high_v | 0.83914 | 0.74557 | 0.87284 | 0.85778 |
+| schmitt_hysteresis_v | 0.25934 | 0.15153 | 0.23576 | 0.18114 |
 
 - ss_cold_1v5: `signoff sim benches/crossings.toml deglitch_tb --corner ss_cold_1v5`, 2 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml deglitch_tb --corner ff_hot_1v5`, 2 s
