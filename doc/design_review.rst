@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it from
 the PDK's model cards without circuit simulation. A second reading of the plan, also without
-simulation, added four cases (R1 to R4), and each was then checked in simulation here. Every
-finding below names the row, testbench or run of ``signoff/shovane.toml`` that covers it. Rows
-that are not met yet are listed in ``signoff/pending`` with their figures. Figures quoted below
-are from the schematic, in the whole ``signoff run``, except where a probed copy of a testbench
-deck is named.
+simulation, added four cases (R1 to R4). After the first transistor build missed ten rows,
+mostly at ss_cold, the plan was read again against that build, which added findings 11 to 17
+and moved REFLO to 0.75 of REF. Every finding below names the row, testbench or run of
+``signoff/shovane.toml`` that covers it. Figures quoted below are from the schematic, in the
+whole ``signoff run`` on this tree, except where a probed copy of a testbench deck is named.
+Rows that are not met yet are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,108 +24,159 @@ deck is named.
        -40 to 125 °C. VCMP must move twice that, reaching 0 V at ff_hot and leaving the
        headroom at ss_cold.
      - high
-     - Inputs divided to 0.45 V. The first gates are current-starved from a replica nfet whose
-       gate is on REFLO, so their threshold follows REFLO.
-     - rows ``trip`` (-40, 27 and 125 °C at every corner), ``function``, ``loading``. The
-       ``trim`` testbench prints VCMP at each temperature.
+     - The first gates are current-starved from a replica nfet whose gate follows REFLO
+       (0.672 V), so their threshold follows REFLO. The trim testbench prints VCMP within 3
+       mV of REFLO at -40, 27 and 125 °C.
+     - rows ``trip`` (-40, 27 and 125 °C at every corner), ``function``, ``loading``
    * - 2
-     - The VCMP loop carried the whole gain of both gates. Stable at 45° it slewed only a few
-       mV/ms, and the bang-bang pump would limit-cycle near balance at ss_cold.
+     - The VCMP loop carried the whole gain of both gates. Stable at 45° it slewed only a
+       few mV/ms, and a bang-bang pump would limit-cycle near balance at ss_cold.
      - high
-     - With the replica bias VCMP need not move after a supply step. HOLD presets VCMP to
-       REFLO, so start-up needs no slewing.
+     - The loop is linear, driven by unit copies of the first gates' diode currents, with
+       the MOS capacitor as its dominant pole. Phase margin 61.9 to 146° over the corners at
+       1.5 and 1.98 V. VCMP is precharged rather than slewed at start-up (finding 15).
      - rows ``cmfb_stability`` (VDD 1.5 and 1.98 V), ``cmfb_startup``, ``response``
    * - 3
-     - The 32-unit trim ladder makes SENSE's Thevenin impedance swing by up to 80 kΩ with the code,
-       which turns the summer current drift into 16 to 60 mV of trip drift at the end codes.
+     - The 32-unit trim ladder makes SENSE's Thevenin impedance swing with the code, which
+       turns the summer current drift into trip drift at the end codes.
      - high
-     - refdiv carries a replica of the ladder with an identical TG tree on the same code, so
-       the two impedances track at every code. In the built comparator VCMP settles at REFLO,
-       so SENSE carries the summer current. The series balance resistor was dropped and the
-       divider unit cut to about 8.2 kΩ. The row is still missed and is listed in
-       ``signoff/pending``.
-     - row ``loading`` at codes 0, 16 and 31
+     - refdiv carries a replica of the ladder with an identical tree on the same code, and
+       the two impedances agree within 0.66 kΩ at all 32 codes (``divider_tb``). The loading
+       drift is 0.10 to 0.12 mV.
+     - row ``loading`` at codes 0, 16 and 31, each at its own trip
    * - 4
      - A hold-off stack with a pfet sits near 1.6 V at tt, and any threshold stack spreads
-       more than 0.5 V over temperature. At ss_cold HOLD would assert NRST in the 1.50 V dip.
+       more than 0.5 V over temperature. At ss_cold HOLD would assert NRST in the 1.50 V
+       dip.
      - high
-     - Hold-off on nfet thresholds only, with at least 0.15 V of hysteresis. The latch,
-       filter and driver hold the reset state from 0.7 V.
-     - rows ``reset_hold`` (the ``ramp`` testbench prints V_HO), ``dip``, ``function``
+     - Hold-off on nfet thresholds only, with about 0.2 V of hysteresis. HOLD falls at 0.98
+       to 1.13 V on a slow ramp down (``bias`` testbench).
+     - rows ``reset_hold`` (the ``ramp`` testbench prints V_HO), ``dip``, ``function``,
+       ``alive_above_hold``
    * - 5
      - After a rejected dip the hysteresis switch engaged, so the comparator recovered with
        only a few mV of overdrive and NRST asserted at ff_hot.
      - high
      - The hysteresis switch follows RESET, the Schmitt trigger output, so a rejected dip
-       never engages it. τ raised to 1 µs.
+       never engages it. τ is 1.1 µs at tt.
      - row ``dip`` at every corner
    * - 6
-     - A 150 mV supply step couples through the summer gates into both summer nodes and VCMP,
-       and a slow summer adds its recovery to the response.
+     - A 150 mV supply step couples through the summer gates into both summer nodes and
+       VCMP, and a slow summer adds its recovery to the response.
      - medium
-     - Summer sized for speed, and 0.3 µs of the response budget for the coupled step.
+     - The summer gates follow VDD through a low-pass of about 3 µs, and the divider has a
+       speed-up capacitor across its upper string so SENSE follows the step. Response 1.44
+       to 2.31 µs.
      - row ``response`` at every corner
    * - 7
-     - The trim range covered an offset σ of 3 mV but the offset row allows 4 mV, and code 16
-       ignored the drop across the 10 kΩ source.
+     - The trim range covered an offset σ of 3 mV but the offset row allows 4 mV, and code
+       16 ignored the drop across the 10 kΩ source.
      - medium
-     - Gain to VDD cut to 3.6, code 16 centred with the 10 kΩ drop counted, units at least
-       1 µm wide.
+     - Gain to VDD is 2.41, code 16 is centred with the 10 kΩ drop counted (1.6200 V at tt),
+       and units are 1 µm wide. The untrimmed trip stays within ±26 mV at 3σ.
      - rows ``trip``, ``untrimmed_stretch``. The trim procedure's tests refuse a result
        outside 0 to 31 (``tests/test_trim.py``).
    * - 8
      - The trimmed budget left out the trip jitter and the summer mismatch times the VCMP
        drift.
      - medium
-     - Both terms are in the budget. The jitter is a model estimate from ``.noise``.
+     - Both terms are in the budget. The jitter is to be a model estimate from ``.noise``.
      - row ``model`` (not built yet, listed in ``signoff/pending``)
    * - 9
      - An nfet MOS capacitor at 0.3 V is depleted, and a pfet one in a well on VSS depletes
        below about 0.2 V.
      - low
-     - pfet MOS capacitor in accumulation, with VCMP near 0.45 V.
+     - pfet MOS capacitor in accumulation, with VCMP near 0.63 to 0.68 V at every corner.
      - rows ``cmfb_stability`` and ``cmfb_startup`` at ff_hot
    * - 10
      - The CI estimate came to about 26 minutes for 100 runs of up to 2 minutes.
      - low
-     - Every testbench at most 2 minutes at one corner, faults on short testbenches.
-     - the CI log's time for ``make test``
+     - Faults aim at short testbenches, and the cost of every testbench is held down by its
+       step limit and ramp length. CI prints each testbench's longest run and fails on none.
+     - the CI log's time for each configuration
    * - R1
      - A drop from 1.8 to 0.9 V in 100 ns lands below the comparator's working range but
        above HOLD's falling threshold. The latch keeps OK high and NRST stays up.
      - high
-     - The hold-off's read gate has a reservoir node that lags VDD by about 0.2 µs, so a fast
-       drop turns its pfet hard on and asserts HOLD at any supply. Fast drops to 1.3, 1.1,
-       0.9 and 0.7 V are a testbench of their own. Met at tt and ff_hot. At ss_cold NRST is
-       not released again in time after two of the drops, which is listed.
+     - The hold-off's reservoir node asserts HOLD on any fast drop, and summer-alive resets
+       the latch below about 1.35 to 1.39 V (finding 14). Met at every corner.
      - row ``brownout_deep`` (``deepdrop`` testbench)
    * - R2
-     - The summer pulls VCMP towards the inputs, so N rests at a mid level where the active
-       pump path just conducts. If the latch reads that level as undecided, a brown-out is
-       never latched, and a slow pump leaves no time in the response budget.
+     - The summer pulls VCMP towards the inputs, so N rests at a mid level. If the latch
+       reads that level as undecided, a brown-out is never latched, and a slow pump leaves
+       no time in the response budget.
      - high
-     - The case holds in a probed copy of the ``response`` deck at tt. After a step to
-       1.55 V, P falls within about 0.3 µs, N falls with it, and OK waits about 1 µs for the
-       pump to lift VCMP. Readers on N were
-       added so that its resting level reads as decided, but the pump is not yet fast enough.
-       Open, and listed with the ``response`` row and the deglitch capacitor fault, which the
-       ``dip`` row cannot catch while a 100 ns dip never moves OK.
-     - rows ``response``, ``function``, ``offset`` (30 mismatch samples), fault
-       ``deglitch_cap_decimal``
+     - The latch is reset by P low alone (finding 13), so a brown-out waits for no loop. P
+       falls 0.55 to 0.89 µs after the step, OK 0.60 to 1.04 µs.
+     - rows ``response``, ``function``, ``offset`` (30 mismatch samples)
    * - R3
      - With 12 mV of offset the two summer currents differ by offset/2R, which flows through
        the whole Thevenin impedance of SENSE and drifts with temperature.
      - medium
-     - The divider unit was cut to about 8.2 kΩ, so SENSE's impedance is well under the plan's.
-       With 12 mV forced either way at code 8 the SENSE part drifts at most 0.89 mV at VDD.
-       The row is still missed, because where VCMP rests against REFLO drives current through
-       REFLO's 0.6 to 0.8 MΩ. Open, and listed.
+     - The impedances of SENSE and REFLO are matched at every code, and the drift with 12 mV
+       forced either way at code 8 is 0.36 to 0.59 mV.
      - rows ``loading`` and ``loading_offset`` (12 mV of offset either way, code 8)
    * - R4
      - The reset hold window closed when OK rose, so a false release hidden by the filter
        delay would pass.
      - medium
-     - The ``ramp`` testbench follows the 100 µs ramp with a brown-out and a slow ramp back
-       up, which gives the rising trip at the same corner and code, and the window ends there
-       whatever OK did. At ss_cold it shows NRST released at 1.67 V, which is listed.
-     - row ``reset_hold``
+     - The ``ramp`` testbenches follow the power-up with a brown-out and a slow ramp back
+       up, which gives the rising trip at the same corner and code, and the window ends
+       there whatever OK did.
+     - rows ``reset_hold``, ``ramp_fast``, ``ramp_slow``
+   * - 11
+     - The replica nfet on REFLO at 0.45 V is 0.17 V under its threshold at ss, -40 °C, so
+       every bias and pump current spreads about 225 times over the corners.
+     - high
+     - REFLO moved to 0.75 of REF and the replica rebuilt as a long w=3 l=10 device. Its
+       current is 0.31, 0.72 and 1.24 µA at ss_cold, tt and ff_hot, a spread of 4.0.
+     - ``bias`` testbench (``replica_ua`` at every corner), rows ``cmfb_stability``,
+       ``cmfb_startup``, ``response``, ``reset_hold``, ``function``, ``hysteresis``
+   * - 12
+     - The loading bench held VDD at 1.62 V at codes 0 and 31, whose trips are near 1.54 and
+       1.70 V, where the comparator is decided and VCMP rests anywhere.
+     - medium
+     - The loading testbench finds each code's own trip from the unloaded copies and holds
+       VDD there.
+     - row ``loading``
+   * - 13
+     - A falling step moves only SUMP, so both buffers read low after a step to 1.55 V, and
+       a reset that needs N high waits for VCMP.
+     - high
+     - The latch is reset by P low alone (or HOLD, summer-alive low or bias-ready low) and
+       set only by P high, N low and the enables. The deglitch capacitor fault is still not
+       caught, because a 100 ns dip moves SUMP by only 5 mV of its 10 mV margin behind the
+       summer arms, so OK does not move.
+     - rows ``response``, ``dip``; fault ``deglitch_cap_decimal`` is listed in
+       ``signoff/pending``
+   * - 14
+     - Every nfet that passes 0.672 V with its gate on VDD stops below about 1.25 to 1.43 V,
+       while HOLD falls near 1 V. A fast drop to 1.3 V at ss_cold froze the summed nodes
+       with the latch set.
+     - high
+     - Summer-alive (a summer replica on VDD against a pfet unit) resets the latch and
+       precharges VCMP. It falls at 1.35 to 1.39 V, 0.26 to 0.37 V above HOLD.
+     - rows ``brownout_deep``, ``alive_below_dip``, ``alive_above_hold``
+   * - 15
+     - HOLD cannot preset VCMP to 0.672 V, because VDD is under V_HO while HOLD is high.
+     - medium
+     - VCMP is precharged from an eight-replica diode copy of REFLO while bias-ready or
+       summer-alive is low. A start-up pull-down brings PBIAS down after a fast power-up,
+       and bias-ready follows by about 2 to 5 µs. VCMP settles in 3.25 to 4.94 µs.
+     - row ``cmfb_startup`` at every corner
+   * - 16
+     - The jitter budget sat under the kT/C floor of the two summed nodes.
+     - low
+     - Jitter budgeted at 3 mV (3σ). The ``.noise`` estimate and its check against kT/C come
+       with the model.
+     - row ``model`` (not built yet, listed in ``signoff/pending``), stretch row
+       ``trip_stretch``
+   * - 17
+     - The hysteresis switch follows RESET, so for about a microsecond after its first
+       decision the comparator has no hysteresis, and OK toggled on a slow ramp at ff_hot.
+     - medium
+     - One nfet unit more on P's sink while OK is low gives 9 to 17 mV of fast hysteresis at
+       VDD. Its switch sits on the unit's drain side, because on the source side its gate
+       kick made OK toggle 293 times on one slope. OK makes one edge a slope at every
+       corner.
+     - rows ``hyst_edges``, ``hysteresis``
