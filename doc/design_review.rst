@@ -65,8 +65,8 @@ Rows that are not met yet are listed in ``signoff/pending``.
        VCMP, and a slow summer adds its recovery to the response.
      - medium
      - The summer gates follow VDD through a low-pass of about 3 µs, and the divider has a
-       speed-up capacitor across its upper string so SENSE follows the step. Response 1.44
-       to 2.31 µs.
+       speed-up capacitor across its upper string so SENSE follows the step. Response 1.54
+       to 2.46 µs.
      - row ``response`` at every corner
    * - 7
      - The trim range covered an offset σ of 3 mV but the offset row allows 4 mV, and code
