@@ -6,8 +6,8 @@ comparator common-mode loop gain, loop broken at VCMP
 vsup vdd 0 {vdd}
 vinn innsrc 0 0.672
 vinp inpsrc 0 0.672
-rinp inpsrc inp 400k
-rinn innsrc inn 400k
+rinp inpsrc inp 570k
+rinn innsrc inn 570k
 cinn inn 0 0.5p
 
 * LOOP BROKEN AT VCMP
@@ -24,8 +24,8 @@ vinject inject 0 dc 0 ac 1
 xload vdd 0 vdd inpl innl vcmp pbias 0 apl anl pl nl comparator_front
 vinpl inplsrc 0 0.672
 vinnl innlsrc 0 0.672
-rinpl inplsrc inpl 400k
-rinnl innlsrc innl 400k
+rinpl inplsrc inpl 570k
+rinnl innlsrc innl 570k
 cinnl innl 0 0.5p
 
 * CLOSED-LOOP REFERENCE
@@ -33,8 +33,8 @@ cinnl innl 0 0.5p
 xref vdd 0 inpr innr 0 0 hysr okr vcmpr comparator
 vinpr inprsrc 0 0.672
 vinnr innrsrc 0 0.672
-rinpr inprsrc inpr 400k
-rinnr innrsrc innr 400k
+rinpr inprsrc inpr 570k
+rinnr innrsrc innr 570k
 cinnr innr 0 0.5p
 rhysr vdd hysr 100k
 

@@ -3,8 +3,8 @@ comparator block testbench, decision delay at 10 mV overdrive
 vsup vdd 0 {vdd}
 vinn innsrc 0 0.672
 vinp inpsrc 0 pwl(0 0.662 6u 0.662 6.01u 0.682 12u 0.682 12.01u 0.662)
-rinp inpsrc inp 400k
-rinn innsrc inn 400k
+rinp inpsrc inp 570k
+rinn innsrc inn 570k
 cinn inn 0 0.5p
 vhold hold 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vreset reset 0 0
@@ -13,7 +13,7 @@ xdut vdd 0 inp inn hold reset hys ok vcmp comparator
 .option method=gear
 
 * deglitch filter input as load
-rload ok okf 400k
+rload ok okf 570k
 cload okf 0 2p
 
 .control

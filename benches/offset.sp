@@ -5,8 +5,8 @@ comparator input offset, slow ramp both ways through the trip
 vsup vdd 0 {1.62 + 0}
 vinn innsrc 0 0.672
 vinp inpsrc 0 pwl(0 0.632 5u 0.632 165u 0.712 170u 0.712 330u 0.632)
-rinp inpsrc inp 400k
-rinn innsrc inn 400k
+rinp inpsrc inp 570k
+rinn innsrc inn 570k
 cinn inn 0 0.5p
 vhold hold 0 pwl(0 {1.62 + 0} 2u {1.62 + 0} 2.01u 0)
 vreset reset 0 0
@@ -15,7 +15,7 @@ rhys vdd hys 100k
 xdut vdd 0 inp inn hold reset hys ok vcmp comparator
 
 * DEGLITCH FILTER INPUT AS LOAD
-rload ok okf 400k
+rload ok okf 570k
 cload okf 0 2p
 
 .control

@@ -33,7 +33,7 @@ Rows that are not met yet are listed in ``signoff/pending``.
        few mV/ms, and a bang-bang pump would limit-cycle near balance at ss_cold.
      - high
      - The loop is linear, driven by unit copies of the first gates' diode currents, with
-       the MOS capacitor as its dominant pole. Phase margin 61.9 to 146° over the corners at
+       the MOS capacitor as its dominant pole. Phase margin 63.3 to 148° over the corners at
        1.5 and 1.98 V. VCMP is precharged rather than slewed at start-up (finding 15).
      - rows ``cmfb_stability`` (VDD 1.5 and 1.98 V), ``cmfb_startup``, ``response``
    * - 3

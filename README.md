@@ -24,7 +24,7 @@ Figures from the schematic (no layout is drawn yet), printed by `signoff run sig
 | trip (trimmed, -40 to 125 °C) | ≤ 20 mV | 0.89 | 1.42 | 0.49 | yes |
 | trip_stretch | ≤ 10 mV | 0.89 | 1.42 | 0.49 | yes (stretch) |
 | untrimmed_stretch (code 16, mean ± 3σ, 30 samples) | ±40 mV | within ±26.1 | | | yes (stretch) |
-| offset (σ, 30 samples) | ≤ 4 mV | 3.14 | | | yes |
+| offset (σ, 30 samples) | ≤ 4 mV | 3.27 | | | yes |
 | reset_hold | ≤ 0.2 V | 5.9e-7 | 7.5e-7 | 1.0e-7 | yes |
 | hysteresis | 30 to 50 mV | 38.1 | 35.0 | 42.8 | yes |
 | response | ≤ 3 µs | 1.80 | 2.46 | 1.54 | yes |
@@ -32,7 +32,7 @@ Figures from the schematic (no layout is drawn yet), printed by `signoff run sig
 | supply_current | ≤ 20 µA | 5.15 | | | yes |
 | model | ≤ 5 mV | not built | | | no |
 | function_typical, function (errors) | 0 | 0 | 0 | 0 | yes |
-| cmfb_stability at 1.5 / 1.98 V | ≥ 45° | 61.9 / 110 | 62.6 / 146 | 62.7 / 97.7 | yes |
+| cmfb_stability at 1.5 / 1.98 V | ≥ 45° | 63.3 / 113 | 63.6 / 148 | 64.3 / 101 | yes |
 | cmfb_startup | ≤ 5 µs | 3.25 | 4.54 | 4.94 | yes |
 | loading | ≤ 2 mV | 0.11 | 0.12 | 0.10 | yes |
 | loading_offset (12 mV offset, code 8, own row) | ≤ 2 mV | 0.47 | 0.36 | 0.59 | yes |
@@ -44,7 +44,7 @@ Figures from the schematic (no layout is drawn yet), printed by `signoff run sig
 | ref_late, REF absent until 60 µs (own row) | ≤ 0.2 V | 1.7e-6 | 1.3e-6 | 3.1e-7 | yes |
 | hyst_edges (own row) | ≤ 1 | 1 | 1 | 1 | yes |
 
-The replica current is 0.72 µA at tt, 0.31 µA at ss_cold and 1.24 µA at ff_hot (`bias` testbench), a spread of 4.0. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.38, 1.39 and 1.35 V. The start-up row has little margin at ff_hot (4.94 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`).
+The replica current is 0.72 µA at tt, 0.31 µA at ss_cold and 1.24 µA at ff_hot (`bias` testbench), a spread of 4.0. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.38, 1.39 and 1.35 V. The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/shovane.toml offset --corner ss_cold,ff_hot`) gives σ = 2.67 mV at ss_cold and 3.84 mV at ff_hot. The start-up row has little margin at ff_hot (4.94 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`).
 
 ## Ports
 
