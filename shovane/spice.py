@@ -122,11 +122,13 @@ meas tran okend find v(xdut.ok) at={stop_us - 0.2:.6g}u
 meas tran vddend find v(vdd) at={stop_us - 0.2:.6g}u
 
 * A crossing search that finds nothing is an ngspice error, so it runs only where OK
-* ends low and the caller can widen the ramp.
+* starts high and ends low, and the caller can widen the ramp.
 if okend lt vddend / 2
-  meas tran tfall when v(xdut.ok)=v(half) fall=1 from={start_us}u
-  meas tran trip find v(vdd) at=tfall
-  meas tran vcmp find v(xdut.vcmp) at=tfall
+  if okbefore gt vddbefore / 2
+    meas tran tfall when v(xdut.ok)=v(half) fall=1 from={start_us}u
+    meas tran trip find v(vdd) at=tfall
+    meas tran vcmp find v(xdut.vcmp) at=tfall
+  end
 end
 let okratio = okbefore / vddbefore
 echo "okratio = $&okratio"
