@@ -162,7 +162,7 @@ Rows that are not met yet are listed in ``signoff/pending``.
      - medium
      - VCMP is precharged from an eight-replica diode copy of REFLO while bias-ready or
        summer-alive is low. A start-up pull-down brings PBIAS down after a fast power-up,
-       and bias-ready follows by about 2 to 5 µs. VCMP settles in 3.25 to 4.94 µs.
+       and bias-ready follows by 0.5 to 5.3 µs. VCMP settles in 3.25 to 4.94 µs.
      - row ``cmfb_startup`` at every corner
    * - 16
      - The jitter budget sat under the kT/C floor of the two summed nodes.

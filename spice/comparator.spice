@@ -153,11 +153,12 @@ xcmsource VCMP PRD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 xhold VSS VCMP VSS VSS sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ accumulation, about 2.2 pF, the dominant pole
 
 * PRECHARGE
-* A diode-connected copy of the replica at about the same current density and eight times
-* the current brings VCMP to REFLO's level in well under a microsecond without loading
-* REFLO. It draws current only while PRE is high.
+* A diode-connected copy of eight replicas brings VCMP to REFLO's level in well under a
+* microsecond without loading REFLO. It runs at about twice the replica's current density,
+* so VCMP starts a little above REFLO, because the loop pulls down far faster than it pulls
+* up. It draws current only while PRE is high.
 xpcsw PCS PREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off outside the precharge
-xpcsource RCOPY PBIAS PCS VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 63 to 80 pfet units, short to stay small
+xpcsource RCOPY PBIAS PCS VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice the w=16 that measured 63 to 80 pfet units, short to stay small
 xpcdiode RCOPY RCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight replicas
 xpcn RCOPY PRE VCMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp RCOPY PREB VCMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -171,8 +172,9 @@ cw_rcopy RCOPY VSS 3f
 
 * MIRROR CHECK
 * One pfet unit of the mirrored replica current against a small nfet stack on REFLO that
-* takes about half of it. RDS rises once the mirror works, and BOOST holds PBIAS low until then. HOLD
-* clears RDS on the way up. With REF absent both are off and the leaker keeps RDS low.
+* takes about half of it. RDS rises once the mirror works, and BOOST holds PBIAS low until
+* then. HOLD clears RDS on the way up. With REF absent both are off and the leaker keeps
+* RDS low.
 xrdsource RDS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdref1 RDS REFLO RD1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about half a pfet unit, small gates to keep REFLO light
 xrdref2 RD1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -189,7 +191,7 @@ xrtswitch RDT BOOST RTS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xrtreset RDT BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrtref1 RDT REFLO RT1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xrdref1
 xrtref2 RT1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdcap RDT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, about 2 us at tt and 5 us at ss_cold, as long as REFLO takes to settle
+xrdcap RDT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, READY follows BOOST by 0.5 us at ff_hot, 1.5 us at tt and 5 us at ss_cold
 xrdi1p RDB RDT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, RDT moves slowly
 xrdi1n RDB RDT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdi2p READY RDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -293,9 +295,10 @@ xfront VDD VSS VGATE INP INN VCMP PBIAS OKB AP AN P N comparator_front
 * SUMMER GATE FILTER
 * The summer's channels couple to their gates, so a fast VDD fall pulls SUMP and SUMN
 * down together, which reads as P low and resets the latch with VDD still above the trip.
-* The gates follow VDD through a low-pass of a few us instead, and are tied to VDD while
-* PRE is high, so the summer conducts from the start of a power-up. Summer-alive keeps
-* its replica on VDD itself, so it still sees a fast fall at once.
+* The gates follow VDD through a low-pass of a few us instead, which shrinks the kick,
+* and are tied to VDD while PRE is high, so the summer conducts from the start of a
+* power-up. Summer-alive keeps its replica on VDD itself, so it still sees a fast fall at
+* once.
 xrgate VDD VGATE VSS sky130_fd_pr__res_high_po w=0.35 l=1077 $ 1 MOhm
 xcgate VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, tau near 3 us with the summer gates
 xgatesw VGATE PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass during the precharge
