@@ -1,26 +1,40 @@
 PYTHON ?= python3
+# The layout plot needs a Python with the klayout module.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/shovane.sim.function/spec/function/tt
 
-.PHONY: sim blocks crossings test pytest signoff lock clean
+.PHONY: sim blocks crossings layout layout-plot test pytest signoff lock clean
 
-sim:
+sim: layout
 	signoff sim signoff/shovane.toml function --corner tt
 	$(PYTHON) -m shovane.plots function $(SIM_DIR)/function.txt doc/function_tt.png
 
 blocks:
-	signoff sim benches/blocks.toml divider_tb comparator_tb deglitch_tb holdoff_tb --corner tt -j $(JOBS)
+	signoff sim benches/blocks.toml divider_tb comparator_tb deglitch_tb holdoff_tb replica_tb --corner tt -j $(JOBS)
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# The cell is rebuilt every time, because a planted fault patches its script.
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl > build/layout.log 2>&1 </dev/null
+	@if grep -q "^Error" build/layout.log || [ ! -f build/layout/comparator.gds ]; then \
+		grep "^Error" build/layout.log; echo "layout build failed, see build/layout.log"; exit 1; fi
+
+layout-plot: layout
+	$(PYTHON_EXE) -m shovane.layout_plot build/layout/comparator.gds doc/comparator_layout.png
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run -j $(JOBS) $$config || status=1; \

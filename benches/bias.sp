@@ -1,20 +1,5 @@
-Shovane replica current, and summer-alive against HOLD on a slow ramp down, code 16
+Shovane summer-alive against HOLD on a slow ramp down, code 16
 .include $ROOT/spice/shovane.spice
-
-* REPLICA ALONE
-* The replica has its own refdiv at code 16 and its own 10 kOhm source, and runs from the
-* corner's supply through the current meter.
-vsupply supply 0 {vdd}
-vreplica supply replicasupply 0
-vreplicaref replicarefsource 0 0.9
-rreplicaref replicarefsource replicaref 10k
-rreplicatrim4 supply replicatrim4 1k
-rreplicatrim3 replicatrim3 0 1k
-rreplicatrim2 replicatrim2 0 1k
-rreplicatrim1 replicatrim1 0 1k
-rreplicatrim0 replicatrim0 0 1k
-xreplicarefdiv replicaref supply 0 replicatrim4 replicatrim3 replicatrim2 replicatrim1 replicatrim0 replicareflo refdiv
-xreplica replicasupply 0 replicareflo replicapbias comparator_replica
 
 * WHOLE MACRO
 * Power-up, 30 us settled at 1.8 V, then 1.8 to 0.3 V in 200 us, slow enough for both
@@ -32,21 +17,11 @@ xdut vdd 0 ref trim4 trim3 trim2 trim1 trim0 nrst shovane
 cload nrst 0 1p
 bhalf half 0 v=v(vdd)/2
 
-.save i(vreplica) v(vdd) v(half) v(xdut.hold) v(xdut.xcomparator.alive)
+.save v(vdd) v(half) v(xdut.hold) v(xdut.xcomparator.alive)
 .control
 set num_threads=1
 tran 20n 240u 0 100n
 let missing = 1e30
-
-* REPLICA CURRENT
-let replica = missing
-meas tran replica avg i(vreplica) from=30u to=40u
-if replica ge missing
-  echo "error: the replica current was not measured"
-  quit 1
-end
-let replica_ua = replica * 1e6
-echo "replica_ua = $&replica_ua"
 
 * HOLD ON THE WAY DOWN
 * Each crossing is searched from the start of the ramp, so the bench first checks that

@@ -1,4 +1,4 @@
-comparator common-mode loop gain, loop broken at VCMP
+comparator common-mode loop gain, loop broken between VCMP and VCMPIN
 
 * SUPPLY AND INPUTS
 * Both inputs sit at REFLO's level behind the Thevenin impedances of SENSE and REFLO, with
@@ -10,27 +10,27 @@ rinp inpsrc inp 570k
 rinn innsrc inn 570k
 cinn inn 0 0.5p
 
-* LOOP BROKEN AT VCMP
+* LOOP BROKEN BETWEEN VCMP AND VCMPIN
 * The inductor closes the loop for the operating point and opens it for .ac, where the
-* capacitor injects the test signal. A second front loads the cmfb output with the summer
-* that it drives in the closed loop.
-xreplica vdd 0 inn pbias comparator_replica
-xfront vdd 0 vdd inp inn vcmpin pbias 0 ap an p n comparator_front
-xcmfb vdd 0 ap an pbias vcmp 0 vdd comparator_cmfb
+* capacitor injects the test signal at the summer's end. A second cell's summer loads VCMP
+* as the cell's own summer does in the closed loop, and that cell's loop is left open.
+rhys vdd hys 100k
+xdut vdd 0 inp inn 0 0 hys ok vcmp vcmpin comparator
 lbreak vcmp vcmpin 1e9
 cinject vcmpin inject 1
 vinject inject 0 dc 0 ac 1
 
-xload vdd 0 vdd inpl innl vcmp pbias 0 apl anl pl nl comparator_front
+xload vdd 0 inpl innl 0 0 hysl okl vcmpl vcmp comparator
 vinpl inplsrc 0 0.672
 vinnl innlsrc 0 0.672
 rinpl inplsrc inpl 570k
 rinnl innlsrc innl 570k
 cinnl innl 0 0.5p
+rhysl vdd hysl 100k
 
 * CLOSED-LOOP REFERENCE
 * The whole cell, fed alike, gives the operating point that the broken loop must rest at.
-xref vdd 0 inpr innr 0 0 hysr okr vcmpr comparator
+xref vdd 0 inpr innr 0 0 hysr okr vcmpr vcmpr comparator
 vinpr inprsrc 0 0.672
 vinnr innrsrc 0 0.672
 rinpr inprsrc inpr 570k
@@ -46,8 +46,8 @@ rhysr vdd hysr 100k
 set num_threads=1
 op
 let vcmp_rest = v(vcmp)
-let p_rest = v(p)
-let n_rest = v(n)
+let p_rest = v(xdut.p)
+let n_rest = v(xdut.n)
 echo "vcmp_rest_v = $&vcmp_rest"
 echo "p_rest_v = $&p_rest"
 let vcmp_closed = v(vcmpr)

@@ -9,7 +9,7 @@ cinn inn 0 0.5p
 vhold hold 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vreset reset 0 0
 rhys vdd hys 100k
-xdut vdd 0 inp inn hold reset hys ok vcmp comparator
+xdut vdd 0 inp inn hold reset hys ok vcmp vcmp comparator
 .option method=gear
 
 * deglitch filter input as load

@@ -30,7 +30,7 @@ xrefdiv ref vdd 0 trim4 trim3 trim2 trim1 trim0 reflo refdiv
 * A part with offset trips with SENSE and REFLO apart, so the two summer currents differ by
 * the offset over twice the summer resistance. The source stands in for that offset.
 voffset sense sensein dc {offset}
-xcomparator vdd 0 sensein reflo hold reset hys ok vcmp comparator
+xcomparator vdd 0 sensein reflo hold reset hys ok vcmp vcmp comparator
 cok ok 0 5f
 
 * UNLOADED COPY

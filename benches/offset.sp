@@ -12,7 +12,7 @@ vhold hold 0 pwl(0 {1.62 + 0} 2u {1.62 + 0} 2.01u 0)
 vreset reset 0 0
 rhys vdd hys 100k
 
-xdut vdd 0 inp inn hold reset hys ok vcmp comparator
+xdut vdd 0 inp inn hold reset hys ok vcmp vcmp comparator
 
 * DEGLITCH FILTER INPUT AS LOAD
 rload ok okf 570k

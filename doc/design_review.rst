@@ -5,10 +5,12 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 the PDK's model cards without circuit simulation. A second reading of the plan, also without
 simulation, added four cases (R1 to R4). After the first transistor build missed ten rows,
 mostly at ss_cold, the plan was read again against that build, which added findings 11 to 17
-and moved REFLO to 0.75 of REF. Every finding below names the row, testbench or run of
-``signoff/shovane.toml`` that covers it. Figures quoted below are from the schematic, in the
-whole ``signoff run`` on this tree, except where a probed copy of a testbench deck is named.
-Rows that are not met yet are listed in ``signoff/pending``.
+and moved REFLO to 0.75 of REF. Drawing the comparator core added findings L1 to L4. Every
+finding below names the row, testbench or run of ``signoff/shovane.toml`` or
+``signoff/comparator.toml`` that covers it. Figures quoted below come from the whole
+``signoff run`` on this tree, with the comparator core extracted from its layout and the other
+blocks as schematics, except where a probed copy of a testbench deck is named. Rows that are
+not met yet are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +35,7 @@ Rows that are not met yet are listed in ``signoff/pending``.
        few mV/ms, and a bang-bang pump would limit-cycle near balance at ss_cold.
      - high
      - The loop is linear, driven by unit copies of the first gates' diode currents, with
-       the MOS capacitor as its dominant pole. Phase margin 63.3 to 148° over the corners at
+       the MOS capacitor as its dominant pole. Phase margin 60.1 to 154° over the corners at
        1.5 and 1.98 V. VCMP is precharged rather than slewed at start-up (finding 15).
      - rows ``cmfb_stability`` (VDD 1.5 and 1.98 V), ``cmfb_startup``, ``response``
    * - 3
@@ -65,15 +67,15 @@ Rows that are not met yet are listed in ``signoff/pending``.
        VCMP, and a slow summer adds its recovery to the response.
      - medium
      - The summer gates follow VDD through a low-pass of about 3 µs, and the divider has a
-       speed-up capacitor across its upper string so SENSE follows the step. Response 1.54
-       to 2.46 µs.
+       speed-up capacitor across its upper string so SENSE follows the step. Response 1.63
+       to 2.81 µs.
      - row ``response`` at every corner
    * - 7
      - The trim range covered an offset σ of 3 mV but the offset row allows 4 mV, and code
        16 ignored the drop across the 10 kΩ source.
      - medium
      - Gain to VDD is 2.41, code 16 is centred with the 10 kΩ drop counted (1.6200 V at tt),
-       and units are 1 µm wide. The untrimmed trip stays within ±26 mV at 3σ.
+       and units are 1 µm wide. The untrimmed trip stays within -22.2 to +26.5 mV at 3σ.
      - rows ``trip``, ``untrimmed_stretch``. The trim procedure's tests refuse a result
        outside 0 to 31 (``tests/test_trim.py``).
    * - 8
@@ -99,7 +101,7 @@ Rows that are not met yet are listed in ``signoff/pending``.
        above HOLD's falling threshold. The latch keeps OK high and NRST stays up.
      - high
      - The hold-off's reservoir node asserts HOLD on any fast drop, and summer-alive resets
-       the latch below about 1.35 to 1.39 V (finding 14). Met at every corner.
+       the latch below about 1.35 to 1.37 V (finding 14). Met at every corner.
      - row ``brownout_deep`` (``deepdrop`` testbench)
    * - R2
      - The summer pulls VCMP towards the inputs, so N rests at a mid level. If the latch
@@ -107,7 +109,7 @@ Rows that are not met yet are listed in ``signoff/pending``.
        no time in the response budget.
      - high
      - The latch is reset by P low alone (finding 13), so a brown-out waits for no loop. P
-       falls 0.55 to 0.89 µs after the step, OK 0.60 to 1.04 µs.
+       falls 0.70 to 1.29 µs after the step, OK 0.70 to 1.39 µs.
      - rows ``response``, ``function``, ``offset`` (30 mismatch samples)
    * - R3
      - With 12 mV of offset the two summer currents differ by offset/2R, which flows through
@@ -129,9 +131,11 @@ Rows that are not met yet are listed in ``signoff/pending``.
        every bias and pump current spreads about 225 times over the corners.
      - high
      - REFLO moved to 0.75 of REF and the replica rebuilt as a long w=3 l=10 device. Its
-       current is 0.31, 0.72 and 1.24 µA at ss_cold, tt and ff_hot, a spread of 4.0.
-     - ``bias`` testbench (``replica_ua`` at every corner), rows ``cmfb_stability``,
-       ``cmfb_startup``, ``response``, ``reset_hold``, ``function``, ``hysteresis``
+       current (now two halves of w=1.5 l=9.2, finding L2) is 0.29, 0.71 and 1.27 µA at
+       ss_cold, tt and ff_hot, a spread of 4.4.
+     - ``replica_tb`` testbench at each corner (``benches/blocks.toml``, schematic), rows
+       ``cmfb_stability``, ``cmfb_startup``, ``response``, ``reset_hold``, ``function``,
+       ``hysteresis``
    * - 12
      - The loading bench held VDD at 1.62 V at codes 0 and 31, whose trips are near 1.54 and
        1.70 V, where the comparator is decided and VCMP rests anywhere.
@@ -155,14 +159,14 @@ Rows that are not met yet are listed in ``signoff/pending``.
        with the latch set.
      - high
      - Summer-alive (a summer replica on VDD against a pfet unit) resets the latch and
-       precharges VCMP. It falls at 1.35 to 1.39 V, 0.26 to 0.37 V above HOLD.
+       precharges VCMP. It falls at 1.35 to 1.37 V, 0.24 to 0.37 V above HOLD.
      - rows ``brownout_deep``, ``alive_below_dip``, ``alive_above_hold``
    * - 15
      - HOLD cannot preset VCMP to 0.672 V, because VDD is under V_HO while HOLD is high.
      - medium
      - VCMP is precharged from an eight-replica diode copy of REFLO while bias-ready or
        summer-alive is low. A start-up pull-down brings PBIAS down after a fast power-up,
-       and bias-ready follows by 0.5 to 5.3 µs. VCMP settles in 3.25 to 4.94 µs.
+       and bias-ready follows once the mirror works. VCMP settles in 3.34 to 4.97 µs.
      - row ``cmfb_startup`` at every corner
    * - 16
      - The jitter budget sat under the kT/C floor of the two summed nodes.
@@ -175,8 +179,43 @@ Rows that are not met yet are listed in ``signoff/pending``.
      - The hysteresis switch follows RESET, so for about a microsecond after its first
        decision the comparator has no hysteresis, and OK toggled on a slow ramp at ff_hot.
      - medium
-     - One nfet unit more on P's sink while OK is low gives 9 to 17 mV of fast hysteresis at
-       VDD. Its switch sits on the unit's drain side, because on the source side its gate
+     - One nfet unit more on P's sink while OK is low gave 9 to 17 mV of fast hysteresis at
+       VDD in the schematic before the layout. Its switch sits on the unit's drain side, because on the source side its gate
        kick made OK toggle 293 times on one slope. OK makes one edge a slope at every
        corner.
      - rows ``hyst_edges``, ``hysteresis``
+   * - L1
+     - The extracted core is one flat netlist, so the common-mode loop could no longer be
+       opened between the cmfb output and the summer as the ``cmfb`` testbench did with the
+       schematic's subcircuits.
+     - medium
+     - The loop closes outside the cell, from port VCMP to port VCMPIN, which the top level
+       joins. The testbench opens it there with the whole extracted cell, and loads VCMP
+       with a second cell's summer.
+     - row ``cmfb_stability`` (VDD 1.5 and 1.98 V) on the extracted core
+   * - L2
+     - Common-centroid inputs need each input and the replica in two halves, and in this PDK
+       two w=1.5 l=10 halves carry 8% less than one w=3 l=10 device, which moves every bias
+       current. Fingered precharge devices carried 10% more.
+     - medium
+     - The halves are w=1.5 l=9.2 in the schematic and the layout, and every other device is
+       drawn with the schematic's finger width.
+     - rows ``offset`` (extracted, ``signoff/comparator.toml``), ``cmfb_startup``, ``trip``;
+       LVS
+   * - L3
+     - Wiring on P, the second gate's output, adds directly to the response: 20 fF more on P
+       cost 0.43 µs at ss_cold.
+     - high
+     - P's buffer and the hysteresis switch sit beside the second gates, P runs on the track
+       next to its row, the sink mirror's units are w=0.5 l=4 and P's buffer is short.
+       P carries 15 fF of wiring.
+     - row ``response`` at every corner on the extracted core
+   * - L4
+     - A gradient across the first-gate inputs or the summer arms is an offset that trim
+       removes only at 27 °C.
+     - medium
+     - Inputs and replica in one common-centroid row with dummies at both ends, summer arms
+       interleaved in ABBA order with dummies, paired nets on tracks of the same span with
+       VCMPIN between the summed nodes.
+     - row ``offset`` on the extracted core, LVS fault ``input_half_on_sumn``
+

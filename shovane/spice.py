@@ -100,7 +100,7 @@ COARSE_RATE_V_PER_US = 0.005
 COARSE_TOP_V = 1.75
 COARSE_BOTTOM_V = 1.45
 FINE_RATE_V_PER_US = 0.00025
-FINE_ABOVE_V = 0.015
+FINE_ABOVE_V = 0.02
 FINE_BELOW_V = 0.004
 SETTLE_US = 25.0
 APPROACH_V_PER_US = 0.02
@@ -116,8 +116,8 @@ let vddend = -1
 let tfall = -1
 let trip = 0
 let vcmp = 0
-meas tran okbefore find v(xdut.ok) at={start_us - 0.5}u
-meas tran vddbefore find v(vdd) at={start_us - 0.5}u
+meas tran okbefore find v(xdut.ok) at={start_us}u
+meas tran vddbefore find v(vdd) at={start_us}u
 meas tran okend find v(xdut.ok) at={stop_us - 0.2:.6g}u
 meas tran vddend find v(vdd) at={stop_us - 0.2:.6g}u
 
@@ -171,12 +171,15 @@ def falling_trip(folder, name, code, temp, expected=None):
         raise SimulationFailed(f"{name}: OK did not fall between {COARSE_TOP_V} and "
                                f"{COARSE_BOTTOM_V} V, or was not high before the ramp")
 
-    # The coarse ramp reads late, so the trip lies just above its reading.
-    found = _ramp(folder, name, code, temp, coarse[0] + FINE_ABOVE_V, coarse[0] - FINE_BELOW_V,
-                  FINE_RATE_V_PER_US)
-    if found is None:
-        raise SimulationFailed(f"{name}: OK did not fall on the fine ramp near {coarse[0]:.4f} V")
-    return found
+    # The coarse ramp reads late, so the trip lies just above its reading. Where the
+    # comparator is slow the fine ramp can start below the trip, and it starts twice as high
+    # again if OK was already low at its top.
+    for suffix, above in (("", FINE_ABOVE_V), ("_wide", 2 * FINE_ABOVE_V)):
+        found = _ramp(folder, name + suffix, code, temp, coarse[0] + above,
+                      coarse[0] - FINE_BELOW_V, FINE_RATE_V_PER_US)
+        if found is not None:
+            return found
+    raise SimulationFailed(f"{name}: OK did not fall on the fine ramp near {coarse[0]:.4f} V")
 
 
 def production_trim(folder, codes=(8, 24), temp=27):

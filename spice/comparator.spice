@@ -4,7 +4,8 @@
 * because both devices change their current per micron with width in this PDK.
 
 .subckt comparator_replica VDD VSS REFLO PBIAS
-xreplica PBIAS REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 um2 for matching, long for 0.7 uA at tt
+xreplica1 PBIAS REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=9.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two halves for the common-centroid array, which carry what w=3 l=10 carries at tt, long for 0.7 uA
+xreplica2 PBIAS REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=9.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrepload1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight pfet units, as each first-gate load
 xrepload2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepload3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -13,7 +14,6 @@ xrepload5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd
 xrepload6 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepload7 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepload8 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_pbias PBIAS VSS 5f
 .ends
 
 .subckt comparator_front VDD VSS VGATE INP INN VCMPIN PBIAS OKB AP AN P N
@@ -38,7 +38,8 @@ xsumn2c SN4 VGATE VCMPIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.
 * Current-starved inverters whose load is seven source units on PBIAS and one diode unit, so
 * AP sits at PBIAS when SUMP equals REFLO. Above that AP falls softly with a gain near 8, and
 * a few mV below it AP rises to VDD. The diode current carries the common-mode error.
-xinp AP SUMP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the replica
+xinp1 AP SUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=9.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the replica
+xinp2 AP SUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=9.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xloadp1 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source units
 xloadp2 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadp3 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -47,7 +48,8 @@ xloadp5 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xloadp6 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadp7 AP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiodep AP AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, an eighth of the replica current at balance
-xinn AN SUMN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xinp
+xinn1 AN SUMN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=9.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xinp
+xinn2 AN SUMN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=9.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xloadn1 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xloadp
 xloadn2 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadn3 AN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,16 +61,18 @@ xdioden AN AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 
 * SINK BIAS
 * Two pfet units into eight nfet units, so one nfet unit carries a quarter of a diode current.
+* The nfet units of this mirror are w=0.5 l=4, half the common nfet unit, to keep the
+* capacitance on P and N small.
 xnbfeed1 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbfeed2 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnbdiode1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbdiode2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbdiode3 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbdiode4 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbdiode5 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbdiode6 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbdiode7 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbdiode8 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdiode1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbdiode2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbdiode3 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbdiode4 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbdiode5 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbdiode6 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbdiode7 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbdiode8 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SECOND GATES
 * Two copies of the diode against eight nfet units flip exactly where the diode carries its
@@ -79,39 +83,31 @@ xnbdiode8 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 * units, so a set waits for N only while the common mode is well above the balance.
 xcopyp1 P AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopyp2 P AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkp1 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp2 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp3 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp4 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp5 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp6 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp7 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp8 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhystp PH NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, switched on its drain side
+xsinkp1 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkp2 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkp3 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkp4 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkp5 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkp6 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkp7 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkp8 P NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhystp PH NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit, switched on its drain side
 xhystsw P OKB PH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcopyn1 N AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xcopyp
 xcopyn2 N AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkn1 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twelve units, N reads high only at one and a half diode currents
-xsinkn2 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn3 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn4 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn5 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn6 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn7 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn8 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn9 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn10 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn11 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkn12 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn1 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twelve units, N reads high only at one and a half diode currents
+xsinkn2 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn3 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn4 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn5 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn6 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn7 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn8 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn9 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn10 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn11 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsinkn12 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* WIRE LOADS
-cw_sump SUMP VSS 2f
-cw_sumn SUMN VSS 2f
-cw_ap AP VSS 3f
-cw_an AN VSS 3f
-cw_p P VSS 3f
-cw_n N VSS 3f
-cw_nbias NBIAS VSS 5f
 .ends
 
 .subckt comparator_cmfb VDD VSS AP AN PBIAS VCMP PRE PREB
@@ -163,9 +159,6 @@ xpcdiode RCOPY RCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 p
 xpcn RCOPY PRE VCMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp RCOPY PREB VCMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-cw_vcmp VCMP VSS 5f
-cw_cms CMS VSS 2f
-cw_rcopy RCOPY VSS 3f
 .ends
 
 .subckt comparator_detect VDD VSS REFLO PBIAS HOLD READY ALIVE BOOST
@@ -217,20 +210,16 @@ xari1n SAB SAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 xari2p ALIVE SAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xari2n ALIVE SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-cw_rds RDS VSS 2f
-cw_rdt RDT VSS 2f
-cw_boost BOOST VSS 2f
-cw_sas SAS VSS 2f
-cw_sar SAR VSS 2f
-cw_acopy ACOPY VSS 2f
 .ends
 
 .subckt comparator_latch VDD VSS P N READY ALIVE HOLD OK OKB PRE PREB
 
 * INPUT BUFFERS
-* Long channels, because P and N can rest mid-level near balance.
-xpb1p PB P VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpb1n PB P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* N's buffer has long channels, because N can rest mid-level near balance. P's buffer is
+* short, so it loads P little, with a long nfet against the crowbar current, and its
+* stronger pfet reads P low earlier on a fall.
+xpb1p PB P VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb1n PB P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb2p PD PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb2n PD PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnl1p NLOW N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -272,11 +261,11 @@ xln4 L3 OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xokp OK OKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the deglitch filter
 xokn OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-cw_ok OK VSS 5f
-cw_okb OKB VSS 2f
 .ends
 
-.subckt comparator VDD VSS INP INN HOLD RESET HYS OK VCMP
+* The common-mode loop closes outside the cell, VCMP to VCMPIN, so that a testbench can
+* open it.
+.subckt comparator VDD VSS INP INN HOLD RESET HYS OK VCMP VCMPIN
 xreplica VDD VSS REPGATE PBIAS comparator_replica
 
 * REPLICA GATE FILTER
@@ -290,7 +279,7 @@ xrepfa3 RF2 VGATE REPGATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0
 xrepfb1 INN VGATE RF3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second arm in parallel
 xrepfb2 RF3 VGATE RF4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrepfb3 RF4 VGATE REPGATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfront VDD VSS VGATE INP INN VCMP PBIAS OKB AP AN P N comparator_front
+xfront VDD VSS VGATE INP INN VCMPIN PBIAS OKB AP AN P N comparator_front
 
 * SUMMER GATE FILTER
 * The summer's channels couple to their gates, so a fast VDD fall pulls SUMP and SUMN
@@ -300,7 +289,10 @@ xfront VDD VSS VGATE INP INN VCMP PBIAS OKB AP AN P N comparator_front
 * power-up. Summer-alive keeps its replica on VDD itself, so it still sees a fast fall at
 * once.
 xrgate VDD VGATE VSS sky130_fd_pr__res_high_po w=0.35 l=1077 $ 1 MOhm
-xcgate VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, tau near 3 us with the summer gates
+xcgate1 VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ four units of about 0.5 pF, tau near 3 us with the summer gates
+xcgate2 VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgate3 VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgate4 VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xgatesw VGATE PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass during the precharge
 xcmfb VDD VSS AP AN PBIAS VCMP PRE PREB comparator_cmfb
 xdetect VDD VSS INN PBIAS HOLD READY ALIVE BOOST comparator_detect
@@ -315,7 +307,4 @@ xboost PBIAS BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.121
 * HYSTERESIS SWITCH
 xhys HYS RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 1.4 kOhm at ss_cold, 1.5 V
 
-cw_vgate VGATE VSS 5f
-cw_inp INP VSS 3f
-cw_inn INN VSS 3f
 .ends

@@ -5,7 +5,7 @@ xdivider VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYS SENSE divider
 xrefdiv REF VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 REFLO refdiv
 
 * COMPARATOR CORE
-xcomparator VDD VSS SENSE REFLO HOLD RESET HYS OK VCMP comparator
+xcomparator VDD VSS SENSE REFLO HOLD RESET HYS OK VCMP VCMP comparator
 
 * RESET PATH
 xdeglitch VDD VSS OK HOLD RESET NRST deglitch

@@ -1,0 +1,706 @@
+# Run by make layout from the project's root. It writes comparator.gds, comparator.mag and
+# the device cells into build/layout.
+
+file mkdir build/layout
+cd build/layout
+
+# Devices sit in rows. Each source and drain strip rises on metal2 to a metal3 track of its
+# net in the channel above its row, each gate falls to one in the channel below, and a metal4
+# spine joins the tracks of a net. Every channel has one track per net.
+set track_pitch 0.7
+set spine_pitch 0.9
+set device_gap 0.5
+
+proc on_grid {v} {expr {round($v * 200) / 200.0}}
+proc um {v} {format %.3fum [on_grid $v]}
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# ROWS
+# Each device is {name type w l nf drain gate source}. Names follow the schematic, and
+# dummies have every terminal on the rail. A device of nf fingers takes its source on
+# the outer strips.
+
+set rows {}
+
+# First gates of both buffers and the replica, split in two and common-centroid.
+lappend rows {inputs n VSS {
+    {dummy n 1.5 9.2 1 VSS VSS VSS}
+    {inp n 1.5 9.2 1 AP SUMP VSS}
+    {inn n 1.5 9.2 1 AN SUMN VSS}
+    {replica n 1.5 9.2 1 PBIAS REPGATE VSS}
+    {replica n 1.5 9.2 1 PBIAS REPGATE VSS}
+    {inn n 1.5 9.2 1 AN SUMN VSS}
+    {inp n 1.5 9.2 1 AP SUMP VSS}
+    {dummy n 1.5 9.2 1 VSS VSS VSS}
+}}
+
+# Summer arms, interleaved so that the two arms share one centroid.
+lappend rows {summer n VSS {
+    {dummy n 0.42 16 1 VSS VSS VSS}
+    {sump1a n 0.42 16 1 INP VGATE SP1}
+    {sumn1a n 0.42 16 1 INN VGATE SN1}
+    {sumn1b n 0.42 16 1 SN1 VGATE SN2}
+    {sump1b n 0.42 16 1 SP1 VGATE SP2}
+    {sump1c n 0.42 16 1 SP2 VGATE SUMP}
+    {sumn1c n 0.42 16 1 SN2 VGATE SUMN}
+    {sumn2c n 0.42 16 1 SN4 VGATE VCMPIN}
+    {sump2c n 0.42 16 1 SP4 VGATE VCMPIN}
+    {sump2b n 0.42 16 1 SP3 VGATE SP4}
+    {sumn2b n 0.42 16 1 SN3 VGATE SN4}
+    {sumn2a n 0.42 16 1 SUMN VGATE SN3}
+    {sump2a n 0.42 16 1 SUMP VGATE SP3}
+    {dummy n 0.42 16 1 VSS VSS VSS}
+}}
+
+lappend rows {repfilter n VSS {
+    {repfa1 n 0.42 16 1 INN VGATE RF1}
+    {repfa2 n 0.42 16 1 RF1 VGATE RF2}
+    {repfa3 n 0.42 16 1 RF2 VGATE REPGATE}
+    {repfb1 n 0.42 16 1 INN VGATE RF3}
+    {repfb2 n 0.42 16 1 RF3 VGATE RF4}
+    {repfb3 n 0.42 16 1 RF4 VGATE REPGATE}
+}}
+
+lappend rows {detect n VSS {
+    {rtref1 n 0.42 8 1 RDT INN RT1}
+    {rtref2 n 0.42 8 1 RT1 INN VSS}
+    {rdref1 n 0.42 8 1 RDS INN RD1}
+    {rdref2 n 0.42 8 1 RD1 INN VSS}
+    {boost n 0.42 8 1 PBIAS BOOST VSS}
+    {acopydiode n 0.75 10 1 ACOPY ACOPY VSS}
+    {summer n 4.8 16 1 SAS VDD ACOPY}
+    {sasread1 n 0.75 20 1 SAR SAS SA1}
+    {sasread2 n 0.75 20 1 SA1 SAS SA2}
+    {sasread3 n 0.75 20 1 SA2 SAS SA3}
+    {sasread4 n 0.75 20 1 SA3 SAS VSS}
+}}
+
+# First-gate loads and replica loads, the two sides in groups of PNNP.
+set loads {{dummy p 4 4 1 VDD VDD VDD}}
+set order {R P N N P R R P N Nd Pd R R P N N P R R P N N P R}
+foreach unit $order {
+    switch $unit {
+        R  {lappend loads {repload p 4 4 1 PBIAS PBIAS VDD}}
+        P  {lappend loads {loadp p 4 4 1 AP PBIAS VDD}}
+        N  {lappend loads {loadn p 4 4 1 AN PBIAS VDD}}
+        Pd {lappend loads {diodep p 4 4 1 AP AP VDD}}
+        Nd {lappend loads {dioden p 4 4 1 AN AN VDD}}
+    }
+}
+lappend loads {dummy p 4 4 1 VDD VDD VDD}
+lappend rows [list loads p VDD $loads]
+
+# The P buffer of the latch and the hysteresis switch sit beside the second gates, to keep
+# P short.
+lappend rows {mirrors p VDD {
+    {pb1p p 0.84 0.15 1 PB P VDD}
+    {dummy p 4 4 1 VDD VDD VDD}
+    {copyp1 p 4 4 1 P AP VDD}
+    {copyp2 p 4 4 1 P AP VDD}
+    {copyn1 p 4 4 1 N AN VDD}
+    {copyn2 p 4 4 1 N AN VDD}
+    {nbfeed1 p 4 4 1 NBIAS PBIAS VDD}
+    {nbfeed2 p 4 4 1 NBIAS PBIAS VDD}
+    {cmsp p 4 4 1 CMS AP VDD}
+    {cmsn p 4 4 1 CMS AN VDD}
+    {cmr1 p 4 4 1 CMR PBIAS VDD}
+    {cmr2 p 4 4 1 CMR PBIAS VDD}
+    {cmrdiodep p 4 4 1 PRD PRD VDD}
+    {cmsource p 4 4 1 VCMP PRD VDD}
+    {rdsource p 4 4 1 RDS PBIAS VDD}
+    {rtsource p 4 4 1 RTS PBIAS VDD}
+    {acopysource1 p 4 4 1 ACOPY PBIAS VDD}
+    {acopysource2 p 4 4 1 ACOPY PBIAS VDD}
+    {sassource p 4 4 1 SAS PBIAS VDD}
+    {sarsource p 4 4 1 SAR PBIAS VDD}
+    {dummy p 4 4 1 VDD VDD VDD}
+}}
+
+# The sink units share their diffusion, eight fingers on P, twelve on N and eight in the
+# diode, to keep P and N short.
+set sinks {
+    {pb1n n 0.42 0.5 1 PB P VSS}
+    {hystsw n 0.42 0.5 1 P OKB PH}
+    {dummy n 0.5 4 1 VSS VSS VSS}
+    {sinkp n 0.5 4 8 P NBIAS VSS}
+    {hystp n 0.5 4 1 PH NBIAS VSS}
+    {sinkn n 0.5 4 12 N NBIAS VSS}
+    {nbdiode n 0.5 4 8 NBIAS NBIAS VSS}
+    {dummy n 0.5 4 1 VSS VSS VSS}
+}
+lappend rows [list sinks n VSS $sinks]
+
+set cmfb {{pcdiode n 24 10 1 RCOPY RCOPY VSS} {dummy n 1 4 1 VSS VSS VSS}}
+foreach unit {S R R S S R R S S R R S S R R S} {
+    if {$unit eq "S"} {
+        lappend cmfb {cmsdiode n 1 4 1 CMS CMS VSS}
+    } else {
+        lappend cmfb {cmrdiode n 1 4 1 CMR CMR VSS}
+    }
+}
+lappend cmfb {cmsink n 1 4 1 VCMP CMS VSS} {cmsink n 1 4 1 VCMP CMS VSS}
+lappend cmfb {cmrcopy n 1 4 1 PRD CMR VSS} {cmrcopy n 1 4 1 PRD CMR VSS}
+lappend cmfb {dummy n 1 4 1 VSS VSS VSS}
+lappend rows [list cmfb n VSS $cmfb]
+
+lappend rows {logicn n VSS {
+    {pb2n n 0.42 0.15 1 PD PB VSS}
+    {nl1n n 0.42 1 1 NLOW N VSS}
+    {holdbn n 0.42 0.15 1 HOLDB HOLD VSS}
+    {enn1 n 0.42 0.15 1 ENB READY E1}
+    {enn2 n 0.42 0.15 1 E1 ALIVE E2}
+    {enn3 n 0.42 0.15 1 E2 HOLDB VSS}
+    {enin n 0.42 0.15 1 EN ENB VSS}
+    {pren1 n 0.42 0.15 1 PRE READY P1}
+    {pren2 n 0.42 0.15 1 P1 ALIVE VSS}
+    {prebn n 0.42 0.15 1 PREB PRE VSS}
+    {ln1 n 0.42 0.15 1 OKB EN L2}
+    {ln2 n 0.42 0.15 1 L2 PD L3}
+    {ln3 n 0.42 0.15 1 L3 NLOW VSS}
+    {ln4 n 0.42 0.15 1 L3 OK VSS}
+    {okn n 0.84 0.15 1 OK OKB VSS}
+    {rdleak n 1 1 1 RDS VSS VSS}
+    {rdhold n 0.42 0.5 1 RDS HOLD VSS}
+    {bstn n 2 0.15 1 BOOST RDS VSS}
+    {rtreset n 0.42 0.5 1 RDT BOOST VSS}
+    {rdi1n n 0.42 1 1 RDB RDT VSS}
+    {rdi2n n 0.42 0.15 1 READY RDB VSS}
+    {ari1n n 0.42 1 1 SAB SAR VSS}
+    {ari2n n 0.42 0.15 1 ALIVE SAB VSS}
+    {pcn n 2 0.15 1 RCOPY PRE VCMP}
+    {hys n 0.84 0.15 1 HYS RESET VSS}
+}}
+
+lappend rows {logicp p VDD {
+    {pb2p p 0.84 0.15 1 PD PB VDD}
+    {nl1p p 0.42 1 1 NLOW N VDD}
+    {holdbp p 0.84 0.15 1 HOLDB HOLD VDD}
+    {enp1 p 0.84 0.15 1 ENB READY VDD}
+    {enp2 p 0.84 0.15 1 ENB ALIVE VDD}
+    {enp3 p 0.84 0.15 1 ENB HOLDB VDD}
+    {enip p 0.84 0.15 1 EN ENB VDD}
+    {prep1 p 0.84 0.15 1 PRE READY VDD}
+    {prep2 p 0.84 0.15 1 PRE ALIVE VDD}
+    {prebp p 0.84 0.15 1 PREB PRE VDD}
+    {lp1 p 0.84 0.15 1 OKB EN VDD}
+    {lp2 p 0.84 0.15 1 OKB PD VDD}
+    {lp3 p 0.84 0.15 1 OKB NLOW L1}
+    {lp4 p 0.84 0.15 1 L1 OK VDD}
+    {okp p 1.68 0.15 1 OK OKB VDD}
+    {bstp p 0.42 2 1 BOOST RDS VDD}
+    {rtswitch p 0.42 0.5 1 RDT BOOST RTS}
+    {rdi1p p 0.42 1 1 RDB RDT VDD}
+    {rdi2p p 0.84 0.15 1 READY RDB VDD}
+    {ari1p p 0.42 1 1 SAB SAR VDD}
+    {ari2p p 0.84 0.15 1 ALIVE SAB VDD}
+    {gatesw p 2 0.15 1 VGATE PREB VDD}
+    {pcp p 2 0.15 1 RCOPY PREB VCMP}
+}}
+
+lappend rows {precharge p VDD {
+    {pcsource p 32 0.5 1 RCOPY PBIAS PCS}
+    {pcsw p 8 0.5 1 PCS PREB VDD}
+}}
+
+# The holding capacitor sits in an n-well of its own, tied to VSS.
+lappend rows {hold p VSS {
+    {hold p 16 16 1 VSS VCMP VSS}
+}}
+
+# Passives: {name kind params plus minus}, plus is the resistor's first end or the MIM's
+# top plate. The timer capacitor sits next to the detectors, the summer gate filter at
+# the top.
+lappend rows {timer passive - {
+    {rdcap mim {w 8 l 8} RDT VSS}
+}}
+
+lappend rows {filter passive - {
+    {rgate res {w 0.35 l 53.85 nx 20 snake 1} VDD VGATE}
+    {cgate mim {w 16 l 16} VGATE VSS}
+    {cgate mim {w 16 l 16} VGATE VSS}
+    {cgate mim {w 16 l 16} VGATE VSS}
+    {cgate mim {w 16 l 16} VGATE VSS}
+}}
+
+# Rows from the bottom up, so that rows which share nets are neighbours.
+set stack {summer repfilter inputs loads mirrors sinks logicn logicp detect timer cmfb precharge hold filter}
+set by_name [dict create]
+foreach row $rows {dict set by_name [lindex $row 0] $row}
+set rows {}
+foreach name $stack {lappend rows [dict get $by_name $name]}
+
+# Track order where it matters, * standing for the other nets: the summed nodes couple
+# alike to VCMP, REPGATE and their inputs, and P runs on the track next to its row, so
+# that its stubs are short.
+set track_order {
+    summer.strip {INP SP1 SP2 SP3 SP4 SUMP VCMPIN SUMN SN4 SN3 SN2 SN1 INN}
+    inputs.gate {SUMP REPGATE SUMN}
+    inputs.strip {AP PBIAS AN}
+    mirrors.strip {P *}
+    sinks.strip {P *}
+    mirrors.gate {* P}
+    sinks.gate {* P}
+}
+
+# The ports but VCMP and VCMPIN have spines at the left edge, where the rows begin with
+# the devices that they feed. The common-mode loop closes outside the cell, from VCMP to
+# VCMPIN, and those two are labelled where they lie.
+set ports {VDD VSS INP INN HOLD RESET HYS OK VCMP VCMPIN}
+set edge_ports {VDD VSS INP INN HOLD RESET HYS OK}
+set pairs {{INP INN} {SUMP SUMN} {AP AN}}
+
+# DEVICE CELLS
+# Every device is drawn once by the kit's generator in a scratch cell, and its contacts
+# are read back from the cell it wrote.
+
+proc read_cell {def} {
+    set layer ""
+    set scale 1.0
+    set rects {}
+    set fp [open $def.mag]
+    while {[gets $fp line] >= 0} {
+        if {[regexp {^magscale 1 2} $line]} {set scale 0.5}
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend rects $layer [list \
+                [expr {$a * $scale / 100}] [expr {$b * $scale / 100}] \
+                [expr {$c * $scale / 100}] [expr {$d * $scale / 100}]]
+        }
+    }
+    close $fp
+    return $rects
+}
+
+proc bounds {rects} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    dict for {layer rs} $rects {
+        foreach c $rs {
+            set x0 [expr {min($x0, [lindex $c 0])}]
+            set y0 [expr {min($y0, [lindex $c 1])}]
+            set x1 [expr {max($x1, [lindex $c 2])}]
+            set y1 [expr {max($y1, [lindex $c 3])}]
+        }
+    }
+    list $x0 $y0 $x1 $y1
+}
+
+set scratch_count 0
+proc generate {device params} {
+    global scratch_count
+    load shovane_scratch
+    box 0 0 0 0
+    set inst g[incr scratch_count]
+    eval magic::gencell sky130::$device $inst $params
+    set def [instance list celldef $inst]
+    writeall force $def
+    load comparator
+    return $def
+}
+
+proc mos_cell {type w l nf} {
+    global mos
+    set key $type/$w/$l/$nf
+    if {![info exists mos($key)]} {
+        set def [generate sky130_fd_pr__${type}fet_01v8 \
+            "w $w l $l nf $nf guard 0 topc 0 botc 1 viagate 100"]
+        set g [read_cell $def]
+        set contacts [dict get $g viali]
+        set top -1e9
+        foreach c $contacts {set top [expr {max($top, [lindex $c 3])}]}
+        set strips {}
+        set gates {}
+        foreach c [lsort -real -index 0 $contacts] {
+            lassign $c x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2}]
+            if {abs($y1 - $top) < 1e-6} {
+                lappend strips [list $x [expr {max(($y0 + $y1) / 2, $y1 - 0.13)}]]
+            } else {
+                lappend gates [list $x [expr {($y0 + $y1) / 2}]]
+            }
+        }
+        set mos($key) [list $def $strips $gates [bounds $g]]
+    }
+    return $mos($key)
+}
+
+cellname create shovane_scratch
+cellname create comparator
+
+# PLACEMENT
+# Pins are {channel net x y pad}. The pad is strip, gate (also a tap or a resistor's end)
+# or drop (a via2 on a capacitor's metal3).
+
+set pins {}
+proc add_pin {channel net x y pad} {
+    global pins
+    lappend pins [list $channel $net $x $y $pad]
+}
+
+proc channel_height {count} {
+    global track_pitch
+    expr {1.2 + ($count - 1) * $track_pitch}
+}
+
+# Nets of each row's gate and strip channels, known before placement.
+# A row taller than 10 um has a second tap above its devices and one up its left end,
+# and its tall device comes first, to keep every diffusion within 15 um of a tap.
+proc row_nets {row} {
+    lassign $row name kind well devices
+    set gate_nets [list $well]
+    set strip_nets {}
+    set height 0
+    foreach d $devices {
+        lassign $d dname type w l nf drain gate source
+        if {$gate ni $gate_nets} {lappend gate_nets $gate}
+        foreach n [list $source $drain] {if {$n ni $strip_nets} {lappend strip_nets $n}}
+        lassign [lindex [mos_cell $type $w $l $nf] 3] x0 y0 x1 y1
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+    if {$height > 10 && $well ni $strip_nets} {lappend strip_nets $well}
+    list $gate_nets $strip_nets $height
+}
+
+proc tap_up {kind x y0 y1} {
+    if {$kind eq "n"} {
+        rect psd $x $y0 [expr {$x + 0.34}] $y1
+        rect psc $x [expr {$y0 + 0.12}] [expr {$x + 0.34}] [expr {$y1 - 0.12}]
+    } else {
+        rect nsd $x $y0 [expr {$x + 0.34}] $y1
+        rect nsc $x [expr {$y0 + 0.12}] [expr {$x + 0.34}] [expr {$y1 - 0.12}]
+    }
+    rect li $x $y0 [expr {$x + 0.34}] $y1
+    rect viali [expr {$x + 0.085}] [expr {$y0 + 0.6}] [expr {$x + 0.255}] [expr {$y1 - 0.6}]
+    rect m1 [expr {$x + 0.025}] [expr {$y0 + 0.14}] [expr {$x + 0.315}] [expr {$y1 - 0.14}]
+}
+
+proc tap {kind x0 x1 y} {
+    if {$kind eq "n"} {
+        rect psd $x0 $y $x1 [expr {$y + 0.34}]
+        rect psc [expr {$x0 + 0.12}] $y [expr {$x1 - 0.12}] [expr {$y + 0.34}]
+    } else {
+        rect nsd $x0 $y $x1 [expr {$y + 0.34}]
+        rect nsc [expr {$x0 + 0.12}] $y [expr {$x1 - 0.12}] [expr {$y + 0.34}]
+    }
+    rect li $x0 $y $x1 [expr {$y + 0.34}]
+    rect viali [expr {$x0 + 0.2}] [expr {$y + 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.255}]
+    rect m1 [expr {$x0 + 0.14}] [expr {$y + 0.025}] [expr {$x1 - 0.14}] [expr {$y + 0.315}]
+}
+
+set track_y [dict create]
+proc lay_channel {channel nets y0 {order {}}} {
+    global track_y track_pitch
+    if {"*" ni $order} {lappend order *}
+    set at [lsearch -exact $order *]
+    set ordered {}
+    foreach n [lrange $order 0 [expr {$at - 1}]] {if {$n in $nets} {lappend ordered $n}}
+    foreach n $nets {if {$n ni $order} {lappend ordered $n}}
+    foreach n [lrange $order [expr {$at + 1}] end] {if {$n in $nets} {lappend ordered $n}}
+    set nets $ordered
+    set y [expr {$y0 + 0.6}]
+    foreach n $nets {
+        dict set track_y $channel/$n $y
+        set y [expr {$y + $track_pitch}]
+    }
+    expr {$y0 + [channel_height [llength $nets]]}
+}
+
+# A row of passives stands on a channel of its own, well clear of the MIM layer.
+proc place_passives {r passives y} {
+    global passive right
+    set pass_nets {}
+    foreach p $passives {
+        foreach n [lrange $p 3 4] {if {$n ni $pass_nets} {lappend pass_nets $n}}
+    }
+    set y [lay_channel $r.gate $pass_nets $y]
+    set base [expr {$y + 3.0}]
+    set top $base
+    set x 1.2
+    foreach p $passives {
+        lassign $p pname kind params plus minus
+        if {![info exists passive($kind/$params)]} {
+            if {$kind eq "res"} {
+                set passive($kind/$params) [generate sky130_fd_pr__res_high_po_0p35 "$params guard 0"]
+            } else {
+                set passive($kind/$params) [generate sky130_fd_pr__cap_mim_m3_1 "$params nx 1 ny 1"]
+            }
+        }
+        set def $passive($kind/$params)
+        set g [read_cell $def]
+        lassign [bounds $g] x0 y0 x1 y1
+        set ox [on_grid [expr {$x - $x0}]]
+        set oy [on_grid [expr {$base - $y0}]]
+        box 0 0 0 0
+        getcell $def child 0 0 parent [um $ox] [um $oy]
+        if {$kind eq "res"} {
+            # both ends sit at the bottom, on local interconnect
+            set ends [lsort -real -index 0 [dict get $g xpolycontact]]
+            foreach e $ends n [list $plus $minus] {
+                lassign $e ex0 ey0 ex1 ey1
+                set cx [expr {$ox + ($ex0 + $ex1) / 2}]
+                set cy [expr {$oy + $ey0 + 0.3}]
+                rect viali [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+                add_pin $r.gate $n $cx $cy gate
+            }
+        } else {
+            # The bottom plate leaves the cell on a metal4 strip at its edge and the top plate is
+            # the metal4 over the MIM contact. Both are drawn down on metal4 and dropped to
+            # metal2 well clear of the MIM layer.
+            lassign [lindex [dict get $g mimcapcontact] 0] cx0 cy0 cx1 cy1
+            set strip {0 1e9 0 0}
+            foreach c [dict get $g metal4] {
+                if {[lindex $c 1] < [lindex $strip 1]} {set strip $c}
+            }
+            lassign $strip sx0 sy0 sx1 sy1
+            set low [expr {$oy + $sy0 - 1.7}]
+            foreach n [list $plus $minus] \
+                    cx [list [expr {($cx0 + $cx1) / 2}] [expr {($sx0 + $sx1) / 2}]] \
+                    cy [list [expr {$cy0 + 0.4}] [expr {$sy0 + 0.1}]] {
+                set cx [on_grid [expr {$ox + $cx}]]
+                rect m4 [expr {$cx - 0.2}] $low [expr {$cx + 0.2}] [expr {$oy + $cy}]
+                rect m3 [expr {$cx - 0.2}] [expr {$low - 0.5}] [expr {$cx + 0.2}] [expr {$low + 0.36}]
+                rect via3 [expr {$cx - 0.16}] [expr {$low + 0.02}] [expr {$cx + 0.16}] [expr {$low + 0.34}]
+                add_pin $r.gate $n $cx [expr {$low - 0.3}] drop
+            }
+        }
+        set x [expr {$x + ($x1 - $x0) + 2.0}]
+        set top [expr {max($top, $oy + $y1)}]
+    }
+    set right [expr {max($right, $x)}]
+    expr {$top + 1.6}
+}
+
+load comparator
+set y 0.0
+set right 0.0
+set r 0
+foreach row $rows {
+    lassign $row name kind well devices
+    incr r
+    if {$kind eq "passive"} {
+        set y [place_passives $r $devices $y]
+        continue
+    }
+    lassign [row_nets $row] gate_nets strip_nets height
+
+    # gate channel and tap
+    set order {}
+    if {[dict exists $track_order $name.gate]} {set order [dict get $track_order $name.gate]}
+    set y [lay_channel $r.gate $gate_nets $y $order]
+    set tap_y [expr {$y + 0.3}]
+    set dev_y [expr {$tap_y + 0.84}]
+
+    # devices, bottom-aligned
+    set x 1.2
+    foreach d $devices {
+        lassign $d dname type w l nf drain gate source
+        lassign [mos_cell $type $w $l $nf] def strips gates bbox
+        lassign $bbox x0 y0 x1 y1
+        set ox [on_grid [expr {$x - $x0}]]
+        set oy [on_grid [expr {$dev_y - $y0}]]
+        box 0 0 0 0
+        getcell $def child 0 0 parent [um $ox] [um $oy]
+        set i 0
+        foreach s $strips {
+            lassign $s sx sy
+            add_pin $r.strip [expr {$i % 2 ? $drain : $source}] [expr {$ox + $sx}] [expr {$oy + $sy}] strip
+            incr i
+        }
+        foreach gp $gates {
+            lassign $gp gx gy
+            add_pin $r.gate $gate [expr {$ox + $gx}] [expr {$oy + $gy}] gate
+        }
+        set x [expr {$x + ($x1 - $x0) + $device_gap}]
+    }
+    set row_right [expr {$x - $device_gap + 0.6}]
+    set right [expr {max($right, $row_right)}]
+
+    # taps along the row, joined to the well's net at the left end
+    tap $kind 0.3 $row_right $tap_y
+    add_pin $r.gate $well 0.7 [expr {$tap_y + 0.17}] gate
+    set top_y [expr {$dev_y + $height}]
+    if {$height > 10} {
+        set top_y [expr {$top_y + 0.84}]
+        tap $kind 0.3 $row_right [expr {$top_y - 0.34}]
+        tap_up $kind 0.3 $tap_y $top_y
+        add_pin $r.strip $well 0.7 [expr {$top_y - 0.17}] strip
+    }
+    if {$kind eq "p"} {
+        rect nwell 0.0 [expr {$tap_y - 0.3}] [expr {$row_right + 0.3}] [expr {$top_y + 0.3}]
+    }
+
+    # strip channel
+    set order {}
+    if {[dict exists $track_order $name.strip]} {set order [dict get $track_order $name.strip]}
+    set y [lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}] $order]
+}
+
+# ROUTING
+
+# Pads: metal1 and via1 on each contact, or via2 on a passive's metal3 drop.
+foreach p $pins {
+    lassign $p channel net x y pad
+    switch $pad {
+        strip {rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]}
+        gate {rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]}
+        drop {
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            continue
+        }
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Spines: the edge ports' at the left edge, every other net's where its tracks are
+# shortest, in the nearest column that is free over its height.
+set channels_of [dict create]
+set pin_x [dict create]
+foreach p $pins {
+    lassign $p channel net x
+    dict lappend pin_x $channel/$net $x
+    if {![dict exists $channels_of $net] || $channel ni [dict get $channels_of $net]} {
+        dict lappend channels_of $net $channel
+    }
+}
+proc net_extent {net} {
+    global channels_of track_y
+    set lo 1e9; set hi -1e9
+    foreach channel [dict get $channels_of $net] {
+        set ty [dict get $track_y $channel/$net]
+        set lo [expr {min($lo, $ty)}]
+        set hi [expr {max($hi, $ty)}]
+    }
+    list $lo $hi
+}
+proc best_x {net} {
+    global channels_of pin_x
+    set ranges {}
+    foreach channel [dict get $channels_of $net] {
+        set xs [lsort -real [dict get $pin_x $channel/$net]]
+        lappend ranges [list [lindex $xs 0] [lindex $xs end]]
+    }
+    set best {}
+    foreach candidate [concat {*}$ranges] {
+        set added 0
+        foreach range $ranges {
+            lassign $range a b
+            set added [expr {$added + max(0, $a - $candidate, $candidate - $b)}]
+        }
+        if {$best eq "" || $added < [lindex $best 1]} {set best [list $candidate $added]}
+    }
+    lindex $best 0
+}
+set spine_x [dict create]
+set sx -1.0
+foreach net $edge_ports {
+    dict set spine_x $net $sx
+    set sx [expr {$sx - $spine_pitch}]
+}
+set columns [dict create]
+set inner {}
+dict for {net chs} $channels_of {
+    if {$net ni $edge_ports && ([llength $chs] > 1 || $net in $ports)} {
+        lassign [net_extent $net] lo hi
+        lappend inner [list $net [expr {$hi - $lo}]]
+    }
+}
+set last_column [expr {int(($right - 1.0) / $spine_pitch)}]
+foreach item [lsort -real -decreasing -index 1 $inner] {
+    set net [lindex $item 0]
+    lassign [net_extent $net] lo hi
+    set want [expr {round(([best_x $net] - 1.0) / $spine_pitch)}]
+    for {set step 0} {$step <= 2 * $last_column} {incr step} {
+        set k [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        if {$k < 0 || $k > $last_column} continue
+        set clear 1
+        if {[dict exists $columns $k]} {
+            foreach used [dict get $columns $k] {
+                lassign $used a b
+                if {$a < $hi + 1.0 && $b > $lo - 1.0} {set clear 0; break}
+            }
+        }
+        if {$clear} break
+    }
+    if {!$clear} {error "no free column for the spine of $net"}
+    dict lappend columns $k [list $lo $hi]
+    dict set spine_x $net [expr {1.0 + $k * $spine_pitch}]
+}
+
+# track spans, paired nets over the same span
+set span [dict create]
+foreach p $pins {
+    lassign $p channel net x
+    set key $channel/$net
+    if {[dict exists $span $key]} {
+        lassign [dict get $span $key] a b
+        dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set span $key [list $x $x]
+    }
+}
+dict for {key s} $span {
+    lassign [split $key /] channel net
+    if {[dict exists $spine_x $net]} {
+        set x [dict get $spine_x $net]
+        dict set span $key [list [expr {min([lindex $s 0], $x)}] [expr {max([lindex $s 1], $x)}]]
+    }
+}
+foreach pair $pairs {
+    lassign $pair a b
+    dict for {key s} $span {
+        lassign [split $key /] channel net
+        if {$net eq $a && [dict exists $span $channel/$b]} {
+            set t [dict get $span $channel/$b]
+            set both [list [expr {min([lindex $s 0], [lindex $t 0])}] \
+                [expr {max([lindex $s 1], [lindex $t 1])}]]
+            dict set span $channel/$a $both
+            dict set span $channel/$b $both
+        }
+    }
+}
+
+# metal3 tracks
+dict for {key s} $span {
+    lassign $s a b
+    set ty [dict get $track_y $key]
+    rect m3 [expr {$a - 0.4}] [expr {$ty - 0.17}] [expr {$b + 0.4}] [expr {$ty + 0.17}]
+}
+
+# metal2 stubs and via2
+foreach p $pins {
+    lassign $p channel net x y pad
+    set ty [dict get $track_y $channel/$net]
+    if {$ty > $y} {
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.185}]
+    } else {
+        rect m2 [expr {$x - 0.13}] [expr {$ty - 0.185}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect m2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+}
+
+# metal4 spines, via3 on each track
+dict for {net x} $spine_x {
+    lassign [net_extent $net] lo hi
+    foreach channel [dict get $channels_of $net] {
+        set ty [dict get $track_y $channel/$net]
+        rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+    }
+    rect m4 [expr {$x - 0.2}] [expr {$lo - 0.4}] [expr {$x + 0.2}] [expr {$hi + 0.4}]
+    if {$net in $ports} {
+        box [um [expr {$x - 0.2}]] [um [expr {$hi - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$hi + 0.2}]]
+        label $net c metal4
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+# OUTPUT
+cellname delete shovane_scratch
+select top cell
+puts "comparator: [expr {[lindex [box size] 0] / 200.0}] x [expr {[lindex [box size] 1] / 200.0}] um"
+writeall force comparator
+gds write comparator.gds
+quit -noprompt

@@ -17,34 +17,36 @@ VDD -----> holdoff ---- HOLD --> latch reset, deglitch discharge, NRST pull-down
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), printed by `signoff run signoff/shovane.toml` on this tree, which `make test` runs. Every row is met at tt, ss_cold and ff_hot except `model`, which is not built and stands in `signoff/pending`.
+Figures printed by `signoff run` on this tree, which `make test` runs. In every testbench of `signoff/shovane.toml` the comparator core is the netlist extracted from its layout (capacitance only) and the other blocks are schematics, so the source of each figure below is "extracted core" in that sense. The offset row is also judged on the extracted core alone by `signoff/comparator.toml`. Every row is met at tt, ss_cold and ff_hot except `model`, which is not built and stands in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Met |
-|---|---|---|---|---|---|
-| trip (trimmed, -40 to 125 °C) | ≤ 20 mV | 0.89 | 1.42 | 0.49 | yes |
-| trip_stretch | ≤ 10 mV | 0.89 | 1.42 | 0.49 | yes (stretch) |
-| untrimmed_stretch (code 16, mean ± 3σ, 30 samples) | ±40 mV | within ±26.1 | | | yes (stretch) |
-| offset (σ, 30 samples) | ≤ 4 mV | 3.27 | | | yes |
-| reset_hold | ≤ 0.2 V | 5.9e-7 | 7.5e-7 | 1.0e-7 | yes |
-| hysteresis | 30 to 50 mV | 38.1 | 35.0 | 42.8 | yes |
-| response | ≤ 3 µs | 1.80 | 2.46 | 1.54 | yes |
-| dip (lowest NRST) | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | yes |
-| supply_current | ≤ 20 µA | 5.15 | | | yes |
-| model | ≤ 5 mV | not built | | | no |
-| function_typical, function (errors) | 0 | 0 | 0 | 0 | yes |
-| cmfb_stability at 1.5 / 1.98 V | ≥ 45° | 63.3 / 113 | 63.6 / 148 | 64.3 / 101 | yes |
-| cmfb_startup | ≤ 5 µs | 3.25 | 4.54 | 4.94 | yes |
-| loading | ≤ 2 mV | 0.11 | 0.12 | 0.10 | yes |
-| loading_offset (12 mV offset, code 8, own row) | ≤ 2 mV | 0.47 | 0.36 | 0.59 | yes |
-| brownout_deep (errors, own row) | 0 | 0 | 0 | 0 | yes |
-| alive_below_dip (own row) | ≤ 1.5 V | 1.382 | 1.388 | 1.347 | yes |
-| alive_above_hold (own row) | ≥ 0 V | 0.275 | 0.257 | 0.370 | yes |
-| ramp_fast, 1 µs power-up (own row) | ≤ 0.2 V | 5.4e-6 | 8.6e-6 | 5.6e-6 | yes |
-| ramp_slow, 1 ms power-up (own row) | ≤ 0.2 V | 3.5e-7 | 3.2e-7 | 1.3e-7 | yes |
-| ref_late, REF absent until 60 µs (own row) | ≤ 0.2 V | 1.7e-6 | 1.3e-6 | 3.1e-7 | yes |
-| hyst_edges (own row) | ≤ 1 | 1 | 1 | 1 | yes |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Met |
+|---|---|---|---|---|---|---|
+| trip (trimmed, -40 to 125 °C) | ≤ 20 mV | 2.91 | 2.68 | 3.44 | extracted core | yes |
+| trip_stretch | ≤ 10 mV | 2.91 | 2.68 | 3.44 | extracted core | yes (stretch) |
+| untrimmed_stretch (code 16, mean ± 3σ, 30 samples) | ±40 mV | -22.2 to +26.5 | | | extracted core | yes (stretch) |
+| offset (σ, 30 samples) | ≤ 4 mV | 3.05 | | | extracted core alone | yes |
+| reset_hold | ≤ 0.2 V | 2.3e-6 | 1.7e-6 | 2.7e-6 | extracted core | yes |
+| hysteresis | 30 to 50 mV | 38.6 | 35.7 | 43.3 | extracted core | yes |
+| response | ≤ 3 µs | 1.96 | 2.81 | 1.63 | extracted core | yes |
+| dip (lowest NRST) | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | yes |
+| supply_current | ≤ 20 µA | 5.10 | | | extracted core | yes |
+| model | ≤ 5 mV | not built | | | | no |
+| function_typical, function (errors) | 0 | 0 | 0 | 0 | extracted core | yes |
+| cmfb_stability at 1.5 / 1.98 V | ≥ 45° | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | extracted core | yes |
+| cmfb_startup | ≤ 5 µs | 3.34 | 4.76 | 4.97 | extracted core | yes |
+| loading | ≤ 2 mV | 0.11 | 0.12 | 0.10 | extracted core | yes |
+| loading_offset (12 mV offset, code 8, own row) | ≤ 2 mV | 0.47 | 0.36 | 0.59 | extracted core | yes |
+| brownout_deep (errors, own row) | 0 | 0 | 0 | 0 | extracted core | yes |
+| alive_below_dip (own row) | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted core | yes |
+| alive_above_hold (own row) | ≥ 0 V | 0.264 | 0.236 | 0.369 | extracted core | yes |
+| ramp_fast, 1 µs power-up (own row) | ≤ 0.2 V | 5.7e-6 | 2.3e-5 | 5.5e-6 | extracted core | yes |
+| ramp_slow, 1 ms power-up (own row) | ≤ 0.2 V | 1.6e-6 | 1.4e-6 | 2.0e-6 | extracted core | yes |
+| ref_late, REF absent until 60 µs (own row) | ≤ 0.2 V | 1.0e-6 | 7.3e-7 | 6.7e-7 | extracted core | yes |
+| hyst_edges (own row) | ≤ 1 | 1 | 1 | 1 | extracted core | yes |
+| comparator DRC errors, LVS | 0, match | 0, match | | | layout | yes |
+| comparator.area_um2 (gates nothing) | | 86,173 µm² | | | layout | |
 
-The replica current is 0.72 µA at tt, 0.31 µA at ss_cold and 1.24 µA at ff_hot (`bias` testbench), a spread of 4.0. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.38, 1.39 and 1.35 V. The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/shovane.toml offset --corner ss_cold,ff_hot`) gives σ = 2.67 mV at ss_cold and 3.84 mV at ff_hot. The start-up row has little margin at ff_hot (4.94 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`).
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.31 mV at ss_cold and 3.76 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). The start-up row has little margin at ff_hot (4.97 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
 
 ## Ports
 
@@ -65,13 +67,25 @@ The replica current is 0.72 µA at tt, 0.31 µA at ss_cold and 1.24 µA at ff_ho
 | `spice/comparator.spice` | replica nfet on REFLO, NMOS summer, first gates with a unit-diode load, second gates, common-mode loop with a pfet accumulation capacitor, VCMP precharge, bias start-up, bias-ready, summer-alive, latch, hysteresis switch |
 | `spice/deglitch.spice` | 1.1 µs RC filter from OK, HOLD discharge, Schmitt trigger (RESET), NRST driver |
 | `spice/holdoff.spice` | detector on two nfet thresholds with hysteresis, HOLD, NRST pull-down |
-| `spice/shovane.spice` | top level, wiring only |
+| `spice/shovane.spice` | top level, wiring only, which also closes the comparator's common-mode loop from VCMP to VCMPIN |
+| `layout/comparator.tcl` | the comparator core drawn in Magic from the kit's device generators |
 
 The strings, ladders and trees of divider and refdiv are typed out by `spice/gen_trim_tree.py` into a marked section of each file. Every device is nfet_01v8, pfet_01v8, res_high_po or cap_mim_m3_1.
 
-In the comparator every current ratio is a count of identical units (a pfet of w=4 l=4 and an nfet of w=1 l=4), because both devices change their current per micron with width in this PDK. Each first gate is a replica-biased inverter whose load is seven source units and one diode unit, so its threshold is REFLO and the diode current carries the common-mode error into the loop. The latch is reset by P low, HOLD, summer-alive low or bias-ready low, and set only by P high with N low, so an assertion needs only the buffer that SENSE drives.
+In the comparator every current ratio is a count of identical units (a pfet of w=4 l=4, an nfet of w=1 l=4, and in the second gates' sink mirror an nfet of w=0.5 l=4), because both devices change their current per micron with width in this PDK. Each first gate is a replica-biased inverter whose load is seven source units and one diode unit, so its threshold is REFLO and the diode current carries the common-mode error into the loop. The latch is reset by P low, HOLD, summer-alive low or bias-ready low, and set only by P high with N low, so an assertion needs only the buffer that SENSE drives.
 
 A supply fall of about 100 mV/µs that ends within a few mV of the trip can reset the latch, because it pulls both summed nodes down together (see `doc/failures.md`). NRST then follows only if the fall leaves OK low for longer than the filter rejects.
+
+## Layout
+
+The comparator core, with its hysteresis switch, is drawn by `layout/comparator.tcl`, which places the sky130 PDK's own Magic device generators and wires them (`make layout` writes `build/layout/comparator.gds`). Devices stand in rows, and every device is drawn with the schematic's finger width, because LVS merges parallel fingers but the PDK's current per micron depends on the finger width. Each source and drain rises on metal2 to a metal3 track of its net above its row, each gate falls to one below it, and metal4 spines join a net's tracks where they are shortest.
+
+- The first-gate inputs of both buffers and the replica are split into halves of w=1.5 l=9.2 and placed in one common-centroid row (dummy, SENSE side, REFLO side, replica, replica, REFLO side, SENSE side, dummy).
+- The twelve summer nfets are interleaved in ABBA order between dummies, so both arms share one centroid. SENSE and REFLO, the summed nodes and the first-gate outputs run in pairs on tracks of the same span, with VCMPIN between the summed nodes.
+- P, the node that decides a brown-out, runs on the track next to its row with its latch buffer and the hysteresis switch beside the second gates, and carries 15 fF of wiring.
+- The MOS holding capacitor has an n-well of its own on VSS. The summer gate filter (1 MΩ res_high_po in 20 segments and four 16 µm MIM units) and the 0.13 pF timer capacitor stand in rows of their own.
+
+The ports are labelled on metal4, VDD, VSS, INP, INN, HOLD, RESET, HYS and OK on spines at the left edge, VCMP and VCMPIN where they lie. The cell is 86,173 µm² (`signoff run signoff/comparator.toml`), with no DRC error in the kit's KLayout deck and in Magic's full rules, and it matches the schematic in LVS. `make layout-plot` draws `doc/comparator_layout.png` with a Python that has the klayout module (`PYTHON_EXE`).
 
 ## Trim
 
@@ -83,18 +97,19 @@ python3 -m shovane.trim 8 1.582 24 1.662
 
 ## Running
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib and pytest, and the `signoff` command, which runs the benches at every corner and judges each row against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib and pytest, and the `signoff` command, which runs the benches at every corner and judges each row against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. There are two configurations: `signoff/shovane.toml` judges the whole macro's rows, and `signoff/comparator.toml` judges the drawn comparator core alone (DRC, LVS and the offset row on its extracted netlist).
 
 ```
 make sim     # function bench on the whole macro at tt, writes doc/function_tt.png
-make test    # pytest, then signoff run on each configuration
+make test    # pytest, then the layout and signoff run on each configuration
 ```
 
-`make blocks` runs the block testbenches (divider with refdiv, comparator, deglitch, holdoff) at tt, and `make crossings` runs them at the crossing corners and writes `doc/crossings.md`. They print figures for design work and judge nothing. `make lock` copies the locked limits. CI prints the longest run of each bench and the time of each configuration after `make test`, and fails on none of them.
+`make blocks` runs the block testbenches (divider with refdiv, comparator, deglitch, holdoff, replica current) at tt on the schematics, and `make crossings` runs them at the crossing corners and writes `doc/crossings.md`. They print figures for design work and judge nothing. `make lock` copies the locked limits. CI prints the longest run of each bench and the time of each configuration after `make test`, and fails on none of them.
 
 ## Documents
 
 - `doc/design_review.rst` is the review table, with the row or run that covers each finding.
 - `doc/failures.md` records each design failure with its cause and fix.
 - `doc/crossings.md` holds the block testbenches' figures at the crossing corners.
+- `doc/comparator_layout.png` is a plot of the drawn comparator core.
 - `signoff/pending` lists every row that is not met yet, with its figure and what was tried, and the parts not built yet.

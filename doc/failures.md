@@ -94,7 +94,7 @@ At VDD = 1.98 V the summer's resistance is low and the common-mode loop has only
 
 ## Fast fall to just above the trip reset the latch
 
-The trip search first brought VDD from 1.8 V to 8 mV above the expected trip in 2 µs. The fall kicked SUMP, SUMN and REFLO down together through the summer nfets' gates and the trim trees' gates, both buffers read low, and P low reset the latch with VDD still above the trip (probed copy of the search deck at tt, code 8). The summer gates now follow VDD through a low-pass of about 3 µs (bypassed during the precharge), and the replica's gate follows REFLO through two summer arms, so the threshold moves as SUMN does. A 2 µs fall that ends within a few mV of the trip can still reset the latch, so the trip search now comes down at 20 mV/µs and starts its fine ramp 15 mV above the coarse reading. A reset on a fast fall is the safe direction, and it is not a row of the specification.
+The trip search first brought VDD from 1.8 V to 8 mV above the expected trip in 2 µs. The fall kicked SUMP, SUMN and REFLO down together through the summer nfets' gates and the trim trees' gates, both buffers read low, and P low reset the latch with VDD still above the trip (probed copy of the search deck at tt, code 8). The summer gates now follow VDD through a low-pass of about 3 µs (bypassed during the precharge), and the replica's gate follows REFLO through two summer arms, so the threshold moves as SUMN does. A 2 µs fall that ends within a few mV of the trip can still reset the latch, so the trip search now comes down at 20 mV/µs and starts its fine ramp 20 mV above the coarse reading (40 mV if OK is already low there). A reset on a fast fall is the safe direction, and it is not a row of the specification.
 
 ## OK toggled on the slow hysteresis triangle
 
@@ -107,3 +107,12 @@ With the fast hysteresis of the comparator (9 to 17 mV at VDD, largest hot) on t
 ## Deglitch filter too fast with low passives
 
 The crossing run of `deglitch_tb` at ss with low resistors and capacitors gave τ = 0.71 µs, and an OK pulse of 0.74 µs reached NRST. The filter resistor was lengthened by 12%, which gives τ = 0.79 µs there and 1.12 µs at tt, and the pulse is rejected.
+
+## Fingers carried a different current than the schematic's devices
+
+The first layout drew the precharge source and diode as four fingers each (w=8 and w=6 for the schematic's w=32 and w=24) and split the input halves and the replica into two w=1.5 l=10 devices. LVS merges parallel devices, but this PDK's current per micron changes with the finger width, by about +10% for the fingers and -8% for the halves at l=10 (operating points against the single devices). On the extracted core VCMP's precharge sat 12 mV above its final value and `cmfb_startup` read 9.7 µs at ss_cold. The large devices are now drawn as single devices, as in the schematic, and the halves are w=1.5 l=9.2 in the schematic and the layout, which carry what w=3 l=10 carried within 0.5% at tt, -2% at ss_cold and +4.5% at ff_hot.
+
+## Wiring on P slowed the response
+
+The first extraction put 97 fF of wiring on P (against 3 fF estimated), because every track ran to spines at the far edge of the cell and P's tracks lay beside N's over 100 µm. With 31 fF left after the first changes the response at ss_cold still read 3.52 µs against 2.41 µs on the schematic, and a schematic run with 20 fF added on P alone gave +0.43 µs. The coarse trip reading also lagged the trip by 13 to 15 mV, so the fine ramp of the trip search started below the trip; it now starts 20 mV above the coarse reading and twice that if OK is already low there. The layout now places each inner net's spine where its tracks are shortest, brings the ports to the left edge where the rows begin, puts P's latch buffer and the hysteresis switch beside the second gates, runs P on the track next to its row and lets the sink units share their diffusion, which left 19 fF and 3.13 µs. In the schematic, P's latch buffer became short with a w=0.84 l=0.15 pfet and a w=0.42 l=0.5 nfet, and the sink mirror's nfet units became w=0.5 l=4, which leaves 2.81 µs at ss_cold on the extracted core. Two other steps were tried and not kept: sink units of w=0.5 l=2 gave 2.79 µs but moved the trimmed trip by 9.5 mV from -40 to 125 °C at ss_cold through their output conductance, and a P buffer pfet of w=1.68 gave 2.97 µs.
+
