@@ -27,7 +27,7 @@ not met yet are listed in ``signoff/pending``.
        headroom at ss_cold.
      - high
      - The first gates are current-starved from a replica nfet whose gate follows REFLO
-       (0.672 V), so their threshold follows REFLO. The trim testbench prints VCMP within 3
+       (0.672 V), so their threshold follows REFLO. The trim testbench prints VCMP within 4
        mV of REFLO at -40, 27 and 125 °C.
      - rows ``trip`` (-40, 27 and 125 °C at every corner), ``function``, ``loading``
    * - 2
@@ -43,7 +43,7 @@ not met yet are listed in ``signoff/pending``.
        turns the summer current drift into trip drift at the end codes.
      - high
      - refdiv carries a replica of the ladder with an identical tree on the same code, and
-       the two impedances agree within 0.66 kΩ at all 32 codes (``divider_tb``). The loading
+       the two impedances agree within 0.66 kΩ at all 32 codes (``divider_tb``, schematic). The loading
        drift is 0.10 to 0.12 mV.
      - row ``loading`` at codes 0, 16 and 31, each at its own trip
    * - 4
@@ -74,7 +74,7 @@ not met yet are listed in ``signoff/pending``.
      - The trim range covered an offset σ of 3 mV but the offset row allows 4 mV, and code
        16 ignored the drop across the 10 kΩ source.
      - medium
-     - Gain to VDD is 2.41, code 16 is centred with the 10 kΩ drop counted (1.6200 V at tt),
+     - Gain to VDD is 2.41, code 16 is centred with the 10 kΩ drop counted (1.6200 V at tt on the schematic before the layout),
        and units are 1 µm wide. The untrimmed trip stays within -22.2 to +26.5 mV at 3σ.
      - rows ``trip``, ``untrimmed_stretch``. The trim procedure's tests refuse a result
        outside 0 to 31 (``tests/test_trim.py``).
@@ -150,7 +150,7 @@ not met yet are listed in ``signoff/pending``.
      - The latch is reset by P low alone (or HOLD, summer-alive low or bias-ready low) and
        set only by P high, N low and the enables. The deglitch capacitor fault is still not
        caught, because a 100 ns dip moves SUMP by only 5 mV of its 10 mV margin behind the
-       summer arms, so OK does not move.
+       summer arms, so OK does not move (probed copy of the dip at tt, schematic).
      - rows ``response``, ``dip``; fault ``deglitch_cap_decimal`` is listed in
        ``signoff/pending``
    * - 14
@@ -208,7 +208,7 @@ not met yet are listed in ``signoff/pending``.
      - high
      - P's buffer and the hysteresis switch sit beside the second gates, P runs on the track
        next to its row, the sink mirror's units are w=0.5 l=4 and P's buffer is short.
-       P carries 15 fF of wiring.
+       P carries 17 fF of extracted wiring.
      - row ``response`` at every corner on the extracted core
    * - L4
      - A gradient across the first-gate inputs or the summer arms is an offset that trim

@@ -363,30 +363,27 @@ proc row_nets {row} {
     list $gate_nets $strip_nets $height
 }
 
-proc tap_up {kind x y0 y1} {
-    if {$kind eq "n"} {
-        rect psd $x $y0 [expr {$x + 0.34}] $y1
-        rect psc $x [expr {$y0 + 0.12}] [expr {$x + 0.34}] [expr {$y1 - 0.12}]
+# A tap with its contacts along its long side, stopping short of its ends by end.
+proc tap {kind x0 y0 x1 y1 {end 0.2}} {
+    set diffusion [expr {$kind eq "n" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
+    rect $diffusion $x0 $y0 $x1 $y1
+    rect li $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        rect $contact [expr {$x0 + 0.12}] $y0 [expr {$x1 - 0.12}] $y1
+        rect viali [expr {$x0 + $end}] [expr {$y0 + 0.085}] [expr {$x1 - $end}] [expr {$y1 - 0.085}]
+        rect m1 [expr {$x0 + $end - 0.06}] [expr {$y0 + 0.025}] [expr {$x1 - $end + 0.06}] [expr {$y1 - 0.025}]
     } else {
-        rect nsd $x $y0 [expr {$x + 0.34}] $y1
-        rect nsc $x [expr {$y0 + 0.12}] [expr {$x + 0.34}] [expr {$y1 - 0.12}]
+        rect $contact $x0 [expr {$y0 + 0.12}] $x1 [expr {$y1 - 0.12}]
+        rect viali [expr {$x0 + 0.085}] [expr {$y0 + $end}] [expr {$x1 - 0.085}] [expr {$y1 - $end}]
+        rect m1 [expr {$x0 + 0.025}] [expr {$y0 + $end - 0.06}] [expr {$x1 - 0.025}] [expr {$y1 - $end + 0.06}]
     }
-    rect li $x $y0 [expr {$x + 0.34}] $y1
-    rect viali [expr {$x + 0.085}] [expr {$y0 + 0.6}] [expr {$x + 0.255}] [expr {$y1 - 0.6}]
-    rect m1 [expr {$x + 0.025}] [expr {$y0 + 0.14}] [expr {$x + 0.315}] [expr {$y1 - 0.14}]
 }
 
-proc tap {kind x0 x1 y} {
-    if {$kind eq "n"} {
-        rect psd $x0 $y $x1 [expr {$y + 0.34}]
-        rect psc [expr {$x0 + 0.12}] $y [expr {$x1 - 0.12}] [expr {$y + 0.34}]
-    } else {
-        rect nsd $x0 $y $x1 [expr {$y + 0.34}]
-        rect nsc [expr {$x0 + 0.12}] $y [expr {$x1 - 0.12}] [expr {$y + 0.34}]
-    }
-    rect li $x0 $y $x1 [expr {$y + 0.34}]
-    rect viali [expr {$x0 + 0.2}] [expr {$y + 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.255}]
-    rect m1 [expr {$x0 + 0.14}] [expr {$y + 0.025}] [expr {$x1 - 0.14}] [expr {$y + 0.315}]
+proc order_of {key} {
+    global track_order
+    if {[dict exists $track_order $key]} {return [dict get $track_order $key]}
+    return {}
 }
 
 set track_y [dict create]
@@ -486,9 +483,7 @@ foreach row $rows {
     lassign [row_nets $row] gate_nets strip_nets height
 
     # gate channel and tap
-    set order {}
-    if {[dict exists $track_order $name.gate]} {set order [dict get $track_order $name.gate]}
-    set y [lay_channel $r.gate $gate_nets $y $order]
+    set y [lay_channel $r.gate $gate_nets $y [order_of $name.gate]]
     set tap_y [expr {$y + 0.3}]
     set dev_y [expr {$tap_y + 0.84}]
 
@@ -518,13 +513,13 @@ foreach row $rows {
     set right [expr {max($right, $row_right)}]
 
     # taps along the row, joined to the well's net at the left end
-    tap $kind 0.3 $row_right $tap_y
+    tap $kind 0.3 $tap_y $row_right [expr {$tap_y + 0.34}]
     add_pin $r.gate $well 0.7 [expr {$tap_y + 0.17}] gate
     set top_y [expr {$dev_y + $height}]
     if {$height > 10} {
         set top_y [expr {$top_y + 0.84}]
-        tap $kind 0.3 $row_right [expr {$top_y - 0.34}]
-        tap_up $kind 0.3 $tap_y $top_y
+        tap $kind 0.3 [expr {$top_y - 0.34}] $row_right $top_y
+        tap $kind 0.3 $tap_y 0.64 $top_y 0.6
         add_pin $r.strip $well 0.7 [expr {$top_y - 0.17}] strip
     }
     if {$kind eq "p"} {
@@ -532,9 +527,7 @@ foreach row $rows {
     }
 
     # strip channel
-    set order {}
-    if {[dict exists $track_order $name.strip]} {set order [dict get $track_order $name.strip]}
-    set y [lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}] $order]
+    set y [lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}] [order_of $name.strip]]
 }
 
 # ROUTING

@@ -1,7 +1,8 @@
 * Digital-based comparator after "Design and Analysis of Smart Voltage Comparator", Chapter 3
 
-* Every ratio below is a count of identical units, a pfet of w=4 l=4 and an nfet of w=1 l=4,
-* because both devices change their current per micron with width in this PDK.
+* Every ratio below is a count of identical units, a pfet of w=4 l=4 and an nfet of w=1 l=4
+* (w=0.5 l=4 in the sink mirror), because both devices change their current per micron with
+* width in this PDK.
 
 .subckt comparator_replica VDD VSS REFLO PBIAS
 xreplica1 PBIAS REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=9.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two halves for the common-centroid array, which carry what w=3 l=10 carries at tt, long for 0.7 uA
@@ -107,7 +108,6 @@ xsinkn9 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 xsinkn10 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsinkn11 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsinkn12 N NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 .ends
 
 .subckt comparator_cmfb VDD VSS AP AN PBIAS VCMP PRE PREB
@@ -158,7 +158,6 @@ xpcsource RCOPY PBIAS PCS VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28
 xpcdiode RCOPY RCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight replicas
 xpcn RCOPY PRE VCMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp RCOPY PREB VCMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 .ends
 
 .subckt comparator_detect VDD VSS REFLO PBIAS HOLD READY ALIVE BOOST
@@ -209,7 +208,6 @@ xari1p SAB SAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 xari1n SAB SAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xari2p ALIVE SAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xari2n ALIVE SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 .ends
 
 .subckt comparator_latch VDD VSS P N READY ALIVE HOLD OK OKB PRE PREB
@@ -260,7 +258,6 @@ xln4 L3 OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * OUTPUT
 xokp OK OKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the deglitch filter
 xokn OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 .ends
 
 * The common-mode loop closes outside the cell, VCMP to VCMPIN, so that a testbench can
@@ -306,5 +303,4 @@ xboost PBIAS BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.121
 
 * HYSTERESIS SWITCH
 xhys HYS RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 1.4 kOhm at ss_cold, 1.5 V
-
 .ends

@@ -82,7 +82,7 @@ The comparator core, with its hysteresis switch, is drawn by `layout/comparator.
 
 - The first-gate inputs of both buffers and the replica are split into halves of w=1.5 l=9.2 and placed in one common-centroid row (dummy, SENSE side, REFLO side, replica, replica, REFLO side, SENSE side, dummy).
 - The twelve summer nfets are interleaved in ABBA order between dummies, so both arms share one centroid. SENSE and REFLO, the summed nodes and the first-gate outputs run in pairs on tracks of the same span, with VCMPIN between the summed nodes.
-- P, the node that decides a brown-out, runs on the track next to its row with its latch buffer and the hysteresis switch beside the second gates, and carries 15 fF of wiring.
+- P, the node that decides a brown-out, runs on the track next to its row with its latch buffer and the hysteresis switch beside the second gates, and carries 17 fF of wiring (extracted, `signoff extract signoff/comparator.toml`).
 - The MOS holding capacitor has an n-well of its own on VSS. The summer gate filter (1 MΩ res_high_po in 20 segments and four 16 µm MIM units) and the 0.13 pF timer capacitor stand in rows of their own.
 
 The ports are labelled on metal4, VDD, VSS, INP, INN, HOLD, RESET, HYS and OK on spines at the left edge, VCMP and VCMPIN where they lie. The cell is 86,173 µm² (`signoff run signoff/comparator.toml`), with no DRC error in the kit's KLayout deck and in Magic's full rules, and it matches the schematic in LVS. `make layout-plot` draws `doc/comparator_layout.png` with a Python that has the klayout module (`PYTHON_EXE`).
