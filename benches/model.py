@@ -1,0 +1,94 @@
+"""Fit the trip model from block decks at this corner, trim it, and compare it with the macro."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from shovane import blocks, model, trim  # noqa: E402
+from shovane.spice import SimulationFailed, falling_trip, run_deck  # noqa: E402
+
+TRIM_TEMP = 27
+# The macro's trip is read on a ramp of VDD, so the comparator alone sees the same rate at
+# its input.
+MACRO_RATE_V_PER_US = 0.00025
+
+
+def block_figures(folder):
+    """Every figure the model needs, from the divider, refdiv, comparator and loading decks."""
+    figures = {}
+    figures.update(run_deck(blocks.divider_deck(), folder, "divider", blocks.divider_figures()))
+    figures.update(run_deck(blocks.refdiv_deck(), folder, "refdiv", blocks.refdiv_figures()))
+    reflo = {temp: figures[f"reflo_{model.label(temp)}"] for temp in blocks.TEMPERATURES}
+    rate = MACRO_RATE_V_PER_US * figures[f"kdiv_{model.label(TRIM_TEMP)}_16"]
+    figures.update(run_deck(blocks.comparator_deck(reflo, rate), folder, "comparator",
+                            blocks.comparator_figures()))
+    figures.update(run_deck(blocks.loading_deck(), folder, "loading", blocks.loading_figures()))
+    return figures
+
+
+def jitter(folder, fitted, code):
+    """Trip jitter at VDD (an estimate from .noise) and the kT/C floor of the summed node."""
+    supply = fitted.trip(code, TRIM_TEMP)
+    figures = run_deck(blocks.noise_deck(code, supply, TRIM_TEMP), folder, "noise",
+                       blocks.NOISE_FIGURES)
+    noise = blocks.read_wrdata(Path(folder) / "noise.txt")
+    gain = blocks.read_wrdata(Path(folder) / "gain.txt")
+    edge = model.band_edge_hz(gain[:, 0], gain[:, 1] + 1j * gain[:, 2])
+    at_input = model.integrated_noise(noise[:, 0], noise[:, 1], blocks.NOISE_LOW_HZ, edge)
+    k_div = fitted.k_div[fitted.temperatures.index(TRIM_TEMP), code]
+    capacitance = 1 / (2 * math.pi * blocks.NOISE_PROBE_HZ * figures["zsump_ohm"])
+    # SUMP is the mean of SENSE and VCMP, so its own kT/C counts twice at SENSE.
+    floor = 2 * model.ktc_rms(capacitance, TRIM_TEMP) / k_div
+    return at_input / k_div, floor, edge, capacitance
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--blocks", action="store_true",
+                        help="print the block figures alone, for the mismatch samples")
+    options = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+
+    try:
+        figures = block_figures(folder)
+        fitted = model.from_figures(figures)
+        for name, value in sorted(figures.items()):
+            print(f"{name} = {value:.9g}")
+        if options.blocks:
+            return 0
+
+        code, readings = model.model_trim(fitted, temp=TRIM_TEMP)
+        for read_code, trip in readings:
+            print(f"model_read_code{read_code}_v = {trip:.6f}")
+        print(f"code = {code}")
+
+        estimate, floor, edge, capacitance = jitter(folder, fitted, code)
+        print(f"jitter_estimate_mv = {1e3 * estimate:.4f}")
+        print(f"jitter_floor_mv = {1e3 * floor:.4f}")
+        print(f"comparator_band_mhz = {edge / 1e6:.4f}")
+        print(f"sump_capacitance_ff = {1e15 * capacitance:.2f}")
+        if estimate < floor / 2:
+            raise model.ModelError("the .noise estimate is under half the kT/C floor of the "
+                                   "summed node, so noise is missing from the run")
+
+        modelled, measured = {}, {}
+        for temp in blocks.TEMPERATURES:
+            name = model.label(temp)
+            modelled[temp] = fitted.trip(code, temp)
+            measured[temp], _ = falling_trip(folder, f"trip_{name}", code, temp, modelled[temp])
+            print(f"model_trip_{name}_v = {modelled[temp]:.6f}")
+            print(f"trip_{name}_v = {measured[temp]:.6f}")
+        agreement = model.agreement_mv(modelled, measured)
+    except (SimulationFailed, model.ModelError, trim.TrimRefused) as failure:
+        print(f"model testbench failed: {failure}", file=sys.stderr)
+        return 1
+    print(f"agreement_mv = {agreement:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
