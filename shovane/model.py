@@ -27,7 +27,7 @@ def label(temp):
     return f"m{-temp}" if temp < 0 else str(temp)
 
 
-def _figure(figures, name, low, high):
+def figure(figures, name, low, high):
     if name not in figures:
         raise ModelError(f"figure {name} is missing")
     try:
@@ -50,6 +50,7 @@ class TripModel:
     v_os: np.ndarray       # REFLO - SENSE where OK falls, inputs driven stiffly, [temperature]
     v_load: np.ndarray     # summer loading, change of SENSE - REFLO, [temperature]
     v_ref: float = V_REF
+    jitter_rms: float = 0.0  # trip noise at VDD, an estimate from .noise
 
     def _at(self, values, temp):
         low, high = min(self.temperatures), max(self.temperatures)
@@ -85,27 +86,29 @@ class TripModel:
                        v_load=rest[3])
 
 
-def from_figures(figures, temperatures=TEMPERATURES, v_ref=V_REF):
+def from_figures(figures, temperatures=TEMPERATURES, v_ref=V_REF, with_jitter=False):
     """The model from the figures that the block decks print.
 
     Names are kdiv_T_CODE, reflo_T and refpin_T, vos_T and vload_T, with T as m40, 27 or
-    125, in volts and plain ratios."""
+    125, in volts and plain ratios, and jitter_estimate_mv where the jitter is asked for."""
     temperatures = tuple(temperatures)
     if len(temperatures) < 2 or len(set(temperatures)) != len(temperatures):
         raise ModelError("the model needs at least two different temperatures")
-    k_div = np.array([[_figure(figures, f"kdiv_{label(temp)}_{code}", 0.0, 1.0)
+    k_div = np.array([[figure(figures, f"kdiv_{label(temp)}_{code}", 0.0, 1.0)
                        for code in range(CODES)] for temp in temperatures])
-    refpin = np.array([_figure(figures, f"refpin_{label(temp)}", 0.0, v_ref)
+    refpin = np.array([figure(figures, f"refpin_{label(temp)}", 0.0, v_ref)
                        for temp in temperatures])
-    reflo = np.array([_figure(figures, f"reflo_{label(temp)}", 0.0, v_ref)
+    reflo = np.array([figure(figures, f"reflo_{label(temp)}", 0.0, v_ref)
                       for temp in temperatures])
     if np.any(reflo >= refpin):
         raise ModelError("REFLO is not below the REF pin")
-    v_os = np.array([_figure(figures, f"vos_{label(temp)}", -0.1, 0.1) for temp in temperatures])
-    v_load = np.array([_figure(figures, f"vload_{label(temp)}", -0.1, 0.1)
+    v_os = np.array([figure(figures, f"vos_{label(temp)}", -0.1, 0.1) for temp in temperatures])
+    v_load = np.array([figure(figures, f"vload_{label(temp)}", -0.1, 0.1)
                        for temp in temperatures])
+    jitter = 1e-3 * figure(figures, "jitter_estimate_mv", 0.0, 100.0) if with_jitter else 0.0
     return TripModel(temperatures=temperatures, k_div=k_div, k_ref=reflo / refpin,
-                     delta_src=1 - refpin / v_ref, v_os=v_os, v_load=v_load, v_ref=v_ref)
+                     delta_src=1 - refpin / v_ref, v_os=v_os, v_load=v_load, v_ref=v_ref,
+                     jitter_rms=jitter)
 
 
 # TRIM ON THE MODEL
@@ -191,15 +194,15 @@ def sample_parts(nominal, samples, count, seed):
     return [nominal.from_vector(base + row) for row in weights @ deviations]
 
 
-def trimmed_errors_mv(parts, jitter_rms=0.0, seed=0, target=trim.TARGET_V):
+def trimmed_errors_mv(parts, with_jitter=False, seed=0, target=trim.TARGET_V):
     """Worst |trip - target| over the modelled temperatures for each part after the production
-    trim, in mV, NaN where the trim refuses. The readings carry the jitter, and so does each
-    trip that is judged."""
+    trim, in mV, NaN where the trim refuses. With the jitter, the two readings and each trip
+    that is judged carry a draw of the part's trip noise."""
     rng = np.random.default_rng(seed)
     errors = []
     for part in parts:
-        noise = rng.normal(0.0, jitter_rms, 2 + len(part.temperatures)) if jitter_rms else \
-            np.zeros(2 + len(part.temperatures))
+        rms = part.jitter_rms if with_jitter else 0.0
+        noise = rng.normal(0.0, rms, 2 + len(part.temperatures))
         try:
             code, _ = model_trim(part, readings_noise=noise[:2])
         except trim.TrimRefused:

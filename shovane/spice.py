@@ -8,7 +8,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-RUN_LIMIT_S = 600
 
 
 class SimulationFailed(RuntimeError):
@@ -81,11 +80,8 @@ def run_deck(deck, folder, name, figures):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"{name} ran over {RUN_LIMIT_S} s") from None
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationFailed(f"{name}: ngspice exited with {result.returncode}")

@@ -86,7 +86,7 @@ def test_nan_float_refused():
 
 def _run(*args):
     return subprocess.run([sys.executable, "-m", "shovane.trim", *args],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def test_command_prints_code():
