@@ -5,12 +5,21 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/shovane.sim.function/spec/function/tt
+# Run folders of the model, trim and response benches at every corner
+PLOT_ROOT ?= build/signoff/shovane
 
-.PHONY: sim blocks crossings layout layout-plot test pytest signoff lock clean
+.PHONY: sim plots blocks crossings layout layout-plot test pytest signoff lock clean
 
 sim: layout
 	signoff sim signoff/shovane.toml function --corner tt
 	$(PYTHON) -m shovane.plots function $(SIM_DIR)/function.txt doc/function_tt.png
+
+# The benches are not run here, so a sign-off run (or a signoff sim of the three benches
+# into PLOT_ROOT) must come first.
+plots:
+	$(PYTHON) -m shovane.plots trip-temperature $(PLOT_ROOT) doc/trip_temperature.png
+	$(PYTHON) -m shovane.plots trip-code $(PLOT_ROOT) doc/trip_code.png
+	$(PYTHON) -m shovane.plots response $(PLOT_ROOT) doc/response.png
 
 blocks:
 	signoff sim benches/blocks.toml divider_tb comparator_tb deglitch_tb holdoff_tb replica_tb --corner tt -j $(JOBS)

@@ -27,6 +27,7 @@ def supply():
 
 
 CONTROL = f"""tran 5n {STOP_US}u 0 5n
+wrdata response.txt v(vdd) v(xdut.ok) v(nrst)
 let tlow = -1
 let delay = -1
 let pdelay = -1

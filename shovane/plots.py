@@ -1,25 +1,105 @@
-"""Datasheet plots from ngspice wrdata files."""
+"""Datasheet plots from the run folders of the testbenches and from ngspice wrdata files."""
 
+import math
 import sys
+from pathlib import Path
 
 import numpy as np
+
+from shovane import model, trim
+from shovane.spice import FIGURE
+
+CORNERS = (("tt", 27), ("ss_cold", -40), ("ff_hot", 125))
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+TRIP_LIMIT_MV = 20
+TRIM_TEMP = 27
+FIGURE_SIZE = (7, 4.5)
+DPI = 100
+
+# Windows of the response testbench, in µs
+DIP_WINDOW = (34.8, 35.8)
+STEP_WINDOW = (49.5, 58.0)
+
+
+class PlotDataError(ValueError):
+    """A run folder, a file or a figure that a plot needs is missing or unreadable."""
+
+
+# READING
+
+def read_figures(path, names=()):
+    """Every 'name = number' line of a command log, and each of names among them."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotDataError(f"{path} does not exist")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise PlotDataError(f"{path}: unreadable value in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise PlotDataError(f"{path}: {name} is not finite")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise PlotDataError(f"{path}: not printed: {', '.join(missing)}")
+    return figures
+
+
+def read_code(figures, path):
+    code = figures.get("code")
+    if code is None or not code.is_integer() or not 0 <= code < model.CODES:
+        raise PlotDataError(f"{path}: code = {code} is not a TRIM code")
+    return int(code)
 
 
 def read_wrdata(path, names):
     """Time and one column per name from a wrdata file (time and value pairs)."""
-    data = np.loadtxt(path, ndmin=2)
+    path = Path(path)
+    if not path.is_file():
+        raise PlotDataError(f"{path} does not exist")
+    if not path.read_text().strip():
+        raise PlotDataError(f"{path} is empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotDataError(f"{path} is not a table of numbers: {error}") from None
     if data.shape[1] != 2 * len(names):
-        raise ValueError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+        raise PlotDataError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    if data.shape[0] < 2:
+        raise PlotDataError(f"{path} holds fewer than two rows")
+    if not np.all(np.isfinite(data)):
+        raise PlotDataError(f"{path} holds values that are not finite")
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def function_plot(source, target):
+def command_log(root, bench, corner):
+    return Path(root) / "spec" / bench / corner / "command.log"
+
+
+# PLOTTING
+
+def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
+
+def _save(figure, target):
+    figure.tight_layout()
+    figure.savefig(target, dpi=DPI)
+
+
+def function_plot(source, target):
     time, traces = read_wrdata(source, ["VDD", "OK", "NRST"])
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5), dpi=100)
+    plt = _pyplot()
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5), dpi=DPI)
     for axis, (name, values) in zip(axes, traces.items()):
         axis.plot(time * 1e6, values, linewidth=1)
         axis.set_ylabel(f"{name} (V)")
@@ -31,8 +111,136 @@ def function_plot(source, target):
     figure.savefig(target)
 
 
+def trip_temperature_plot(root, target):
+    temperatures = model.TEMPERATURES
+    rows = []
+    for corner, _ in CORNERS:
+        path = command_log(root, "model", corner)
+        names = [f"{kind}trip_{model.label(temp)}_v" for kind in ("model_", "")
+                 for temp in temperatures] + ["code"]
+        figures = read_figures(path, names)
+        modelled = [figures[f"model_trip_{model.label(temp)}_v"] for temp in temperatures]
+        measured = [figures[f"trip_{model.label(temp)}_v"] for temp in temperatures]
+        rows.append((corner, read_code(figures, path), modelled, measured))
+
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.axhline(0, color="black", linewidth=0.8)
+    for corner, code, modelled, measured in rows:
+        colour = COLOURS[corner]
+        axis.plot(temperatures, 1e3 * (np.array(modelled) - trim.TARGET_V), color=colour,
+                  linewidth=1.2, label=f"{corner}, code {code}, model")
+        axis.plot(temperatures, 1e3 * (np.array(measured) - trim.TARGET_V), color=colour,
+                  linestyle="none", marker="o", label=f"{corner}, code {code}, transistors")
+    axis.set_xlabel("temperature (°C)")
+    axis.set_ylabel(f"falling trip - {trim.TARGET_V:.3f} V (mV)")
+    axis.set_xticks(temperatures)
+    low, high = axis.get_ylim()
+    axis.set_ylim(min(low, -1) - 1, max(high, 1) + 1)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=3, loc="lower center")
+    axis.set_title(f"Trimmed falling trip against temperature, limit ±{TRIP_LIMIT_MV} mV\n"
+                   "(model, and whole macro with extracted comparator core)", fontsize=10)
+    _save(figure, target)
+    plt.close(figure)
+
+
+def trip_code_plot(root, target):
+    codes = np.arange(model.CODES)
+    rows = []
+    for corner, _ in CORNERS:
+        path = command_log(root, "model", corner)
+        try:
+            fitted = model.from_figures(read_figures(path))
+        except model.ModelError as error:
+            raise PlotDataError(f"{path}: {error}") from None
+        modelled = [fitted.trip(int(code), TRIM_TEMP) for code in codes]
+        path = command_log(root, "trim", corner)
+        figures = read_figures(path, ["read_code8_v", "read_code24_v", "code", "trip_27_v"])
+        readings = [figures["read_code8_v"], figures["read_code24_v"]]
+        rows.append((corner, modelled, readings, read_code(figures, path), figures["trip_27_v"]))
+
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.axhline(trim.TARGET_V, color="black", linewidth=0.8)
+    for corner, modelled, readings, code, trimmed in rows:
+        colour = COLOURS[corner]
+        axis.plot(codes, modelled, color=colour, linewidth=1.2, label=f"{corner}, model")
+        axis.plot((8, 24), readings, color=colour, linestyle="none", marker="o",
+                  label=f"{corner}, transistors at 8 and 24")
+        axis.plot(code, trimmed, color=colour, linestyle="none", marker="*", markersize=10,
+                  label=f"{corner}, trimmed to {code}")
+    axis.set_xlabel("TRIM code")
+    axis.set_ylabel("falling trip at 27 °C (V)")
+    axis.set_xlim(0, model.CODES - 1)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=3, loc="upper left")
+    axis.set_title("Falling trip against TRIM code at 27 °C\n"
+                   "(model, and whole macro with extracted comparator core)", fontsize=10)
+    _save(figure, target)
+    plt.close(figure)
+
+
+def response_plot(root, target):
+    runs = []
+    for corner, temp in CORNERS:
+        source = Path(root) / "spec" / "response" / corner / "response.txt"
+        time, traces = read_wrdata(source, ["VDD", "OK", "NRST"])
+        runs.append((corner, temp, time * 1e6, traces))
+
+    plt = _pyplot()
+    figure, axes = plt.subplots(3, 2, sharex="col", sharey="row", figsize=FIGURE_SIZE)
+    windows = (DIP_WINDOW, STEP_WINDOW)
+    for corner, temp, time, traces in runs:
+        for column, (start, stop) in enumerate(windows):
+            inside = (time >= start) & (time <= stop)
+            if not np.any(inside):
+                raise PlotDataError(f"the {corner} response has no point from {start} to "
+                                    f"{stop} µs")
+            for row, values in enumerate(traces.values()):
+                axes[row, column].plot(time[inside], values[inside], color=COLOURS[corner],
+                                       linewidth=1, label=f"{corner}, {temp} °C")
+    for row, name in enumerate(("VDD", "OK", "NRST")):
+        axes[row, 0].set_ylabel(f"{name} (V)")
+        for column, (start, stop) in enumerate(windows):
+            axes[row, column].set_ylim(-0.1, 2.0)
+            axes[row, column].set_xlim(start, stop)
+            axes[row, column].grid(True, linewidth=0.3)
+    axes[0, 0].set_title("100 ns dip from 1.70 to 1.50 V", fontsize=9)
+    axes[0, 1].set_title("10 ns step from 1.70 to 1.55 V", fontsize=9)
+    for column in range(2):
+        axes[-1, column].set_xlabel("time (µs)")
+    axes[-1, 1].legend(fontsize=7, loc="lower right")
+    figure.suptitle("Response to a dip and a step, trimmed\n"
+                    "(whole macro with extracted comparator core)", fontsize=10)
+    _save(figure, target)
+    plt.close(figure)
+
+
+USAGE = """usage: python3 -m shovane.plots function WRDATA PNG
+       python3 -m shovane.plots trip-temperature ROOT PNG
+       python3 -m shovane.plots trip-code ROOT PNG
+       python3 -m shovane.plots response ROOT PNG"""
+
+COMMANDS = {
+    "function": function_plot,
+    "trip-temperature": trip_temperature_plot,
+    "trip-code": trip_code_plot,
+    "response": response_plot,
+}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[0] not in COMMANDS:
+        print(USAGE, file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[0]](*argv[1:])
+    except PlotDataError as error:
+        print(f"{argv[0]} plot not drawn: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "function":
-        print("usage: python3 -m shovane.plots function WRDATA PNG", file=sys.stderr)
-        sys.exit(2)
-    function_plot(sys.argv[2], sys.argv[3])
+    sys.exit(main(sys.argv[1:]))

@@ -102,6 +102,15 @@ The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 wit
 ```
 make sim     # function bench on the whole macro at tt, writes doc/function_tt.png
 make test    # pytest, then the layout and signoff run on each configuration
+make plots   # datasheet plots in doc/ from the run folders of a signoff run
+```
+
+`make plots` reads the `model`, `trim` and `response` testbenches at tt, ss_cold and ff_hot from `build/signoff/shovane`, where `signoff run signoff/shovane.toml` leaves them, and writes `doc/trip_temperature.png`, `doc/trip_code.png` and `doc/response.png`. It runs no simulation, and it fails without drawing when a file or a figure is missing. `PLOT_ROOT` points it at another run folder. The committed plots were made with
+
+```
+make layout
+signoff sim signoff/shovane.toml model trim response --corner tt,ss_cold,ff_hot --out build/plotdata -j 3
+make plots PLOT_ROOT=build/plotdata
 ```
 
 `make blocks` runs the block testbenches (divider with refdiv, comparator, deglitch, holdoff, replica current) at tt on the schematics, and `make crossings` runs them at the crossing corners and writes `doc/crossings.md`. They print figures for design work and judge nothing. `make lock` copies the locked limits. CI prints the longest run of each bench and the time of each configuration after `make test`, and fails on none of them.
@@ -112,4 +121,8 @@ make test    # pytest, then the layout and signoff run on each configuration
 - `doc/failures.md` records each design failure with its cause and fix.
 - `doc/crossings.md` holds the block testbenches' figures at the crossing corners.
 - `doc/comparator_layout.png` is a plot of the drawn comparator core.
+- `doc/trip_temperature.png` shows the trimmed falling trip against temperature, from the model and from the whole macro.
+- `doc/trip_code.png` shows the falling trip against the TRIM code at 27 °C, from the model with the macro's readings at codes 8 and 24.
+- `doc/response.png` shows VDD, OK and NRST through the 100 ns dip and the step to 1.55 V.
+- `doc/function_tt.png` shows the function testbench at tt (`make sim`).
 - `signoff/pending` lists every row that is not met yet, with its figure and what was tried, and the parts not built yet.
