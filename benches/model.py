@@ -15,17 +15,19 @@ TRIM_TEMP = 27
 # The macro's trip is read on a ramp of VDD, so the comparator alone sees the same rate at
 # its input.
 MACRO_RATE_V_PER_US = 0.00025
+# A part with mismatch can trip up to about 10 mV from REFLO, three times the offset sigma.
+SAMPLE_SPAN_V = 0.025
 
 
-def block_figures(folder):
+def block_figures(folder, span=blocks.COMPARATOR_SPAN_V):
     """Every figure the model needs, from the divider, refdiv, comparator and loading decks."""
     figures = {}
     figures.update(run_deck(blocks.divider_deck(), folder, "divider", blocks.divider_figures()))
     figures.update(run_deck(blocks.refdiv_deck(), folder, "refdiv", blocks.refdiv_figures()))
     reflo = {temp: figures[f"reflo_{model.label(temp)}"] for temp in blocks.TEMPERATURES}
     rate = MACRO_RATE_V_PER_US * figures[f"kdiv_{model.label(TRIM_TEMP)}_16"]
-    figures.update(run_deck(blocks.comparator_deck(reflo, rate), folder, "comparator",
-                            blocks.comparator_figures()))
+    comparator = blocks.comparator_deck(reflo, rate, span=span)
+    figures.update(run_deck(comparator, folder, "comparator", blocks.comparator_figures()))
     figures.update(run_deck(blocks.loading_deck(), folder, "loading", blocks.loading_figures()))
     return figures
 
@@ -54,7 +56,8 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
 
     try:
-        figures = block_figures(folder)
+        span = SAMPLE_SPAN_V if options.blocks else blocks.COMPARATOR_SPAN_V
+        figures = block_figures(folder, span)
         fitted = model.from_figures(figures)
         for name, value in sorted(figures.items()):
             print(f"{name} = {value:.9g}")

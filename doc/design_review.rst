@@ -82,8 +82,10 @@ not met yet are listed in ``signoff/pending``.
      - The trimmed budget left out the trip jitter and the summer mismatch times the VCMP
        drift.
      - medium
-     - Both terms are in the budget. The jitter is to be a model estimate from ``.noise``.
-     - row ``model`` (not built yet, listed in ``signoff/pending``)
+     - Both terms are in the budget. The jitter is a model estimate from ``.noise``, 0.93 to
+       0.98 mV rms at VDD, under the 1 mV (3σ of 3 mV) that the budget allows.
+     - row ``model`` (jitter printed by the ``model`` testbench, labelled an estimate in the
+       datasheet), ``make yield``
    * - 9
      - An nfet MOS capacitor at 0.3 V is depleted, and a pfet one in a well on VSS depletes
        below about 0.2 V.
@@ -171,10 +173,11 @@ not met yet are listed in ``signoff/pending``.
    * - 16
      - The jitter budget sat under the kT/C floor of the two summed nodes.
      - low
-     - Jitter budgeted at 3 mV (3σ). The ``.noise`` estimate and its check against kT/C come
-       with the model.
-     - row ``model`` (not built yet, listed in ``signoff/pending``), stretch row
-       ``trip_stretch``
+     - Jitter budgeted at 3 mV (3σ). The ``model`` testbench integrates the ``.noise`` of the
+       comparator and both dividers over the comparator's band and fails if the estimate falls
+       under half the kT/C floor of P's summed node (223 fF, 0.66 mV rms at VDD). It reads
+       0.93 to 0.98 mV rms.
+     - row ``model`` (``model`` testbench at every corner), stretch row ``trip_stretch``
    * - 17
      - The hysteresis switch follows RESET, so for about a microsecond after its first
        decision the comparator has no hysteresis, and OK toggled on a slow ramp at ff_hot.

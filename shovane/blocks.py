@@ -102,16 +102,16 @@ def refdiv_figures():
 # COMPARATOR
 
 COMPARATOR_SETTLE_US = 20.0
-COMPARATOR_ABOVE_V = 0.010
-COMPARATOR_BELOW_V = 0.010
+COMPARATOR_SPAN_V = 0.010
 
 
-def comparator_deck(reflo, rate_v_per_us, supply=SUPPLY_V):
-    """Input difference where OK falls on a slow falling ramp, inputs driven without impedance.
+def comparator_deck(reflo, rate_v_per_us, supply=SUPPLY_V, span=COMPARATOR_SPAN_V):
+    """Input difference where OK falls on a slow ramp from +span to -span, inputs driven
+    without impedance.
 
     reflo maps each temperature to the level that INN sits at."""
     start = COMPARATOR_SETTLE_US
-    stop = start + (COMPARATOR_ABOVE_V + COMPARATOR_BELOW_V) / rate_v_per_us
+    stop = start + 2 * span / rate_v_per_us
     steps = []
     for temp in TEMPERATURES:
         name = label(temp)
@@ -135,7 +135,7 @@ echo "vos_{name} = $&vos\"""")
     return _head("Comparator alone, falling crossing of a slow input ramp") + f"""
 vvdd vdd 0 {supply}
 vinn inn 0 0.672
-vdiff inp inn pwl(0 {COMPARATOR_ABOVE_V} {start:.6g}u {COMPARATOR_ABOVE_V} {stop:.6g}u {-COMPARATOR_BELOW_V})
+vdiff inp inn pwl(0 {span} {start:.6g}u {span} {stop:.6g}u {-span})
 bdiff diff 0 v=v(inp)-v(inn)
 vhold hold 0 pwl(0 {supply} 2u {supply} 2.01u 0)
 vreset reset 0 0

@@ -116,7 +116,8 @@ def from_figures(figures, temperatures=TEMPERATURES, v_ref=V_REF, with_jitter=Fa
 def model_trim(model, codes=(8, 24), temp=27, readings_noise=(0.0, 0.0)):
     """The code that the production procedure picks from the model's trips at two codes.
     A reading may carry noise, as a tester's reading would."""
-    readings = [(code, model.trip(code, temp) + noise) for code, noise in zip(codes, readings_noise)]
+    readings = [(code, model.trip(code, temp) + noise)
+                for code, noise in zip(codes, readings_noise)]
     (code_a, trip_a), (code_b, trip_b) = readings
     return trim.choose_code(code_a, trip_a, code_b, trip_b), readings
 

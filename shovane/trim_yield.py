@@ -1,32 +1,16 @@
 """Trimmed-trip spread and yield of sampled parts, from the model's mismatch samples."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from shovane import model
-from shovane.spice import FIGURE
+from shovane.plots import read_figures
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LIMITS_MV = (20.0, 10.0)
-
-
-def read_figures(path):
-    """Every 'name = number' line of a testbench's printout."""
-    path = Path(path)
-    if not path.is_file():
-        raise model.ModelError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    if not figures:
-        raise model.ModelError(f"{path} holds no figures")
-    return figures
 
 
 def corner_report(nominal_log, sample_logs, parts, seed):
@@ -58,7 +42,8 @@ def corner_report(nominal_log, sample_logs, parts, seed):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("nominal", type=Path, help="run folders of the model testbench, by corner")
-    parser.add_argument("samples", type=Path, help="run folders of model_blocks, by corner and sample")
+    parser.add_argument("samples", type=Path,
+                        help="run folders of model_blocks, by corner and sample")
     parser.add_argument("--parts", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--corners", default=",".join(CORNERS))

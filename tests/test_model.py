@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shovane import model, trim
+from shovane import model, trim, trim_yield
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "model.toml").read_text())
@@ -189,8 +189,8 @@ def test_parts_follow_the_samples_covariance():
 def test_trimmed_error_of_the_known_part():
     part = model.from_figures(_figures())
     errors = model.trimmed_errors_mv([part])
-    assert errors[0] == pytest.approx(1e3 * abs(CASES["divider"]["expected_trip_v"] - trim.TARGET_V),
-                                      abs=0.01)
+    expected = 1e3 * abs(CASES["divider"]["expected_trip_v"] - trim.TARGET_V)
+    assert errors[0] == pytest.approx(expected, abs=0.01)
 
 
 def test_refused_trim_counts_as_a_failure():
@@ -220,3 +220,35 @@ def test_jitter_spreads_the_trimmed_trip_with_a_fixed_seed():
     assert np.ptp(static) == 0
     assert np.std(noisy) > 0.5
     assert np.array_equal(noisy, model.trimmed_errors_mv([part] * 200, with_jitter=True, seed=5))
+
+
+# YIELD REPORT
+
+def _write_log(path, figures):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_yield_report_of_known_parts(tmp_path, capsys):
+    figures = _figures()
+    figures["jitter_estimate_mv"] = 0.9
+    _write_log(tmp_path / "nominal" / "tt" / "command.log", figures)
+    for sample, offset in enumerate((-0.002, 0.0, 0.002), start=1):
+        _write_log(tmp_path / "samples" / f"tt_sample_{sample}" / "command.log",
+                   _figures({temp: offset for temp in model.TEMPERATURES}))
+    status = trim_yield.main([str(tmp_path / "nominal"), str(tmp_path / "samples"),
+                              "--corners", "tt", "--parts", "50"])
+    report = capsys.readouterr().out
+    assert status == 0
+    assert "3 mismatch samples, 50 parts" in report
+    assert "yield within +-20 mV: 100.0 %" in report
+
+
+def test_yield_report_fails_without_samples(tmp_path, capsys):
+    figures = _figures()
+    figures["jitter_estimate_mv"] = 0.9
+    _write_log(tmp_path / "nominal" / "tt" / "command.log", figures)
+    status = trim_yield.main([str(tmp_path / "nominal"), str(tmp_path / "samples"),
+                              "--corners", "tt"])
+    assert status == 1
+    assert "no mismatch samples" in capsys.readouterr().out

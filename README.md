@@ -17,7 +17,7 @@ VDD -----> holdoff ---- HOLD --> latch reset, deglitch discharge, NRST pull-down
 
 ## Results
 
-Figures printed by `signoff run` on this tree, which `make test` runs. In every testbench of `signoff/shovane.toml` the comparator core is the netlist extracted from its layout (capacitance only) and the other blocks are schematics, so the source of each figure below is "extracted core" in that sense. The offset row is also judged on the extracted core alone by `signoff/comparator.toml`. Every row is met at tt, ss_cold and ff_hot except `model`, which is not built and stands in `signoff/pending`.
+Figures printed by `signoff run` on this tree, which `make test` runs. In every testbench of `signoff/shovane.toml` the comparator core is the netlist extracted from its layout (capacitance only) and the other blocks are schematics, so the source of each figure below is "extracted core" in that sense. The offset row is also judged on the extracted core alone by `signoff/comparator.toml`. Every row is met at tt, ss_cold and ff_hot. The datasheet, `doc/datasheet.md`, gives every figure with its source and run, the trip model, the trip jitter estimate and the trim yield.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Met |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | response | ≤ 3 µs | 1.96 | 2.81 | 1.63 | extracted core | yes |
 | dip (lowest NRST) | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | yes |
 | supply_current | ≤ 20 µA | 5.10 | | | extracted core | yes |
-| model | ≤ 5 mV | not built | | | | no |
+| model (model against transistors, trimmed trip) | ≤ 5 mV | 0.445 | 0.382 | 0.512 | model and extracted core | yes |
 | function_typical, function (errors) | 0 | 0 | 0 | 0 | extracted core | yes |
 | cmfb_stability at 1.5 / 1.98 V | ≥ 45° | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | extracted core | yes |
 | cmfb_startup | ≤ 5 µs | 3.34 | 4.76 | 4.97 | extracted core | yes |
@@ -46,7 +46,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | comparator DRC errors, LVS | 0, match | 0, match | | | layout | yes |
 | comparator.area_um2 (gates nothing) | | 86,173 µm² | | | layout | |
 
-The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.31 mV at ss_cold and 3.76 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). The start-up row has little margin at ff_hot (4.97 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.31 mV at ss_cold and 3.76 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). The start-up row has little margin at ff_hot (4.97 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. Of the planted circuit faults, the deglitch filter's HOLD discharge gate typed as VDD is caught by the `dip` row, and the divider's TRIM pins wired in reverse bit order are caught by the `model` row (71.9 to 78.6 mV at the three corners). The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
 
 ## Ports
 
@@ -103,20 +103,16 @@ The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 wit
 make sim     # function bench on the whole macro at tt, writes doc/function_tt.png
 make test    # pytest, then the layout and signoff run on each configuration
 make plots   # datasheet plots in doc/ from the run folders of a signoff run
+make yield   # trimmed-trip spread of 1,000 parts from the model's mismatch samples, outside CI
 ```
 
-`make plots` reads the `model`, `trim` and `response` testbenches at tt, ss_cold and ff_hot from `build/signoff/shovane`, where `signoff run signoff/shovane.toml` leaves them, and writes `doc/trip_temperature.png`, `doc/trip_code.png` and `doc/response.png`. It runs no simulation, and it fails without drawing when a file or a figure is missing. `PLOT_ROOT` points it at another run folder. The committed plots were made with
-
-```
-make layout
-signoff sim signoff/shovane.toml model trim response --corner tt,ss_cold,ff_hot --out build/plotdata -j 3
-make plots PLOT_ROOT=build/plotdata
-```
+`make plots` reads the `model`, `trim` and `response` testbenches at tt, ss_cold and ff_hot from `build/signoff/shovane`, where `signoff run signoff/shovane.toml` leaves them, and writes `doc/trip_temperature.png`, `doc/trip_code.png` and `doc/response.png`. It runs no simulation, and it fails without drawing when a file or a figure is missing. `PLOT_ROOT` points it at another run folder, such as one that `signoff sim signoff/shovane.toml model trim response --corner tt,ss_cold,ff_hot --out DIR` leaves. The committed plots come from `make plots` after `make test` on this tree.
 
 `make blocks` runs the block testbenches (divider with refdiv, comparator, deglitch, holdoff, replica current) at tt on the schematics, and `make crossings` runs them at the crossing corners and writes `doc/crossings.md`. They print figures for design work and judge nothing. `make lock` copies the locked limits. CI prints the longest run of each bench and the time of each configuration after `make test`, and fails on none of them.
 
 ## Documents
 
+- `doc/datasheet.md` is the datasheet.
 - `doc/design_review.rst` is the review table, with the row or run that covers each finding.
 - `doc/failures.md` records each design failure with its cause and fix.
 - `doc/crossings.md` holds the block testbenches' figures at the crossing corners.

@@ -116,3 +116,7 @@ The first layout drew the precharge source and diode as four fingers each (w=8 a
 
 The first extraction put 97 fF of wiring on P (against 3 fF estimated), because every track ran to spines at the far edge of the cell and P's tracks lay beside N's over 100 µm. With 31 fF left after the first changes the response at ss_cold still read 3.52 µs against 2.41 µs on the schematic, and a schematic run with 20 fF added on P alone gave +0.43 µs. The coarse trip reading also lagged the trip by 13 to 15 mV, so the fine ramp of the trip search started below the trip; it now starts 20 mV above the coarse reading and twice that if OK is already low there. The layout now places each inner net's spine where its tracks are shortest, brings the ports to the left edge where the rows begin, puts P's latch buffer and the hysteresis switch beside the second gates, runs P on the track next to its row and lets the sink units share their diffusion, which left 19 fF and 3.13 µs. In the schematic, P's latch buffer became short with a w=0.84 l=0.15 pfet and a w=0.42 l=0.5 nfet, and the sink mirror's nfet units became w=0.5 l=4, which leaves 2.81 µs at ss_cold on the extracted core. Two other steps were tried and not kept: sink units of w=0.5 l=2 gave 2.79 µs but moved the trimmed trip by 9.5 mV from -40 to 125 °C at ss_cold through their output conductance, and a P buffer pfet of w=1.68 gave 2.97 µs.
 
+
+## Loading measure named like its node
+
+The first loading deck of the model testbench measured the averages of the nodes `dsense` and `dreflo` into vectors of the same names, and printed a loading of exactly 0 V at every temperature. The measures now have names of their own (`dsenseavg`, `drefloavg`), and the deck prints 4 µV at 27 °C and 50 µV at 125 °C at tt (`signoff sim signoff/shovane.toml model --corner tt`).

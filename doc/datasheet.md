@@ -1,0 +1,151 @@
+# Shovane datasheet
+
+Shovane is a brown-out and power-on-reset macro for the 1.8 V core rail on SKY130. It runs from the rail that it watches and holds NRST low while VDD is below its falling trip of 1.620 V. The trip is trimmed once at 27 °C with a 5-bit code and holds within ±20 mV from -40 to 125 °C. The hysteresis above it is 30 to 50 mV.
+
+A res_high_po divider taps VDD through a 32-step trim ladder and a five-level nfet tree (SENSE). A second divider of the same resistor unit takes 0.75 of the 0.9 V reference (REFLO, about 0.672 V), and carries a replica of the ladder and tree on the same code, so REFLO's impedance follows SENSE's. The comparator is op-amp-less and digital-based. An NMOS summer adds a common-mode correction (VCMP) to both inputs, two buffers of CMOS gates whose first gates are replica-biased to switch at REFLO form a differential stage, and a latch gives OK. An RC deglitch filter and a Schmitt trigger drive NRST, and a hold-off on two nfet thresholds keeps NRST low at supplies too low for the comparator.
+
+```
+          TRIM[4:0] ----------------+
+              |                     |
+VDD --+--> divider ---- SENSE ------|--------+      comparator (drawn core)
+      |        HYS <--- hysteresis switch <--|---------------------------------- RESET
+      |                                      +--> summer --> first gate P --+
+REF --+--> refdiv ----- REFLO ---------------+--> summer --> first gate N --+--> latch --> OK --> deglitch --> NRST
+(0.9 V     (0.75 of REF, replica ladder)       ^     threshold = REFLO          |
+ via 10k)                                    VCMP    (replica nfet on REFLO)    |
+                     CM loop from the first gates, MOS capacitor, precharge, bias-ready, summer-alive
+VDD -----> holdoff ---- HOLD --> latch reset, deglitch discharge, NRST pull-down
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | monitored rail and the macro's supply |
+| VSS | ground | |
+| REF | input | 0.9 V reference, through 10 kΩ |
+| TRIM4 to TRIM0 | input | trim code, static CMOS levels referred to VDD, TRIM4 is the MSB, code 16 is the default |
+| NRST | output | reset, asserted low, push-pull |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD, function | 0 | 1.8 | 1.98 | V |
+| VDD, trip specified | 1.5 | | 1.98 | V |
+| Temperature | -40 | | 125 | °C |
+| REF source | | 0.9 | | V, through 10 kΩ |
+| NRST load | | 1 | | pF |
+
+The sign-off corners are tt (1.80 V, 27 °C), ss_cold (ss devices, 1.62 V, -40 °C, high resistors and capacitors) and ff_hot (ff devices, 1.98 V, 125 °C, low resistors and capacitors).
+
+## Trim procedure
+
+The trip rises by about 5 mV per code, and the reciprocal of the trip is linear in the code, because the tap ratio is. The production procedure (`shovane/trim.py`) reads the falling trip at two codes and returns the code whose predicted trip is nearest 1.620 V. The tester's flow at 27 °C is:
+
+1. Set TRIM to 8, bring VDD to about 1.75 V and wait until NRST is high.
+2. Lower VDD at no more than 20 mV/µs to about 20 mV above the expected trip, then ramp it down at 0.25 mV/µs and read VDD where NRST falls.
+3. Repeat at code 24.
+4. Run `python3 -m shovane.trim 8 V8 24 V24`, which prints the code, or `refused:` with the reason and exits with 2.
+5. Strap or fuse TRIM to the code.
+
+The trim testbench reads the trip at OK, the comparator's output. NRST follows OK through the deglitch filter after about 1 to 2.8 µs (response row), so at 0.25 mV/µs a reading of NRST is up to 0.7 mV lower than the trip at OK. The approach in step 2 is slow because a fall of about 100 mV/µs that stops within a few mV above the trip can reset the latch.
+
+The procedure refuses, with a reason:
+
+- a missing, non-numeric or non-finite reading, or a code that is not a whole number;
+- a code outside 0 to 31, or both readings at the same code;
+- a trip outside 1.45 to 1.80 V;
+- a trip that falls as the code rises (non-monotonic readings);
+- a step more than 30% off 5 mV per code;
+- a target that needs a code outside 0 to 31.
+
+## Electrical characteristics
+
+Every figure below comes from `signoff run signoff/shovane.toml`, run by `make test` on this tree, unless the Run column names another command. In those testbenches the comparator core is the netlist extracted from its layout (capacitance only) and the divider, refdiv, deglitch and holdoff blocks are schematics with estimated wire loads, which is what "extracted core" means in the Source column. The trip, hysteresis, trim and model testbenches sweep VDD themselves, and the trim and model testbenches set their own temperatures (-40, 27 and 125 °C) at each corner's process.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| trimmed trip, worst of -40, 27, 125 °C | ±20 mV | 2.91 | 2.68 | 3.44 | extracted core | `trim` |
+| code chosen by the production trim | | 15 | 15 | 15 | extracted core | `trim` |
+| untrimmed trip at code 16, mean ± 3σ (30 samples) | ±40 mV (stretch) | -22.2 to +26.5 | -16.8 to +19.0 | -26.1 to +32.4 | extracted core | `untrimmed`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml untrimmed --corner ss_cold,ff_hot --samples 30` |
+| comparator offset σ (30 samples) | ≤ 4 mV | 3.05 | 2.31 | 3.76 | extracted core alone | `offset` in `signoff/comparator.toml`, ss_cold and ff_hot by `signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30` |
+| highest NRST from 1.0 V to the rising trip, 100 µs ramp | ≤ 0.2 V | 2.3e-6 | 1.7e-6 | 2.7e-6 | extracted core | `ramp` |
+| hysteresis | 30 to 50 mV | 38.6 | 35.7 | 43.3 | extracted core | `hyst` |
+| NRST delay after a step from 1.70 to 1.55 V | ≤ 3 µs | 1.96 | 2.81 | 1.63 | extracted core | `response` |
+| lowest NRST through a 100 ns dip to 1.50 V | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | `response` |
+| supply current at 1.8 V, at the corner's temperature | ≤ 20 µA | 5.10 | 2.91 | 9.19 | extracted core | `current`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml current --corner ss_cold,ff_hot` |
+| model against transistors, trimmed trip | ≤ 5 mV | 0.445 | 0.382 | 0.512 | model and extracted core | `model` |
+| code chosen by the production trim on the model | | 15 | 15 | 16 | model | `model` |
+| function checkpoints wrong | 0 | 0 | 0 | 0 | extracted core | `function` |
+| common-mode loop phase margin at 1.5 / 1.98 V | ≥ 45° | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | extracted core | `cmfb` |
+| VCMP settled after a 1 µs power-up | ≤ 5 µs | 3.34 | 4.76 | 4.97 | extracted core | `startup` |
+| summer loading drift, codes 0, 16, 31 | ≤ 2 mV | 0.11 | 0.12 | 0.10 | extracted core | `loading` |
+| summer loading drift with 12 mV offset, code 8 | ≤ 2 mV | 0.47 | 0.36 | 0.59 | extracted core | `loading` |
+| deep brown-out checkpoints wrong | 0 | 0 | 0 | 0 | extracted core | `deepdrop` |
+| summer-alive falls, slow ramp down | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted core | `bias` |
+| summer-alive above HOLD's fall | ≥ 0 V | 0.264 | 0.236 | 0.369 | extracted core | `bias` |
+| highest NRST, 1 µs power-up | ≤ 0.2 V | 5.7e-6 | 2.3e-5 | 5.5e-6 | extracted core | `ramp_fast` |
+| highest NRST, 1 ms power-up | ≤ 0.2 V | 1.6e-6 | 1.4e-6 | 2.0e-6 | extracted core | `ramp_slow` |
+| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 1.0e-6 | 7.3e-7 | 6.7e-7 | extracted core | `reflate` |
+| OK edges on each slope of the hysteresis triangle | ≤ 1 | 1 | 1 | 1 | extracted core | `hyst` |
+| trip jitter at VDD, rms, 27 °C (estimate) | | 0.96 | 0.93 | 0.98 | model (`.noise`, extracted core) | `model` |
+| comparator core area | | 86,173 µm² | | | layout | `signoff run signoff/comparator.toml` |
+
+The offset, untrimmed-trip and supply-current rows are judged at tt alone, as the specification asks, and their figures at ss_cold and ff_hot come from the runs named in the table, which judge nothing. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down (`bias`). The comparator core has no DRC error and matches its schematic in LVS (`signoff run signoff/comparator.toml`, SIGNOFF PASS). Only the comparator core is drawn, so the area gives the core alone.
+
+## Trip model
+
+The model (`shovane/model.py`) gives the falling trip at a code and a temperature from block figures taken at the same corner:
+
+V_trip(code, T) = [k_ref(T) · V_REF · (1 - δ_src(T)) - V_os(T) - V_load(T)] / k_div(code, T)
+
+| Term | Testbench deck, written by `benches/model.py` | tt, 27 °C |
+|---|---|---|
+| k_div | divider alone at 1.62 V, SENSE / VDD at every code at -40, 27 and 125 °C | 0.41483 at code 16 |
+| k_ref, δ_src | refdiv behind the 10 kΩ source, REFLO over the REF pin, and the drop across the source | 0.7500, 0.43% |
+| V_os | comparator alone with stiff inputs, REFLO - SENSE where OK falls on a 0.10 mV/µs ramp, the macro's trip ramp seen at SENSE | -1.11 mV |
+| V_load | divider and refdiv loaded by the comparator against unloaded copies, at the trip of code 16 | 4 µV |
+
+Between the three temperatures each term is interpolated by the parabola through them. The `model` testbench runs the production trim on the model's trips at codes 8 and 24 at 27 °C, simulates the whole macro at the model's code at -40, 27 and 125 °C, and prints the worst difference. The model reads 0.38 to 0.51 mV below the transistors at every corner and temperature. The cause of this small, steady difference has not been traced.
+
+The trip jitter is an estimate, because ngspice's transient devices make no noise. The `model` testbench runs `.noise` on the comparator with the divider and refdiv at the model's trip and code, refers the noise at P's first-gate output to SENSE, integrates it from 1 kHz to the comparator's band edge (0.52 to 0.77 MHz, where the gain from SENSE falls 3 dB below its low-frequency value) and refers it to VDD. It reads 0.93 to 0.98 mV rms. The kT/C floor of the summed node that P reads (223 fF from an AC probe at 100 MHz, doubled at SENSE by the summer and referred to VDD) is 0.66 mV rms, and the testbench fails if its estimate falls under half of that floor. The budget's 3 mV at 3σ holds.
+
+## Trim yield
+
+`make yield` (outside CI) runs the `model` testbench at each corner, runs the model's block decks on 30 fixed-seed mismatch samples at each corner (`benches/yield.toml`), and draws 1,000 parts whose terms spread with the samples' covariance, so the offsets at the three temperatures of one part move together. Each part is trimmed with the production procedure from its trips at codes 8 and 24 at 27 °C, and its worst trip error at -40, 27 and 125 °C is judged. With jitter, each reading and each judged trip carries a draw of the jitter estimate.
+
+| `make yield`, 1,000 parts, seed 1 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator offset σ at 27 °C in the samples (stiff inputs) | 2.64 mV | 2.50 mV | 2.79 mV |
+| its change from 27 to -40 °C and to 125 °C, σ | 0.57, 0.50 mV | 0.60, 0.54 mV | 0.55, 0.47 mV |
+| untrimmed trip at code 16, 27 °C, σ at VDD | 6.10 mV | 5.77 mV | 6.43 mV |
+| trimmed trip, worst of three temperatures, 99.7th percentile, static | 5.89 mV | 6.37 mV | 5.97 mV |
+| the same with jitter | 7.07 mV | 7.54 mV | 6.89 mV |
+| largest of 1,000 parts, with jitter | 8.14 mV | 7.70 mV | 7.48 mV |
+| refused by the trim | 0 | 0 | 0 |
+| yield within ±20 mV, with jitter | 100.0% | 100.0% | 100.0% |
+| yield within ±10 mV, with jitter | 100.0% | 100.0% | 100.0% |
+
+The offset figures are the spread of the 30 samples of the comparator deck, from their logs. Every other figure is printed by `make yield` (`build/yield/report.txt`). Thirty samples give each σ to about ±13%. The samples' offset σ is about 15% below the 3.05 mV of the `offset` row, which drives the comparator through 570 kΩ on each input where the model's comparator deck drives it stiffly. The model's untrimmed σ (6.1, 5.8 and 6.4 mV) is below that of the `untrimmed` testbench on the whole macro (8.1, 6.0 and 9.8 mV at tt, ss_cold and ff_hot, 30 samples each), so the model misses part of the part-to-part spread at tt and ff_hot. The cause has not been traced. Trim removes the constant part of every term, and only the change over temperature reaches the trimmed trip.
+
+The block decks draw their own mismatch, so the loading deck's comparator is not the comparator deck's, and the loading is sampled independently of the offset. Most of the loading that follows the offset is removed by trim, because the `loading` testbench shows that with 12 mV of offset it changes by at most 0.6 mV at VDD between -40 and 125 °C.
+
+## Plots
+
+The plots are drawn by `make plots` from the run folders of a `signoff sim` or `signoff run` of the `model`, `trim` and `response` testbenches, and by `make sim` for the function testbench.
+
+![Trimmed trip against temperature, model and whole macro](trip_temperature.png)
+
+![Falling trip against the TRIM code at 27 °C](trip_code.png)
+
+![Power-up, brown-out, recovery, dip and power-down at tt](function_tt.png)
+
+![Response to the 100 ns dip and to the step to 1.55 V](response.png)
+
+![Comparator core layout](comparator_layout.png)
+
+## Known limitations
+
+- A fall of about 100 mV/µs that ends within a few mV above the trip can reset the latch, because it pulls both summed nodes down together. NRST follows only if OK stays low for longer than the filter rejects.
+- A deglitch filter capacitor typed a hundredfold too small is not caught by the dip row, because a 100 ns dip never takes OK low in this comparator (`signoff/pending`).
