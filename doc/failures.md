@@ -120,3 +120,7 @@ The first extraction put 97 fF of wiring on P (against 3 fF estimated), because 
 ## Loading measure named like its node
 
 The first loading deck of the model testbench measured the averages of the nodes `dsense` and `dreflo` into vectors of the same names, and printed a loading of exactly 0 V at every temperature. The measures now have names of their own (`dsenseavg`, `drefloavg`), and the deck prints 4 µV at 27 °C and 50 µV at 125 °C at tt (`signoff sim signoff/shovane.toml model --corner tt`).
+
+## Comparator deck too narrow for mismatch samples
+
+The model's comparator deck first ramped its input from +10 to -10 mV about REFLO. In the first `make yield`, 9 of the 90 mismatch samples stopped with "OK is low before the ramp", so the +10 mV start had not set their latch. The samples run later with a wider ramp trip as far as 9.3 mV above REFLO (an offset of -9.3 mV), close to that start. In the mismatch samples the ramp now runs from +25 to -25 mV at the same rate, about eight offset sigmas either way, and every sample runs. The `model` testbench keeps ±10 mV, because the nominal core trips within 2 mV of REFLO.
