@@ -5,18 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from shovane.spice import SimulationFailed, run_deck, trim_bits
+from shovane.model import CODES, TEMPERATURES, label
+from shovane.spice import SimulationFailed, trim_bits
 
-TEMPERATURES = (-40, 27, 125)
-CODES = range(32)
 SUPPLY_V = 1.62
 REF_SOURCE_V = 0.9
 REF_SOURCE_OHM = 10e3
 FINE_RATE_V_PER_US = 0.00025
-
-
-def label(temp):
-    return f"m{-temp}" if temp < 0 else str(temp)
 
 
 def _head(title):
@@ -53,7 +48,7 @@ def divider_deck():
     steps = []
     for temp in TEMPERATURES:
         steps.append(f"option temp={temp}")
-        for code in CODES:
+        for code in range(CODES):
             steps.append(f"""{_alter_code(code)}
 destroy all
 op
@@ -69,7 +64,7 @@ xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 hys sense divider
 
 
 def divider_figures():
-    return [f"kdiv_{label(temp)}_{code}" for temp in TEMPERATURES for code in CODES]
+    return [f"kdiv_{label(temp)}_{code}" for temp in TEMPERATURES for code in range(CODES)]
 
 
 # REFERENCE DIVIDER
