@@ -106,7 +106,8 @@ def function_plot(source, target):
         axis.set_ylim(-0.1, 2.0)
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time (us)")
-    axes[0].set_title("Power-up, brown-out, recovery, dip and power-down (schematic, tt)")
+    axes[0].set_title("Power-up, brown-out, recovery, dip and power-down at tt\n"
+                      "(whole macro with extracted comparator core)")
     figure.tight_layout()
     figure.savefig(target)
 

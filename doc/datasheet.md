@@ -107,7 +107,7 @@ V_trip(code, T) = [k_ref(T) · V_REF · (1 - δ_src(T)) - V_os(T) - V_load(T)] /
 | V_os | comparator alone with stiff inputs, REFLO - SENSE where OK falls on a 0.10 mV/µs ramp, the macro's trip ramp seen at SENSE | -1.11 mV |
 | V_load | divider and refdiv loaded by the comparator against unloaded copies, at the trip of code 16 | 4 µV |
 
-Between the three temperatures each term is interpolated by the parabola through them. The `model` testbench runs the production trim on the model's trips at codes 8 and 24 at 27 °C, simulates the whole macro at the model's code at -40, 27 and 125 °C, and prints the worst difference. The model reads 0.38 to 0.51 mV below the transistors at every corner and temperature. The cause of this small, steady difference has not been traced.
+Between the three temperatures each term is interpolated by the parabola through them. The `model` testbench runs the production trim on the model's trips at codes 8 and 24 at 27 °C, simulates the whole macro at the model's code at -40, 27 and 125 °C, and prints the worst difference. The model reads 0.28 to 0.51 mV below the transistors at every corner and temperature. The cause of this small, steady difference has not been traced.
 
 The trip jitter is an estimate, because ngspice's transient devices make no noise. The `model` testbench runs `.noise` on the comparator with the divider and refdiv at the model's trip and code, refers the noise at P's first-gate output to SENSE, integrates it from 1 kHz to the comparator's band edge (0.52 to 0.77 MHz, where the gain from SENSE falls 3 dB below its low-frequency value) and refers it to VDD. It reads 0.93 to 0.98 mV rms. The kT/C floor of the summed node that P reads (223 fF from an AC probe at 100 MHz, doubled at SENSE by the summer and referred to VDD) is 0.66 mV rms, and the testbench fails if its estimate falls under half of that floor. The budget's 3 mV at 3σ holds.
 
