@@ -9,7 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from shovane import blocks, model, trim  # noqa: E402
-from shovane.spice import SimulationFailed, falling_trip, run_deck  # noqa: E402
+from shovane.spice import (OutputUnreadable, SimulationFailed, falling_trip,  # noqa: E402
+                           read_wrdata, run_deck)
 
 TRIM_TEMP = 27
 # The macro's trip is read on a ramp of VDD, so the comparator alone sees the same rate at
@@ -17,6 +18,7 @@ TRIM_TEMP = 27
 MACRO_RATE_V_PER_US = 0.00025
 # A part with mismatch can trip up to about 10 mV from REFLO, three times the offset sigma.
 SAMPLE_SPAN_V = 0.025
+NOISE_BALANCE_V = 0.1
 
 
 def block_figures(folder, span=blocks.COMPARATOR_SPAN_V):
@@ -37,10 +39,13 @@ def jitter(folder, fitted, code):
     supply = fitted.trip(code, TRIM_TEMP)
     figures = run_deck(blocks.noise_deck(code, supply, TRIM_TEMP), folder, "noise",
                        blocks.NOISE_FIGURES)
-    noise = blocks.read_wrdata(Path(folder) / "noise.txt")
-    gain = blocks.read_wrdata(Path(folder) / "gain.txt")
-    edge = model.band_edge_hz(gain[:, 0], gain[:, 1] + 1j * gain[:, 2])
-    at_input = model.integrated_noise(noise[:, 0], noise[:, 1], blocks.NOISE_LOW_HZ, edge)
+    # The decision needs P's first gate in its linear range, where AP sits at PBIAS.
+    if abs(figures["ap_v"] - figures["pbias_v"]) > NOISE_BALANCE_V:
+        raise model.ModelError(f"AP is {figures['ap_v']:.3f} V against PBIAS at "
+                               f"{figures['pbias_v']:.3f} V, so the noise deck is not at the trip")
+    frequency, spectra = read_wrdata(Path(folder) / "noise.txt", ["input", "output"])
+    edge = model.band_edge_hz(frequency, spectra["output"] / spectra["input"])
+    at_input = model.integrated_noise(frequency, spectra["input"], blocks.NOISE_LOW_HZ, edge)
     k_div = fitted.k_div[fitted.temperatures.index(TRIM_TEMP), code]
     capacitance = 1 / (2 * math.pi * blocks.NOISE_PROBE_HZ * figures["zsump_ohm"])
     # SUMP is the mean of SENSE and VCMP, so its own kT/C counts twice at SENSE.
@@ -86,7 +91,7 @@ def main(argv=None):
             print(f"model_trip_{name}_v = {modelled[temp]:.6f}")
             print(f"trip_{name}_v = {measured[temp]:.6f}")
         agreement = model.agreement_mv(modelled, measured)
-    except (SimulationFailed, model.ModelError, trim.TrimRefused) as failure:
+    except (SimulationFailed, OutputUnreadable, model.ModelError, trim.TrimRefused) as failure:
         print(f"model testbench failed: {failure}", file=sys.stderr)
         return 1
     print(f"agreement_mv = {agreement:.3f}")

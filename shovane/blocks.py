@@ -1,12 +1,9 @@
 """Block decks for the trip model, run in ngspice by the model testbench."""
 
 import os
-from pathlib import Path
-
-import numpy as np
 
 from shovane.model import CODES, TEMPERATURES, label
-from shovane.spice import SimulationFailed, trim_bits
+from shovane.spice import trim_bits
 
 SUPPLY_V = 1.62
 REF_SOURCE_V = 0.9
@@ -29,6 +26,12 @@ def _trim_sources(code, suffix=""):
 def _alter_code(code):
     return "\n".join(f"alter etrim{4 - index} gain = {bit}"
                      for index, bit in enumerate(trim_bits(code)))
+
+
+def _fresh(temp):
+    """Control lines that drop old plots, so a failed analysis leaves no stale vector, and set
+    the temperature."""
+    return f"destroy all\nreset\noption temp={temp}"
 
 
 def _tail(control):
@@ -110,9 +113,7 @@ def comparator_deck(reflo, rate_v_per_us, supply=SUPPLY_V, span=COMPARATOR_SPAN_
     steps = []
     for temp in TEMPERATURES:
         name = label(temp)
-        steps.append(f"""destroy all
-reset
-option temp={temp}
+        steps.append(_fresh(temp) + f"""
 alter vinn dc = {reflo[temp]:.6f}
 tran 100n {stop:.6g}u 0 100n
 let okbefore = -1
@@ -155,9 +156,7 @@ def loading_deck(code=16):
     steps = []
     for temp in TEMPERATURES:
         name = label(temp)
-        steps.append(f"""destroy all
-reset
-option temp={temp}
+        steps.append(_fresh(temp) + f"""
 op
 let trip = v(reflocopy) * v(vdd) / v(sensecopy)
 if trip lt 1.3 or trip gt 1.9
@@ -165,9 +164,7 @@ if trip lt 1.3 or trip gt 1.9
   quit 1
 end
 alterparam supply = $&trip
-destroy all
-reset
-option temp={temp}
+{_fresh(temp)}
 tran 10n 30u 0 50n
 let dsenseavg = 1e30
 let drefloavg = 1e30
@@ -219,9 +216,9 @@ NOISE_PROBE_HZ = 100e6
 
 def noise_deck(code, supply, temp=27):
     """Noise at the P first gate's output with the comparator and both dividers at the trip,
-    the gain from VDD to it, and the capacitance of the summed node that P reads."""
+    referred to SENSE, and the capacitance of the summed node that P reads."""
     sump = "xcomparator.xfront_sump"
-    return _head("Comparator and its two sources at the trip, noise and gain from VDD") + f"""
+    return _head("Comparator and its two sources at the trip, noise referred to SENSE") + f"""
 vvdd vdd 0 {supply:.6f}
 vrefsource refsource 0 {REF_SOURCE_V}
 rref refsource ref {REF_SOURCE_OHM:g}
@@ -239,20 +236,11 @@ iprobe 0 {sump} dc 0 ac 0
 op
 let ap = v(xcomparator.ap)
 let pbias = v(xcomparator.pbias)
-let sump = v({sump})
-let reflo = v(reflo)
 echo "ap_v = $&ap"
 echo "pbias_v = $&pbias"
-echo "sump_v = $&sump"
-echo "reflo_v = $&reflo"
 noise v(xcomparator.ap) vinput dec 20 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
-setplot noise2
-let total = onoise_total
-echo "onoise_total_v = $&total"
-ac dec 20 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}
-wrdata gain.txt v(xcomparator.ap)
 alter vinput ac = 0
 alter iprobe ac = 1
 ac lin 1 {NOISE_PROBE_HZ:g} {NOISE_PROBE_HZ:g}
@@ -260,15 +248,4 @@ let zsump = abs(v({sump}))
 echo "zsump_ohm = $&zsump\"""")
 
 
-NOISE_FIGURES = ["ap_v", "pbias_v", "sump_v", "reflo_v", "onoise_total_v", "zsump_ohm"]
-
-
-def read_wrdata(path):
-    """Frequency and complex value columns of an ngspice wrdata file."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as failure:
-        raise SimulationFailed(f"unreadable {Path(path).name}: {failure}") from None
-    if table.shape[0] < 2 or table.shape[1] < 2:
-        raise SimulationFailed(f"{Path(path).name} holds no spectrum")
-    return table
+NOISE_FIGURES = ["ap_v", "pbias_v", "zsump_ohm"]

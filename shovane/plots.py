@@ -1,13 +1,12 @@
 """Datasheet plots from the run folders of the testbenches and from ngspice wrdata files."""
 
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from shovane import model, trim
-from shovane.spice import FIGURE
+from shovane.spice import OutputUnreadable, read_figures, read_wrdata
 
 CORNERS = (("tt", 27), ("ss_cold", -40), ("ff_hot", 125))
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -21,61 +20,17 @@ DIP_WINDOW = (34.8, 35.8)
 STEP_WINDOW = (49.5, 58.0)
 
 
-class PlotDataError(ValueError):
-    """A run folder, a file or a figure that a plot needs is missing or unreadable."""
+# A run folder, a file or a figure that a plot needs is missing or unreadable.
+PlotDataError = OutputUnreadable
 
 
 # READING
-
-def read_figures(path, names=()):
-    """Every 'name = number' line of a command log, and each of names among them."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotDataError(f"{path} does not exist")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise PlotDataError(f"{path}: unreadable value in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise PlotDataError(f"{path}: {name} is not finite")
-        figures[name] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise PlotDataError(f"{path}: not printed: {', '.join(missing)}")
-    return figures
-
 
 def read_code(figures, path):
     code = figures.get("code")
     if code is None or not code.is_integer() or not 0 <= code < model.CODES:
         raise PlotDataError(f"{path}: code = {code} is not a TRIM code")
     return int(code)
-
-
-def read_wrdata(path, names):
-    """Time and one column per name from a wrdata file (time and value pairs)."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotDataError(f"{path} does not exist")
-    if not path.read_text().strip():
-        raise PlotDataError(f"{path} is empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise PlotDataError(f"{path} is not a table of numbers: {error}") from None
-    if data.shape[1] != 2 * len(names):
-        raise PlotDataError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
-    if data.shape[0] < 2:
-        raise PlotDataError(f"{path} holds fewer than two rows")
-    if not np.all(np.isfinite(data)):
-        raise PlotDataError(f"{path} holds values that are not finite")
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
 def command_log(root, bench, corner):

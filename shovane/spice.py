@@ -1,4 +1,5 @@
-"""Decks for the whole macro, run in ngspice by the command testbenches."""
+"""Decks for the whole macro, run in ngspice by the command testbenches, and readers of what
+the testbenches print."""
 
 import math
 import os
@@ -6,12 +7,18 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class SimulationFailed(RuntimeError):
     """ngspice did not run, or did not print a figure that the testbench needs."""
+
+
+class OutputUnreadable(ValueError):
+    """A testbench's printout or data file is missing or unreadable."""
 
 
 def parse_figures(text, names):
@@ -31,6 +38,52 @@ def parse_figures(text, names):
     if bad:
         raise SimulationFailed("not finite: " + ", ".join(bad))
     return found
+
+
+# PRINTOUTS AND DATA FILES
+
+def read_figures(path, names=()):
+    """Every 'name = number' line of a command log, and each of names among them."""
+    path = Path(path)
+    if not path.is_file():
+        raise OutputUnreadable(f"{path} does not exist")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise OutputUnreadable(f"{path}: unreadable value in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise OutputUnreadable(f"{path}: {name} is not finite")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise OutputUnreadable(f"{path}: not printed: {', '.join(missing)}")
+    return figures
+
+
+def read_wrdata(path, names):
+    """Time and one column per name from a wrdata file (time and value pairs)."""
+    path = Path(path)
+    if not path.is_file():
+        raise OutputUnreadable(f"{path} does not exist")
+    if not path.read_text().strip():
+        raise OutputUnreadable(f"{path} is empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise OutputUnreadable(f"{path} is not a table of numbers: {error}") from None
+    if data.shape[1] != 2 * len(names):
+        raise OutputUnreadable(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    if data.shape[0] < 2:
+        raise OutputUnreadable(f"{path} holds fewer than two rows")
+    if not np.all(np.isfinite(data)):
+        raise OutputUnreadable(f"{path} holds values that are not finite")
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
 def trim_bits(code):

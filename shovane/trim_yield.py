@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from shovane import model
-from shovane.plots import read_figures
+from shovane.spice import read_figures
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LIMITS_MV = (20.0, 10.0)

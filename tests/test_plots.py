@@ -6,7 +6,7 @@ from shovane.plots import (PlotDataError, read_code, read_figures, read_wrdata,
                            trip_temperature_plot)
 
 CASES = Path(__file__).resolve().parent / "cases"
-TRIM_LOG = CASES / "trim_command.log"
+TRIM_LOG = CASES / "trim_printout.txt"
 
 
 def _edited(tmp_path, old, new):
