@@ -46,7 +46,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | comparator DRC errors, LVS | 0, match | 0, match | | | layout | yes |
 | comparator.area_um2 (gates nothing) | | 86,173 µm² | | | layout | |
 
-The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.31 mV at ss_cold and 3.76 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). The start-up row has little margin at ff_hot (4.97 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. Of the planted circuit faults, the deglitch filter's HOLD discharge gate typed as VDD is caught by the `dip` row, and the divider's TRIM pins wired in reverse bit order are caught by the `model` row (71.9 to 78.6 mV at the three corners). The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.31 mV at ss_cold and 3.76 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). The start-up row has little margin at ff_hot (4.97 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. Of the planted circuit faults, the deglitch filter's HOLD discharge gate typed as VDD is caught by the `dip` row, and the divider's TRIM pins wired in reverse bit order are caught by the `model` row (71.9 to 78.6 mV at the three corners in the fault run of `signoff run`, model against the whole macro with the extracted core). The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
 
 ## Ports
 
