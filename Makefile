@@ -8,7 +8,7 @@ SIM_DIR := build/signoff/shovane.sim.function/spec/function/tt
 # Run folders of the model, trim and response benches at every corner
 PLOT_ROOT ?= build/signoff/shovane
 
-.PHONY: sim plots blocks crossings layout layout-plot yield test pytest signoff lock clean
+.PHONY: sim plots blocks crossings layout layout-plot yield glitch hyst-codes test pytest signoff lock clean
 
 sim: layout
 	signoff sim signoff/shovane.toml function --corner tt
@@ -49,6 +49,24 @@ yield: layout
 	signoff sim benches/yield.toml model_blocks --corner $(YIELD_CORNERS) --samples 30 -j $(JOBS) --out $(YIELD_DIR)/samples
 	$(PYTHON) -m shovane.trim_yield $(YIELD_DIR)/nominal/spec/model $(YIELD_DIR)/samples/spec/model_blocks --parts 1000 --seed 1 > $(YIELD_DIR)/report.txt; \
 		status=$$?; cat $(YIELD_DIR)/report.txt; exit $$status
+
+# Outside CI: the longest dip that leaves NRST high at five depths, and its plot.
+GLITCH_DIR := build/glitch
+
+glitch: layout
+	rm -rf $(GLITCH_DIR)
+	signoff sim benches/glitch.toml glitch_immunity --corner $(YIELD_CORNERS) -j 3 --out $(GLITCH_DIR)
+	$(PYTHON) benches/glitch_immunity.py --table $(GLITCH_DIR)
+	$(PYTHON) -m shovane.plots glitch-immunity $(GLITCH_DIR) doc/glitch_immunity.png
+
+# Outside CI: the hysteresis at codes 0, 8, 16, 24 and 31, its table and its plot.
+HYST_CODES_DIR := build/hyst_codes
+
+hyst-codes: layout
+	rm -rf $(HYST_CODES_DIR)
+	signoff sim benches/hyst_codes.toml hyst_codes --corner $(YIELD_CORNERS) -j 3 --out $(HYST_CODES_DIR)
+	$(PYTHON) benches/hyst_codes.py --table $(HYST_CODES_DIR)
+	$(PYTHON) -m shovane.plots hysteresis-code $(HYST_CODES_DIR) doc/hysteresis_code.png
 
 test: pytest signoff
 

@@ -173,16 +173,91 @@ def response_plot(root, target):
     plt.close(figure)
 
 
+# Depths of the glitch immunity testbench, in V
+GLITCH_DEPTHS = (1.60, 1.55, 1.50, 1.40, 1.30)
+GLITCH_REST_V = 1.70
+# Codes of the hysteresis testbench over the trim range
+HYSTERESIS_CODES = (0, 8, 16, 24, 31)
+HYSTERESIS_LIMITS_MV = (30, 50)
+
+
+def glitch_label(depth):
+    return f"{depth:.2f}".replace(".", "p")
+
+
+def glitch_widths(root, corner):
+    """Longest tolerated dip width in us at each depth, from one corner's command log."""
+    path = command_log(root, "glitch_immunity", corner)
+    names = [f"width_{glitch_label(depth)}_us" for depth in GLITCH_DEPTHS]
+    figures = read_figures(path, names)
+    widths = [figures[name] for name in names]
+    if any(width <= 0 for width in widths):
+        raise PlotDataError(f"{path}: a width is not positive, which a log axis cannot show")
+    return widths
+
+
+def glitch_immunity_plot(root, target):
+    rows = [(corner, temp, glitch_widths(root, corner)) for corner, temp in CORNERS]
+
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner, temp, widths in rows:
+        axis.plot(GLITCH_DEPTHS, widths, color=COLOURS[corner], marker="o", linewidth=1.2,
+                  label=f"{corner}, {temp} °C")
+    axis.set_yscale("log")
+    axis.set_xlabel("VDD minimum of the dip (V)")
+    axis.set_ylabel("longest dip that leaves NRST high (µs)")
+    axis.invert_xaxis()
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, loc="upper right")
+    axis.set_title(f"Transient immunity, dips from {GLITCH_REST_V:.2f} V with 10 ns edges, "
+                   "code 16\n(whole macro with extracted comparator core)", fontsize=10)
+    _save(figure, target)
+    plt.close(figure)
+
+
+def hysteresis_by_code(root, corner):
+    """Hysteresis in mV at each code, from one corner's command log."""
+    path = command_log(root, "hyst_codes", corner)
+    names = [f"hysteresis_mv_code{code}" for code in HYSTERESIS_CODES]
+    figures = read_figures(path, names)
+    return [figures[name] for name in names]
+
+
+def hysteresis_code_plot(root, target):
+    rows = [(corner, temp, hysteresis_by_code(root, corner)) for corner, temp in CORNERS]
+
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.axhspan(*HYSTERESIS_LIMITS_MV, color="0.9", label="30 to 50 mV")
+    for corner, temp, values in rows:
+        axis.plot(HYSTERESIS_CODES, values, color=COLOURS[corner], marker="o", linewidth=1.2,
+                  label=f"{corner}, {temp} °C")
+    axis.set_xlabel("TRIM code")
+    axis.set_ylabel("rising minus falling trip (mV)")
+    axis.set_xticks(HYSTERESIS_CODES)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Hysteresis against TRIM code\n"
+                   "(whole macro with extracted comparator core)", fontsize=10)
+    _save(figure, target)
+    plt.close(figure)
+
+
 USAGE = """usage: python3 -m shovane.plots function WRDATA PNG
        python3 -m shovane.plots trip-temperature ROOT PNG
        python3 -m shovane.plots trip-code ROOT PNG
-       python3 -m shovane.plots response ROOT PNG"""
+       python3 -m shovane.plots response ROOT PNG
+       python3 -m shovane.plots glitch-immunity ROOT PNG
+       python3 -m shovane.plots hysteresis-code ROOT PNG"""
 
 COMMANDS = {
     "function": function_plot,
     "trip-temperature": trip_temperature_plot,
     "trip-code": trip_code_plot,
     "response": response_plot,
+    "glitch-immunity": glitch_immunity_plot,
+    "hysteresis-code": hysteresis_code_plot,
 }
 
 
