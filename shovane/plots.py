@@ -196,6 +196,19 @@ def glitch_widths(root, corner):
     return widths
 
 
+def _plain_log_ticks(axis, values):
+    from matplotlib.ticker import FixedLocator, NullFormatter, ScalarFormatter
+
+    ticks = [tick for decade in (0.01, 0.1, 1, 10, 100) for tick in (decade, 2 * decade,
+                                                                     5 * decade)]
+    low, high = min(values), max(values)
+    shown = [tick for tick in ticks if low / 2 <= tick <= high * 2]
+    axis.yaxis.set_major_locator(FixedLocator(shown))
+    axis.yaxis.set_major_formatter(ScalarFormatter())
+    axis.yaxis.set_minor_formatter(NullFormatter())
+    axis.set_ylim(low / 1.5, high * 1.5)
+
+
 def glitch_immunity_plot(root, target):
     rows = [(corner, temp, glitch_widths(root, corner)) for corner, temp in CORNERS]
 
@@ -205,8 +218,9 @@ def glitch_immunity_plot(root, target):
         axis.plot(GLITCH_DEPTHS, widths, color=COLOURS[corner], marker="o", linewidth=1.2,
                   label=f"{corner}, {temp} °C")
     axis.set_yscale("log")
+    _plain_log_ticks(axis, [width for _, _, widths in rows for width in widths])
     axis.set_xlabel("VDD minimum of the dip (V)")
-    axis.set_ylabel("longest dip that leaves NRST high (µs)")
+    axis.set_ylabel("longest tolerated dip, time at its minimum (µs)")
     axis.invert_xaxis()
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8, loc="upper right")
