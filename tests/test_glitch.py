@@ -105,7 +105,6 @@ def _root(tmp_path, text):
     return tmp_path
 
 
-
 def test_plot_and_table(tmp_path):
     root = _root(tmp_path, LOG.read_text())
     assert glitch_widths(root, "tt") == pytest.approx([5.12, 1.28, 0.64, 0.44, 0.30])
