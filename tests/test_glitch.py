@@ -107,16 +107,16 @@ def _root(tmp_path, text):
 
 def test_plot_and_table(tmp_path):
     root = _root(tmp_path, LOG.read_text())
-    assert glitch_widths(root, "tt") == pytest.approx([5.12, 1.28, 0.64, 0.44, 0.30])
+    assert glitch_widths(root, "tt") == pytest.approx([1.7383, 0.9191, 0.6394, 0.3796, 0.2198])
     target = tmp_path / "immunity.png"
     glitch_immunity_plot(root, target)
     assert target.stat().st_size > 0
     table = glitch.table(root)
-    assert "| 1.30 | 0.30 | 0.30 | 0.30 |" in table
+    assert "| 1.30 | 0.22 | 0.22 | 0.22 |" in table
 
 
 def test_plot_refuses_missing_width(tmp_path):
-    root = _root(tmp_path, LOG.read_text().replace("width_1p30_us = 0.3000\n", ""))
+    root = _root(tmp_path, LOG.read_text().replace("width_1p30_us = 0.2198\n", ""))
     with pytest.raises(PlotDataError, match="width_1p30_us"):
         glitch_immunity_plot(root, tmp_path / "immunity.png")
     assert not (tmp_path / "immunity.png").exists()
@@ -130,6 +130,6 @@ def test_plot_refuses_missing_corner(tmp_path):
 
 
 def test_plot_refuses_zero_width(tmp_path):
-    root = _root(tmp_path, LOG.read_text().replace("0.3000", "0.0000"))
+    root = _root(tmp_path, LOG.read_text().replace("0.2198", "0.0000"))
     with pytest.raises(PlotDataError, match="not positive"):
         glitch_immunity_plot(root, tmp_path / "immunity.png")
