@@ -22,35 +22,62 @@ NOISE_BALANCE_V = 0.1
 
 
 def block_figures(folder, span=blocks.COMPARATOR_SPAN_V):
-    """Every figure the model needs, from the divider, refdiv, comparator and loading decks."""
+    """Every figure the model needs, from the divider, refdiv and comparator decks."""
     figures = {}
     figures.update(run_deck(blocks.divider_deck(), folder, "divider", blocks.divider_figures()))
     figures.update(run_deck(blocks.refdiv_deck(), folder, "refdiv", blocks.refdiv_figures()))
-    reflo = {temp: figures[f"reflo_{model.label(temp)}"] for temp in blocks.TEMPERATURES}
+    reflo, thevenin = {}, {}
+    for temp in blocks.TEMPERATURES:
+        name = model.label(temp)
+        reflo[temp] = figures[f"reflo_{name}"]
+        thevenin[temp] = (model.figure(figures, f"rsense_{name}", 1e3, 1e8),
+                          model.figure(figures, f"rreflo_{name}", 1e3, 1e8))
     rate = MACRO_RATE_V_PER_US * figures[f"kdiv_{model.label(TRIM_TEMP)}_16"]
-    comparator = blocks.comparator_deck(reflo, rate, span=span)
+    comparator = blocks.comparator_deck(reflo, thevenin, rate, span=span)
     figures.update(run_deck(comparator, folder, "comparator", blocks.comparator_figures()))
-    figures.update(run_deck(blocks.loading_deck(), folder, "loading", blocks.loading_figures()))
     return figures
 
 
-def jitter(folder, fitted, code):
-    """Trip jitter at VDD (an estimate from .noise) and the kT/C floor of the summed node."""
+def tap_noise(figures, temp=TRIM_TEMP):
+    """Each tap's 4kTR from its simulated Thevenin resistance, and the part of it that the
+    tap's own .noise run did not give, in V^2/Hz at the tap."""
+    thermal, missing = 0.0, 0.0
+    for tap in ("sense", "reflo"):
+        resistance = model.figure(figures, f"r{tap}_{model.label(temp)}", 1e3, 1e8)
+        density = model.figure(figures, f"n{tap}_{model.label(temp)}", -1e-12, 1e-3)
+        thermal += model.thermal_density(resistance, temp)
+        missing += model.missing_thermal_density(resistance, density, temp)
+    return thermal, missing
+
+
+def jitter(folder, fitted, code, figures):
+    """Trip jitter at VDD (an estimate from .noise, with any tap noise that .noise leaves out
+    added by hand), the taps' whole thermal noise at VDD, the part of it added, and the kT/C
+    floor of the summed node."""
     supply = fitted.trip(code, TRIM_TEMP)
-    figures = run_deck(blocks.noise_deck(code, supply, TRIM_TEMP), folder, "noise",
-                       blocks.NOISE_FIGURES)
+    noise = run_deck(blocks.noise_deck(code, supply, TRIM_TEMP), folder, "noise",
+                     blocks.NOISE_FIGURES)
     # The decision needs P's first gate in its linear range, where AP sits at PBIAS.
-    if abs(figures["ap_v"] - figures["pbias_v"]) > NOISE_BALANCE_V:
-        raise model.ModelError(f"AP is {figures['ap_v']:.3f} V against PBIAS at "
-                               f"{figures['pbias_v']:.3f} V, so the noise deck is not at the trip")
+    if abs(noise["ap_v"] - noise["pbias_v"]) > NOISE_BALANCE_V:
+        raise model.ModelError(f"AP is {noise['ap_v']:.3f} V against PBIAS at "
+                               f"{noise['pbias_v']:.3f} V, so the noise deck is not at the trip")
     frequency, spectra = read_wrdata(Path(folder) / "noise.txt", ["input", "output"])
     edge = model.band_edge_hz(frequency, spectra["output"] / spectra["input"])
     at_input = model.integrated_noise(frequency, spectra["input"], blocks.NOISE_LOW_HZ, edge)
     k_div = fitted.k_div[fitted.temperatures.index(TRIM_TEMP), code]
-    capacitance = 1 / (2 * math.pi * blocks.NOISE_PROBE_HZ * figures["zsump_ohm"])
+
+    # The taps' noise is white up to the band edge in this estimate, which leaves out the
+    # capacitance on REFLO and across the upper string and so errs high.
+    thermal, missing = tap_noise(figures)
+    taps = model.white_noise_rms(thermal, blocks.NOISE_LOW_HZ, edge)
+    added = model.white_noise_rms(missing, blocks.NOISE_LOW_HZ, edge)
+    estimate = math.hypot(at_input, added)
+
+    capacitance = 1 / (2 * math.pi * blocks.NOISE_PROBE_HZ * noise["zsump_ohm"])
     # SUMP is the mean of SENSE and VCMP, so its own kT/C counts twice at SENSE.
     floor = 2 * model.ktc_rms(capacitance, TRIM_TEMP) / k_div
-    return at_input / k_div, floor, edge, capacitance
+    return {"estimate": estimate / k_div, "simulated": at_input / k_div, "taps": taps / k_div,
+            "added": added / k_div, "floor": floor, "edge": edge, "capacitance": capacitance}
 
 
 def main(argv=None):
@@ -74,12 +101,15 @@ def main(argv=None):
             print(f"model_read_code{read_code}_v = {trip:.6f}")
         print(f"code = {code}")
 
-        estimate, floor, edge, capacitance = jitter(folder, fitted, code)
-        print(f"jitter_estimate_mv = {1e3 * estimate:.4f}")
-        print(f"jitter_floor_mv = {1e3 * floor:.4f}")
-        print(f"comparator_band_mhz = {edge / 1e6:.4f}")
-        print(f"sump_capacitance_ff = {1e15 * capacitance:.2f}")
-        if estimate < floor / 2:
+        noise = jitter(folder, fitted, code, figures)
+        print(f"jitter_estimate_mv = {1e3 * noise['estimate']:.4f}")
+        print(f"jitter_simulated_mv = {1e3 * noise['simulated']:.4f}")
+        print(f"tap_thermal_mv = {1e3 * noise['taps']:.4f}")
+        print(f"tap_noise_added_mv = {1e3 * noise['added']:.4f}")
+        print(f"jitter_floor_mv = {1e3 * noise['floor']:.4f}")
+        print(f"comparator_band_mhz = {noise['edge'] / 1e6:.4f}")
+        print(f"sump_capacitance_ff = {1e15 * noise['capacitance']:.2f}")
+        if noise["estimate"] < noise["floor"] / 2:
             raise model.ModelError("the .noise estimate is under half the kT/C floor of the "
                                    "summed node, so noise is missing from the run")
 

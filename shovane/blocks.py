@@ -46,8 +46,29 @@ quit 0
 
 # DIVIDER
 
+THEVENIN_CODE = 16
+
+
+def _thevenin(node, name, temp):
+    """Impedance at node from a 1 A AC probe at 1 Hz, where no capacitor of the taps matters."""
+    return f"""alter iprobe ac = 1
+destroy all
+ac lin 1 1 1
+let thevenin = mag(v({node}))
+echo "{name}_{label(temp)} = $&thevenin\""""
+
+
+def _tap_noise(node, source, name, temp):
+    """Noise density at a tap at the band's low edge, where the tap is still resistive."""
+    return f"""destroy all
+noise v({node}) {source} lin 1 {NOISE_LOW_HZ:g} {NOISE_LOW_HZ:g}
+let density = mean(onoise_spectrum)
+echo "{name}_{label(temp)} = $&density\""""
+
+
 def divider_deck():
-    """Tap ratio SENSE / VDD at every code and temperature, the divider alone and unloaded."""
+    """Tap ratio SENSE / VDD at every code and temperature, the divider alone and unloaded, and
+    SENSE's Thevenin resistance at code 16."""
     steps = []
     for temp in TEMPERATURES:
         steps.append(f"option temp={temp}")
@@ -57,23 +78,29 @@ destroy all
 op
 let ratio = v(sense) / v(vdd)
 echo "kdiv_{label(temp)}_{code} = $&ratio\"""")
+        steps.append(_alter_code(THEVENIN_CODE))
+        steps.append(_thevenin("sense", "rsense", temp))
+        steps.append("alter iprobe ac = 0")
+        steps.append(_tap_noise("sense", "vvdd", "nsense", temp))
     return _head("Divider tap ratio at every code and temperature") + f"""
-vvdd vdd 0 {SUPPLY_V}
+vvdd vdd 0 dc {SUPPLY_V} ac 0
 {_trim_sources(16)}
 rswitch hys 0 1e12
 xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 hys sense divider
-.save v(sense) v(vdd)
+iprobe 0 sense dc 0 ac 0
 """ + _tail("\n".join(steps))
 
 
 def divider_figures():
-    return [f"kdiv_{label(temp)}_{code}" for temp in TEMPERATURES for code in range(CODES)]
+    return ([f"kdiv_{label(temp)}_{code}" for temp in TEMPERATURES for code in range(CODES)]
+            + [f"{name}_{label(temp)}" for temp in TEMPERATURES for name in ("rsense", "nsense")])
 
 
 # REFERENCE DIVIDER
 
-def refdiv_deck(code=16):
-    """REFLO and the REF pin behind the 10 kOhm source at each temperature."""
+def refdiv_deck(code=THEVENIN_CODE):
+    """REFLO and the REF pin behind the 10 kOhm source at each temperature, and REFLO's
+    Thevenin resistance."""
     steps = []
     for temp in TEMPERATURES:
         steps.append(f"""option temp={temp}
@@ -83,18 +110,22 @@ let reflo = v(reflo)
 let refpin = v(ref)
 echo "reflo_{label(temp)} = $&reflo"
 echo "refpin_{label(temp)} = $&refpin\"""")
+        steps.append(_thevenin("reflo", "rreflo", temp))
+        steps.append("alter iprobe ac = 0")
+        steps.append(_tap_noise("reflo", "vrefsource", "nreflo", temp))
     return _head("Reference divider behind its source at each temperature") + f"""
 vvdd vdd 0 {SUPPLY_V}
-vrefsource refsource 0 {REF_SOURCE_V}
+vrefsource refsource 0 dc {REF_SOURCE_V} ac 0
 rref refsource ref {REF_SOURCE_OHM:g}
 {_trim_sources(code)}
 xrefdiv ref vdd 0 trim4 trim3 trim2 trim1 trim0 reflo refdiv
-.save v(reflo) v(ref)
+iprobe 0 reflo dc 0 ac 0
 """ + _tail("\n".join(steps))
 
 
 def refdiv_figures():
-    return [f"{name}_{label(temp)}" for temp in TEMPERATURES for name in ("reflo", "refpin")]
+    return [f"{name}_{label(temp)}" for temp in TEMPERATURES
+            for name in ("reflo", "refpin", "rreflo", "nreflo")]
 
 
 # COMPARATOR
@@ -102,37 +133,58 @@ def refdiv_figures():
 COMPARATOR_SETTLE_US = 20.0
 COMPARATOR_SPAN_V = 0.010
 
+# The latch kicks both inputs back through the summer as OK falls, so the loading is read
+# this long before, where it still follows the input difference.
+LOADING_LEAD_US = 1.0
 
-def comparator_deck(reflo, rate_v_per_us, supply=SUPPLY_V, span=COMPARATOR_SPAN_V):
-    """Input difference where OK falls on a slow ramp from +span to -span, inputs driven
-    without impedance.
 
-    reflo maps each temperature to the level that INN sits at."""
+def comparator_deck(reflo, thevenin, rate_v_per_us, supply=SUPPLY_V, span=COMPARATOR_SPAN_V):
+    """Where OK falls on a slow ramp of SENSE from +span to -span about REFLO, each input driven
+    through its tap's Thevenin resistance. The sources' difference at the fall is the offset
+    and the loading together. The loading is the pins' difference less the sources' just before
+    the fall, and the offset is the rest, so both come from one comparator.
+
+    reflo maps each temperature to REFLO's level, and thevenin to the resistances of SENSE and
+    REFLO."""
     start = COMPARATOR_SETTLE_US
     stop = start + 2 * span / rate_v_per_us
     steps = []
     for temp in TEMPERATURES:
         name = label(temp)
+        sense_ohm, reflo_ohm = thevenin[temp]
         steps.append(_fresh(temp) + f"""
 alter vinn dc = {reflo[temp]:.6f}
+alter rinp = {sense_ohm:.6g}
+alter rinn = {reflo_ohm:.6g}
 tran 100n {stop:.6g}u 0 100n
 let okbefore = -1
 let tfall = -1
-let vdiff = 0
+let vsources = 1
+let vload = 1
 meas tran okbefore find v(ok) at={start:.6g}u
 if okbefore lt {supply / 2}
   echo "error: OK is low before the ramp at {temp} C"
   quit 1
 end
 meas tran tfall when v(ok)={supply / 2} fall=1 from={start:.6g}u
-meas tran vdiff find v(diff) at=tfall
-let vos = -vdiff
-echo "vos_{name} = $&vos\"""")
-    return _head("Comparator alone, falling crossing of a slow input ramp") + f"""
+let tload = tfall - {LOADING_LEAD_US:g}u
+meas tran vsources find v(sources) at=tfall
+meas tran vload find v(loading) at=tload
+if vsources ge 1 or vload ge 1
+  echo "error: the input differences were not read at {temp} C"
+  quit 1
+end
+let vos = -vsources - vload
+echo "vos_{name} = $&vos"
+echo "vload_{name} = $&vload\"""")
+    return _head("Comparator behind the taps' resistances, falling crossing of a slow ramp") + f"""
 vvdd vdd 0 {supply}
-vinn inn 0 0.672
-vdiff inp inn pwl(0 {span} {start:.6g}u {span} {stop:.6g}u {-span})
-bdiff diff 0 v=v(inp)-v(inn)
+vinn innsource 0 0.672
+vdiff inpsource innsource pwl(0 {span} {start:.6g}u {span} {stop:.6g}u {-span})
+rinp inpsource inp 570k
+rinn innsource inn 570k
+bsources sources 0 v=v(inpsource)-v(innsource)
+bloading loading 0 v=v(inp)-v(inn)-v(inpsource)+v(innsource)
 vhold hold 0 pwl(0 {supply} 2u {supply} 2.01u 0)
 vreset reset 0 0
 rhys vdd hys 100k
@@ -141,70 +193,12 @@ xcomparator vdd 0 inp inn hold reset hys ok vcmp vcmp comparator
 * DEGLITCH FILTER INPUT AS LOAD
 rload ok okf 570k
 cload okf 0 2p
-.save v(ok) v(diff)
+.save v(ok) v(sources) v(loading)
 """ + _tail("\n".join(steps))
 
 
 def comparator_figures():
-    return [f"vos_{label(temp)}" for temp in TEMPERATURES]
-
-
-# SUMMER LOADING
-
-def loading_deck(code=16):
-    """Change of SENSE minus REFLO when the comparator loads both taps, at the code's own trip."""
-    steps = []
-    for temp in TEMPERATURES:
-        name = label(temp)
-        steps.append(_fresh(temp) + f"""
-op
-let trip = v(reflocopy) * v(vdd) / v(sensecopy)
-if trip lt 1.3 or trip gt 1.9
-  echo "error: no trip supply from the unloaded copies at {temp} C"
-  quit 1
-end
-alterparam supply = $&trip
-{_fresh(temp)}
-tran 10n 30u 0 50n
-let dsenseavg = 1e30
-let drefloavg = 1e30
-meas tran dsenseavg avg v(dsense) from=25u to=30u
-meas tran drefloavg avg v(dreflo) from=25u to=30u
-if abs(dsenseavg) + abs(drefloavg) ge 1e30
-  echo "error: a loading measure did not run at {temp} C"
-  quit 1
-end
-let vload = dsenseavg - drefloavg
-echo "vload_{name} = $&vload\"""")
-    return _head("Summer loading of SENSE and REFLO at the code's own trip") + f"""
-.param supply={SUPPLY_V}
-vvdd vdd 0 {{supply}}
-vrefsource refsource 0 {REF_SOURCE_V}
-rref refsource ref {REF_SOURCE_OHM:g}
-vrefcopy refcopysource 0 {REF_SOURCE_V}
-rrefcopy refcopysource refcopy {REF_SOURCE_OHM:g}
-vhold hold 0 pwl(0 {{supply}} 2u {{supply}} 2.01u 0)
-vreset reset 0 0
-{_trim_sources(code)}
-
-* LOADED BY THE COMPARATOR
-xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 hys sense divider
-xrefdiv ref vdd 0 trim4 trim3 trim2 trim1 trim0 reflo refdiv
-xcomparator vdd 0 sense reflo hold reset hys ok vcmp vcmp comparator
-cok ok 0 5f
-
-* UNLOADED COPY
-xdividercopy vdd 0 trim4 trim3 trim2 trim1 trim0 hyscopy sensecopy divider
-xrefdivcopy refcopy vdd 0 trim4 trim3 trim2 trim1 trim0 reflocopy refdiv
-
-bdsense dsense 0 v=v(sense)-v(sensecopy)
-bdreflo dreflo 0 v=v(reflo)-v(reflocopy)
-.save v(vdd) v(dsense) v(dreflo) v(sensecopy) v(reflocopy)
-""" + _tail("\n".join(steps))
-
-
-def loading_figures():
-    return [f"vload_{label(temp)}" for temp in TEMPERATURES]
+    return [f"{name}_{label(temp)}" for temp in TEMPERATURES for name in ("vos", "vload")]
 
 
 # NOISE

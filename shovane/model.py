@@ -47,8 +47,8 @@ class TripModel:
     k_div: np.ndarray      # SENSE / VDD, [temperature, code]
     k_ref: np.ndarray      # REFLO / REF pin, [temperature]
     delta_src: np.ndarray  # drop across the 10 kOhm source over V_REF, [temperature]
-    v_os: np.ndarray       # REFLO - SENSE where OK falls, inputs driven stiffly, [temperature]
-    v_load: np.ndarray     # summer loading, change of SENSE - REFLO, [temperature]
+    v_os: np.ndarray       # REFLO - SENSE unloaded where OK falls, less v_load, [temperature]
+    v_load: np.ndarray     # summer loading at the trip, change of SENSE - REFLO, [temperature]
     v_ref: float = V_REF
     jitter_rms: float = 0.0  # trip noise at VDD, an estimate from .noise
 
@@ -178,6 +178,36 @@ def ktc_rms(capacitance, temp):
     return math.sqrt(BOLTZMANN * (temp + KELVIN) / capacitance)
 
 
+# Above this share of its 4kTR a tap makes more noise than its resistors can.
+TAP_NOISE_EXCESS = 1.2
+
+
+def thermal_density(resistance, temp):
+    """4kTR of a resistance in V^2/Hz."""
+    if not resistance > 0:
+        raise ModelError("the resistance must be positive")
+    return 4 * BOLTZMANN * (temp + KELVIN) * resistance
+
+
+def missing_thermal_density(resistance, density, temp):
+    """The part of a tap's 4kTR, in V^2/Hz, that a .noise run left out, from the tap's Thevenin
+    resistance and the density in V/sqrt(Hz) that the run gave at the tap."""
+    thermal = thermal_density(resistance, temp)
+    if not math.isfinite(density) or density < 0:
+        raise ModelError(f"the tap's noise density {density!r} is not a finite positive number")
+    if density ** 2 > TAP_NOISE_EXCESS * thermal:
+        raise ModelError(f"the tap makes {density ** 2 / thermal:.2f} times its 4kTR, so its "
+                         "resistance or its noise was not read at the same point")
+    return max(thermal - density ** 2, 0.0)
+
+
+def white_noise_rms(density_squared, low_hz, high_hz):
+    """RMS of a white density in V^2/Hz from low_hz to high_hz."""
+    if density_squared < 0 or not 0 <= low_hz < high_hz:
+        raise ModelError("a white noise needs a density of zero or more and a rising band")
+    return math.sqrt(density_squared * (high_hz - low_hz))
+
+
 # PART-TO-PART SPREAD
 
 def sample_parts(nominal, samples, count, seed):
@@ -193,6 +223,36 @@ def sample_parts(nominal, samples, count, seed):
     weights = np.random.default_rng(seed).standard_normal((count, len(samples)))
     base = nominal.vector()
     return [nominal.from_vector(base + row) for row in weights @ deviations]
+
+
+SPREAD_TERMS = ("k_div", "reference", "v_os", "v_load")
+
+
+def _with_term(nominal, sample, term):
+    if term == "k_div":
+        return replace(nominal, k_div=sample.k_div)
+    if term == "reference":
+        return replace(nominal, k_ref=sample.k_ref, delta_src=sample.delta_src)
+    if term == "v_os":
+        return replace(nominal, v_os=sample.v_os)
+    if term == "v_load":
+        return replace(nominal, v_load=sample.v_load)
+    raise ModelError(f"no spread term {term}")
+
+
+def untrimmed_spread(nominal, samples, code=16, temp=27):
+    """Sigma of the untrimmed trip over the samples, in V, from each term alone (the others
+    nominal), from all terms together, and the root sum of squares of the terms alone, which
+    differs from all together by the terms' correlation."""
+    if len(samples) < 2:
+        raise ModelError("the spread needs two or more mismatch samples")
+    spread = {}
+    for term in SPREAD_TERMS:
+        trips = [_with_term(nominal, sample, term).trip(code, temp) for sample in samples]
+        spread[term] = float(np.std(trips, ddof=1))
+    spread["all"] = float(np.std([sample.trip(code, temp) for sample in samples], ddof=1))
+    spread["root_sum_square"] = math.sqrt(sum(spread[term] ** 2 for term in SPREAD_TERMS))
+    return spread
 
 
 def trimmed_errors_mv(parts, with_jitter=False, seed=0, target=trim.TARGET_V):

@@ -36,6 +36,10 @@ def corner_report(nominal_log, sample_logs, parts, seed):
     untrimmed = np.array([part.trip(16, 27) for part in sampled])
     lines.append(f"  untrimmed trip at code 16 and 27 C: mean {untrimmed.mean():.4f} V, "
                  f"sigma {1e3 * untrimmed.std(ddof=1):.2f} mV")
+    spread = model.untrimmed_spread(nominal, samples)
+    terms = ", ".join(f"{term} {1e3 * spread[term]:.2f}" for term in model.SPREAD_TERMS)
+    lines.append(f"  untrimmed sigma over the samples, mV at VDD: all {1e3 * spread['all']:.2f}, "
+                 f"{terms}, root sum square {1e3 * spread['root_sum_square']:.2f}")
     return lines
 
 

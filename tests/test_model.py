@@ -5,13 +5,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shovane import model, trim, trim_yield
+from shovane import blocks, model, trim, trim_yield
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "model.toml").read_text())
+NOISE = tomllib.loads((ROOT / "tests" / "cases" / "tap_noise.toml").read_text())
 
 
-def _figures(vos=None):
+def _figures(vos=None, vload=None):
     divider = CASES["divider"]
     figures = {}
     for temp in model.TEMPERATURES:
@@ -21,7 +22,7 @@ def _figures(vos=None):
         figures[f"refpin_{name}"] = divider["refpin_v"]
         figures[f"reflo_{name}"] = divider["k_ref"] * divider["refpin_v"]
         figures[f"vos_{name}"] = 0.0 if vos is None else vos[temp]
-        figures[f"vload_{name}"] = 0.0
+        figures[f"vload_{name}"] = 0.0 if vload is None else vload[temp]
     return figures
 
 
@@ -171,6 +172,115 @@ def test_ktc_of_one_picofarad():
     assert model.ktc_rms(1e-12, 27) == pytest.approx(64.4e-6, rel=0.01)
 
 
+# TAP NOISE
+
+def test_thermal_density_of_one_megohm():
+    case = NOISE["one_megohm"]
+    assert model.thermal_density(case["resistance_ohm"], case["temp"]) == pytest.approx(
+        case["density_squared"], rel=1e-4)
+
+
+def test_two_taps_over_the_band_at_vdd():
+    case = NOISE["two_taps"]
+    both = 2 * model.thermal_density(case["resistance_ohm"], case["temp"])
+    rms = model.white_noise_rms(both, case["low_hz"], case["edge_hz"]) / case["k_div"]
+    assert 1e3 * rms == pytest.approx(case["rms_mv"], rel=1e-3)
+
+
+def test_silent_tap_gets_its_whole_thermal_noise():
+    case = NOISE["one_megohm"]
+    missing = model.missing_thermal_density(case["resistance_ohm"], 0.0, case["temp"])
+    assert missing == pytest.approx(case["density_squared"], rel=1e-4)
+
+
+def test_noisy_tap_gets_nothing_added():
+    case = NOISE["one_megohm"]
+    density = math.sqrt(case["density_squared"])
+    assert model.missing_thermal_density(case["resistance_ohm"], density, case["temp"]) == \
+        pytest.approx(0.0, abs=1e-4 * case["density_squared"])
+
+
+def test_partly_noisy_tap_gets_the_rest():
+    case = NOISE["partial"]
+    missing = model.missing_thermal_density(case["resistance_ohm"], case["density"], case["temp"])
+    assert missing == pytest.approx(case["missing"], rel=1e-3)
+
+
+def test_tap_louder_than_its_resistance_is_refused():
+    case = NOISE["partial"]
+    with pytest.raises(model.ModelError, match="4kTR"):
+        model.missing_thermal_density(case["resistance_ohm"], case["excess_density"], case["temp"])
+
+
+@pytest.mark.parametrize("density", [math.nan, -1e-9])
+def test_unreadable_tap_density_is_refused(density):
+    with pytest.raises(model.ModelError):
+        model.missing_thermal_density(1e6, density, 27)
+
+
+def test_white_noise_needs_a_rising_band():
+    with pytest.raises(model.ModelError):
+        model.white_noise_rms(1e-14, 1e6, 1e3)
+
+
+# COMPARATOR BEHIND THE TAPS
+
+def test_comparator_deck_drives_through_each_temperatures_resistances(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    reflo = {temp: 0.672 for temp in model.TEMPERATURES}
+    thevenin = {-40: (557e3, 558e3), 27: (573e3, 574e3), 125: (607e3, 606e3)}
+    deck = blocks.comparator_deck(reflo, thevenin, 0.1)
+    for sense_ohm, reflo_ohm in thevenin.values():
+        assert f"alter rinp = {sense_ohm:g}" in deck
+        assert f"alter rinn = {reflo_ohm:g}" in deck
+    assert deck.index("alter rinp = 557000") < deck.index("alter rinp = 573000") < \
+        deck.index("alter rinp = 607000")
+    assert set(blocks.comparator_figures()) == {f"{name}_{model.label(temp)}"
+                                                for temp in model.TEMPERATURES
+                                                for name in ("vos", "vload")}
+
+
+# SPREAD TERMS
+
+def _correlated_samples():
+    case = NOISE["correlated"]
+    rng = np.random.default_rng(case["seed"])
+    samples = []
+    for offset in rng.normal(0, case["offset_sigma_v"], case["count"]):
+        vos = {temp: offset for temp in model.TEMPERATURES}
+        vload = {temp: case["loading_share"] * offset for temp in model.TEMPERATURES}
+        samples.append(model.from_figures(_figures(vos, vload)))
+    return samples
+
+
+def test_spread_of_the_offset_alone():
+    nominal = model.from_figures(_figures())
+    samples = [model.from_figures(_figures({temp: offset for temp in model.TEMPERATURES}))
+               for offset in (-0.002, 0.0, 0.002)]
+    spread = model.untrimmed_spread(nominal, samples)
+    gain = 1 / nominal.k_div[nominal.temperatures.index(27), 16]
+    assert spread["v_os"] == pytest.approx(0.002 * gain)
+    assert spread["all"] == pytest.approx(spread["v_os"])
+    assert spread["root_sum_square"] == pytest.approx(spread["v_os"])
+    for term in ("k_div", "reference", "v_load"):
+        assert spread[term] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_correlated_terms_do_not_add_in_squares():
+    share = NOISE["correlated"]["loading_share"]
+    spread = model.untrimmed_spread(model.from_figures(_figures()), _correlated_samples())
+    assert spread["v_load"] == pytest.approx(abs(share) * spread["v_os"])
+    assert spread["all"] == pytest.approx((1 + share) * spread["v_os"])
+    assert spread["root_sum_square"] == pytest.approx(math.sqrt(1 + share ** 2) * spread["v_os"])
+
+
+def test_spread_needs_two_samples():
+    nominal = model.from_figures(_figures())
+    with pytest.raises(model.ModelError):
+        model.untrimmed_spread(nominal, [nominal])
+
+
 # SPREAD AND YIELD
 
 def test_parts_follow_the_samples_covariance():
@@ -242,6 +352,7 @@ def test_yield_report_of_known_parts(tmp_path, capsys):
     assert status == 0
     assert "3 mismatch samples, 50 parts" in report
     assert "yield within +-20 mV: 100.0 %" in report
+    assert "untrimmed sigma over the samples, mV at VDD: all" in report
 
 
 def test_yield_report_fails_without_samples(tmp_path, capsys):
