@@ -45,7 +45,7 @@ YIELD_CORNERS := tt,ss_cold,ff_hot
 
 yield: layout
 	rm -rf $(YIELD_DIR)
-	signoff sim signoff/shovane.toml model --corner $(YIELD_CORNERS) -j 3 --out $(YIELD_DIR)/nominal
+	signoff sim signoff/shovane.toml model --corner $(YIELD_CORNERS) -j $(JOBS) --out $(YIELD_DIR)/nominal
 	signoff sim benches/yield.toml model_blocks --corner $(YIELD_CORNERS) --samples 30 -j $(JOBS) --out $(YIELD_DIR)/samples
 	$(PYTHON) -m shovane.trim_yield $(YIELD_DIR)/nominal/spec/model $(YIELD_DIR)/samples/spec/model_blocks --parts 1000 --seed 1 > $(YIELD_DIR)/report.txt; \
 		status=$$?; cat $(YIELD_DIR)/report.txt; exit $$status
