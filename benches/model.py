@@ -93,6 +93,9 @@ def main(argv=None):
         fitted = model.from_figures(figures)
         for name, value in sorted(figures.items()):
             print(f"{name} = {value:.9g}")
+        # The whole-macro benches run at the corner's own temperature, so the yield report
+        # gives the untrimmed spread there too.
+        print(f"corner_temp_c = {float(os.environ.get('SIGNOFF_TEMP', TRIM_TEMP)):g}")
         if options.blocks:
             return 0
 

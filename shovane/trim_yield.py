@@ -15,7 +15,8 @@ LIMITS_MV = (20.0, 10.0)
 
 def corner_report(nominal_log, sample_logs, parts, seed):
     """Spread and yield at one corner, as lines of text."""
-    nominal = model.from_figures(read_figures(nominal_log), with_jitter=True)
+    figures = read_figures(nominal_log, ["corner_temp_c"])
+    nominal = model.from_figures(figures, with_jitter=True)
     samples = [model.from_figures(read_figures(log)) for log in sample_logs]
     sampled = model.sample_parts(nominal, samples, parts, seed)
 
@@ -33,13 +34,17 @@ def corner_report(nominal_log, sample_logs, parts, seed):
         for limit in LIMITS_MV:
             lines.append(f"    yield within +-{limit:.0f} mV: "
                          f"{100 * model.yield_fraction(errors, limit):.1f} %")
-    untrimmed = np.array([part.trip(16, 27) for part in sampled])
-    lines.append(f"  untrimmed trip at code 16 and 27 C: mean {untrimmed.mean():.4f} V, "
-                 f"sigma {1e3 * untrimmed.std(ddof=1):.2f} mV")
-    spread = model.untrimmed_spread(nominal, samples)
-    terms = ", ".join(f"{term} {1e3 * spread[term]:.2f}" for term in model.SPREAD_TERMS)
-    lines.append(f"  untrimmed sigma over the samples, mV at VDD: all {1e3 * spread['all']:.2f}, "
-                 f"{terms}, root sum square {1e3 * spread['root_sum_square']:.2f}")
+    temperatures = sorted({27, int(round(figures["corner_temp_c"]))})
+    for temp in temperatures:
+        untrimmed = np.array([part.trip(16, temp) for part in sampled])
+        lines.append(f"  untrimmed trip at code 16 and {temp} C: mean {untrimmed.mean():.4f} V, "
+                     f"sigma {1e3 * untrimmed.std(ddof=1):.2f} mV")
+    for temp in temperatures:
+        spread = model.untrimmed_spread(nominal, samples, temp=temp)
+        terms = ", ".join(f"{term} {1e3 * spread[term]:.2f}" for term in model.SPREAD_TERMS)
+        lines.append(f"  untrimmed sigma of the samples at code 16 and {temp} C, mV at VDD: "
+                     f"all {1e3 * spread['all']:.2f}, {terms}, "
+                     f"root sum square {1e3 * spread['root_sum_square']:.2f}")
     return lines
 
 

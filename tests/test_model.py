@@ -342,6 +342,7 @@ def _write_log(path, figures):
 def test_yield_report_of_known_parts(tmp_path, capsys):
     figures = _figures()
     figures["jitter_estimate_mv"] = 0.9
+    figures["corner_temp_c"] = 125
     _write_log(tmp_path / "nominal" / "tt" / "command.log", figures)
     for sample, offset in enumerate((-0.002, 0.0, 0.002), start=1):
         _write_log(tmp_path / "samples" / f"tt_sample_{sample}" / "command.log",
@@ -352,14 +353,28 @@ def test_yield_report_of_known_parts(tmp_path, capsys):
     assert status == 0
     assert "3 mismatch samples, 50 parts" in report
     assert "yield within +-20 mV: 100.0 %" in report
-    assert "untrimmed sigma over the samples, mV at VDD: all" in report
+    assert "untrimmed sigma of the samples at code 16 and 27 C, mV at VDD: all" in report
+    assert "untrimmed sigma of the samples at code 16 and 125 C, mV at VDD: all" in report
 
 
 def test_yield_report_fails_without_samples(tmp_path, capsys):
     figures = _figures()
     figures["jitter_estimate_mv"] = 0.9
+    figures["corner_temp_c"] = 27
     _write_log(tmp_path / "nominal" / "tt" / "command.log", figures)
     status = trim_yield.main([str(tmp_path / "nominal"), str(tmp_path / "samples"),
                               "--corners", "tt"])
     assert status == 1
     assert "no mismatch samples" in capsys.readouterr().out
+
+
+def test_yield_report_fails_without_the_corner_temperature(tmp_path, capsys):
+    figures = _figures()
+    figures["jitter_estimate_mv"] = 0.9
+    _write_log(tmp_path / "nominal" / "tt" / "command.log", figures)
+    _write_log(tmp_path / "samples" / "tt_sample_1" / "command.log", _figures())
+    _write_log(tmp_path / "samples" / "tt_sample_2" / "command.log", _figures())
+    status = trim_yield.main([str(tmp_path / "nominal"), str(tmp_path / "samples"),
+                              "--corners", "tt"])
+    assert status == 1
+    assert "corner_temp_c" in capsys.readouterr().out
