@@ -66,8 +66,9 @@ def jitter(folder, fitted, code, figures):
     at_input = model.integrated_noise(frequency, spectra["input"], blocks.NOISE_LOW_HZ, edge)
     k_div = fitted.k_div[fitted.temperatures.index(TRIM_TEMP), code]
 
-    # The taps' noise is white up to the band edge in this estimate, which leaves out the
-    # capacitance on REFLO and across the upper string and so errs high.
+    # Only the part of each tap's 4kTR that its own .noise run lacks is added, because the
+    # noise deck hears the taps wherever the kit's resistor model is noisy. It is taken as
+    # white over the same band.
     thermal, missing = tap_noise(figures)
     taps = model.white_noise_rms(thermal, blocks.NOISE_LOW_HZ, edge)
     added = model.white_noise_rms(missing, blocks.NOISE_LOW_HZ, edge)
