@@ -201,7 +201,7 @@ lappend rows {logicp p VDD {
 }}
 
 lappend rows {precharge p VDD {
-    {pcsource p 32 0.5 1 RCOPY PBIAS PCS}
+    {pcsource p 28 0.5 1 RCOPY PBIAS PCS}
     {pcsw p 8 0.5 1 PCS PREB VDD}
 }}
 
@@ -214,7 +214,7 @@ lappend rows {hold p VSS {
 # top plate. The timer capacitor sits next to the detectors, the summer gate filter at
 # the top.
 lappend rows {timer passive - {
-    {rdcap mim {w 8 l 8} RDT VSS}
+    {rdcap mim {w 8 l 12.5} RDT VSS}
 }}
 
 lappend rows {filter passive - {

@@ -150,11 +150,11 @@ xhold VSS VCMP VSS VSS sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.5
 
 * PRECHARGE
 * A diode-connected copy of eight replicas brings VCMP to REFLO's level in well under a
-* microsecond without loading REFLO. It runs at about twice the replica's current density,
-* so VCMP starts a little above REFLO, because the loop pulls down far faster than it pulls
-* up. It draws current only while PRE is high.
+* microsecond without loading REFLO. It runs at nearly twice the replica's current density,
+* so VCMP starts a little above its final value, because the loop pulls down far faster than
+* it pulls up. It draws current only while PRE is high.
 xpcsw PCS PREB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off outside the precharge
-xpcsource RCOPY PBIAS PCS VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice the w=16 that measured 63 to 80 pfet units, short to stay small
+xpcsource RCOPY PBIAS PCS VDD sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 1.75 times the w=16 that measured 63 to 80 pfet units, so VCMP rests a few mV above its final value at ss_cold, short to stay small
 xpcdiode RCOPY RCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight replicas
 xpcn RCOPY PRE VCMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp RCOPY PREB VCMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -183,7 +183,7 @@ xrtswitch RDT BOOST RTS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xrtreset RDT BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrtref1 RDT REFLO RT1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xrdref1
 xrtref2 RT1 REFLO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdcap RDT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, READY follows BOOST by 0.5 us at ff_hot, 1.5 us at tt and 5 us at ss_cold
+xrdcap RDT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=12.5 $ 0.2 pF, so READY waits at ss_cold until the first gates have left VDD
 xrdi1p RDB RDT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, RDT moves slowly
 xrdi1n RDB RDT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdi2p READY RDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
