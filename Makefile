@@ -38,7 +38,7 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) -m shovane.layout_plot build/layout/comparator.gds doc/comparator_layout.png
 
-# Outside CI: the model at each corner, 30 mismatch samples of its block figures, and the
+# Outside CI: the model at each corner, 100 mismatch samples of its block figures, and the
 # trimmed trip of 1,000 parts drawn from them.
 YIELD_DIR := build/yield
 YIELD_CORNERS := tt,ss_cold,ff_hot
@@ -46,7 +46,7 @@ YIELD_CORNERS := tt,ss_cold,ff_hot
 yield: layout
 	rm -rf $(YIELD_DIR)
 	signoff sim signoff/shovane.toml model --corner $(YIELD_CORNERS) -j $(JOBS) --out $(YIELD_DIR)/nominal
-	signoff sim benches/yield.toml model_blocks --corner $(YIELD_CORNERS) --samples 30 -j $(JOBS) --out $(YIELD_DIR)/samples
+	signoff sim benches/yield.toml model_blocks --corner $(YIELD_CORNERS) --samples 100 -j $(JOBS) --out $(YIELD_DIR)/samples
 	$(PYTHON) -m shovane.trim_yield $(YIELD_DIR)/nominal/spec/model $(YIELD_DIR)/samples/spec/model_blocks --parts 1000 --seed 1 > $(YIELD_DIR)/report.txt; \
 		status=$$?; cat $(YIELD_DIR)/report.txt; exit $$status
 

@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 the PDK's model cards without circuit simulation. A second reading of the plan, also without
 simulation, added four cases (R1 to R4). After the first transistor build missed ten rows,
 mostly at ss_cold, the plan was read again against that build, which added findings 11 to 17
-and moved REFLO to 0.75 of REF. Drawing the comparator core added findings L1 to L4. Every
+and moved REFLO to 0.75 of REF. Drawing the comparator core added findings L1 to L4. A review
+of the macro with its core drawn added findings 18 to 22 and 25. Its findings 23, 24 and 26
+concern the compaction of the core and the drawing of the other blocks, and enter this table
+with the work that covers them. Every
 finding below names the row, testbench or run of ``signoff/shovane.toml`` or
 ``signoff/comparator.toml`` that covers it. Figures quoted below come from the whole
 ``signoff run`` on this tree, with the comparator core extracted from its layout and the other
@@ -60,7 +63,7 @@ not met yet are listed in ``signoff/pending``.
        only a few mV of overdrive and NRST asserted at ff_hot.
      - high
      - The hysteresis switch follows RESET, the Schmitt trigger output, so a rejected dip
-       never engages it. τ is 1.1 µs at tt.
+       never engages it. τ is 0.82 µs at tt (finding 19).
      - row ``dip`` at every corner
    * - 6
      - A 150 mV supply step couples through the summer gates into both summer nodes and
@@ -150,11 +153,11 @@ not met yet are listed in ``signoff/pending``.
        a reset that needs N high waits for VCMP.
      - high
      - The latch is reset by P low alone (or HOLD, summer-alive low or bias-ready low) and
-       set only by P high, N low and the enables. The deglitch capacitor fault is still not
-       caught, because a 100 ns dip moves SUMP by only 5 mV of its 10 mV margin behind the
-       summer arms, so OK does not move (probed copy of the dip at tt, schematic).
-     - rows ``response``, ``dip``; fault ``deglitch_cap_decimal`` is listed in
-       ``signoff/pending``
+       set only by P high, N low and the enables. A 100 ns dip moves SUMP by only 5 mV of its
+       10 mV margin behind the summer arms, so OK does not move (probed copy of the dip at tt,
+       schematic), and the deglitch capacitor fault is caught by the ``glitch`` row instead
+       (finding 20).
+     - rows ``response``, ``dip``, ``glitch``
    * - 14
      - Every nfet that passes 0.672 V with its gate on VDD stops below about 1.25 to 1.43 V,
        while HOLD falls near 1 V. A fast drop to 1.3 V at ss_cold froze the summed nodes
@@ -221,4 +224,71 @@ not met yet are listed in ``signoff/pending``.
        interleaved in ABBA order with dummies, paired nets on tracks of the same span with
        VCMPIN between the summed nodes.
      - row ``offset`` on the extracted core, LVS fault ``input_half_on_sumn``
-
+   * - 18
+     - ``cmfb_startup`` read 4.97 µs at ff_hot against 5 µs, where REFLO was still settling
+       from the kick of a 1 µs power-up (0.730 V at 1 µs against 0.662 V at rest). Any
+       capacitance that the drawn refdiv adds on REFLO would fail a locked row.
+     - high
+     - A string of 24 units from REF is switched onto REFLO for about 2 µs after a fast rise
+       of VDD and draws nothing outside that window. READY's timer grew from 0.13 to 0.2 pF,
+       so READY waits at ss_cold until the first gates have left VDD, and the precharge
+       source went from w=32 to w=28. The project's target of 4.0 µs is met: @STARTUP@ µs
+       at tt, ss_cold and ff_hot. The timer is a MIM capacitor, and at the crossing corner
+       ss, -40 °C with low passives the testbench reads 8.79 µs (7.44 µs before), which is
+       open (``doc/failures.md``).
+     - row ``cmfb_startup`` at every corner; ``signoff sim`` of ``startup`` at the crossing
+       corners of ``benches/crossings.toml``
+   * - 19
+     - ``response`` read 2.81 µs at ss_cold against 3 µs. P falls after 1.29 µs and the
+       filter took 1.42 µs, because the filter's delay at ss_cold with high passives was 1.82
+       times its rejection at ss with low passives. The drawn filter adds wiring on OK and
+       FILT.
+     - high
+     - The filter capacitor is a pfet in accumulation (about 5 pF), which follows the gate
+       oxide rather than the MIM corner, so only the resistor's corner is left, and the
+       resistor is 0.15 MΩ. The response reads @RESPONSE@ µs, under the project's
+       target of 2.4 µs. The filter rejects low pulses on OK up to 0.79, 0.87 and 0.75 µs at
+       tt, ss_cold and ff_hot and up to 0.66 µs at the worst crossing, all above 0.6 µs
+       (``deglitch_tb``, schematic).
+     - row ``response`` at every corner, ``deglitch_tb`` at the corners and crossings
+       (``make blocks``, ``make crossings``)
+   * - 20
+     - No row exercised the deglitch filter. The 100 ns dip never moves OK, so a filter
+       capacitor typed a hundredfold too small passed every row.
+     - medium
+     - The ``glitch`` testbench dips from 1.70 to 1.50 V for 0.35 µs at code 16. OK stays
+       low for @OKLOW@ µs at tt and ff_hot, under the filter's rejection, and does not move at
+       ss_cold, where the comparator takes 1.29 µs. NRST stays at @GLITCHNRST@ V. The
+       capacitor fault takes NRST to 0 V at tt and ff_hot. ``make glitch`` gives the
+       longest tolerated dip at five depths.
+     - own rows ``glitch`` (every corner) and ``glitch_reaches_ok`` (tt and ff_hot), fault
+       ``deglitch_cap_decimal``; ``make glitch``
+   * - 21
+     - The model's untrimmed σ at code 16 (6.1, 5.8 and 6.4 mV) was under the macro's (8.1,
+       6.0 and 9.75 mV), so the trimmed-trip yield was optimistic. Its comparator deck drove
+       the inputs stiffly, and its loading deck held SENSE equal to REFLO on another
+       comparator, which also left the model 0.28 to 0.51 mV under the macro.
+     - medium
+     - The comparator deck drives each input through its tap's simulated Thevenin
+       resistance and reads the offset and the loading on one comparator. The divider's and
+       refdiv's resistor mismatch was already sampled (0.43 and 0.26 mV at VDD). @SPREAD@
+     - ``make yield``, the ``untrimmed`` testbench at every corner (30 samples), row
+       ``model``
+   * - 22
+     - The hysteresis row is judged at the trimmed code only, while the segment is fixed and
+       the tap ratio moves with the code.
+     - low
+     - ``make hyst-codes`` runs the ``hyst`` testbench's triangle on each code's own trip at
+       codes 0, 8, 16, 24 and 31. The hysteresis stays within 30 to 50 mV at every code and
+       corner, from 31.9 mV (code 0, ss_cold) to 47.2 mV (code 31, ff_hot).
+     - ``make hyst-codes``, row ``hysteresis``
+   * - 25
+     - The kit's res_high_po model file sets ``isnoisy=0``, so the jitter estimate was
+       thought to leave out the thermal noise of both taps, about 0.26 mV rms at VDD.
+     - low
+     - The models that the testbenches include (the kit's combined continuous set) make
+       res_high_po noisy, and each tap's ``.noise`` density is within 0.2% of 4kTR of its
+       simulated resistance. The ``model`` testbench checks each tap against its 4kTR and
+       adds any missing part over the same band (@TAPADDED@ mV), and prints the taps' whole
+       share (@TAPSHARE@ mV).
+     - row ``model`` (jitter estimate), ``make yield``

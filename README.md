@@ -46,7 +46,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | comparator DRC errors, LVS | 0, match | 0, match | | | layout | yes |
 | comparator.area_um2 (gates nothing) | | 86,173 µm² | | | layout | |
 
-The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.31 mV at ss_cold and 3.76 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). The start-up row has little margin at ff_hot (4.97 µs against 5 µs), where REFLO itself is still settling from the kick of a 1 µs power-up. Of the planted circuit faults, the deglitch filter's HOLD discharge gate typed as VDD is caught by the `dip` row, and the divider's TRIM pins wired in reverse bit order are caught by the `model` row (71.9 to 78.6 mV at the three corners in the fault run of `signoff run`, model against the whole macro with the extracted core). The deglitch capacitor fault is not caught by the `dip` row, because a 100 ns dip does not move OK (see `signoff/pending`). Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = @OFFSS@ mV at ss_cold and @OFFFF@ mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4 µs at the three corners. At the crossing corner ss, -40 °C with low passives it takes 8.8 µs (`doc/failures.md`). The deglitch filter's capacitor is a pfet in accumulation, so the filter spreads with its resistor alone, and it rejects low pulses on OK of up to 0.66 µs at its worst crossing corner (`deglitch_tb`, schematic). The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter capacitor typed a hundredfold too small is caught by the `glitch` row, the filter's HOLD discharge gate typed as VDD by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
 
 ## Ports
 
@@ -63,14 +63,14 @@ The offset row is judged at tt only, and a run of the `offset` testbench at the 
 | File | Block |
 |---|---|
 | `spice/divider.spice` | res_high_po string (unit w=1 l=38, about 12.7 kΩ), 32-unit trim ladder across an 8-unit shunt, hysteresis segment, five-level nfet tree, speed-up capacitor across the upper string |
-| `spice/refdiv.spice` | 0.75 of REF from the same unit (2.3 MΩ at tt), replica ladder and tree on the same code so REFLO's impedance follows SENSE's within 0.7 kΩ, 0.5 pF on REFLO |
+| `spice/refdiv.spice` | 0.75 of REF from the same unit (2.3 MΩ at tt), replica ladder and tree on the same code so REFLO's impedance follows SENSE's within 0.7 kΩ, 0.5 pF on REFLO, and a start-up string of 24 units switched onto REFLO for about 2 µs after a fast rise of VDD |
 | `spice/comparator.spice` | replica nfet on REFLO, NMOS summer, first gates with a unit-diode load, second gates, common-mode loop with a pfet accumulation capacitor, VCMP precharge, bias start-up, bias-ready, summer-alive, latch, hysteresis switch |
-| `spice/deglitch.spice` | 1.1 µs RC filter from OK, HOLD discharge, Schmitt trigger (RESET), NRST driver |
+| `spice/deglitch.spice` | 0.8 µs RC filter from OK (0.15 MΩ res_high_po on a 5 pF pfet in accumulation), HOLD discharge, Schmitt trigger (RESET), NRST driver |
 | `spice/holdoff.spice` | detector on two nfet thresholds with hysteresis, HOLD, NRST pull-down |
 | `spice/shovane.spice` | top level, wiring only, which also closes the comparator's common-mode loop from VCMP to VCMPIN |
 | `layout/comparator.tcl` | the comparator core drawn in Magic from the kit's device generators |
 
-The strings, ladders and trees of divider and refdiv are typed out by `spice/gen_trim_tree.py` into a marked section of each file. Every device is nfet_01v8, pfet_01v8, res_high_po or cap_mim_m3_1.
+The strings, ladders and trees of divider and refdiv are typed out by `spice/gen_trim_tree.py` into a marked section of each file. The start-up string and its window in refdiv are written by hand outside that section. Every device is nfet_01v8, pfet_01v8, res_high_po or cap_mim_m3_1.
 
 In the comparator every current ratio is a count of identical units (a pfet of w=4 l=4, an nfet of w=1 l=4, and in the second gates' sink mirror an nfet of w=0.5 l=4), because both devices change their current per micron with width in this PDK. Each first gate is a replica-biased inverter whose load is seven source units and one diode unit, so its threshold is REFLO and the diode current carries the common-mode error into the loop. The latch is reset by P low, HOLD, summer-alive low or bias-ready low, and set only by P high with N low, so an assertion needs only the buffer that SENSE drives.
 
@@ -83,9 +83,9 @@ The comparator core, with its hysteresis switch, is drawn by `layout/comparator.
 - The first-gate inputs of both buffers and the replica are split into halves of w=1.5 l=9.2 and placed in one common-centroid row (dummy, SENSE side, REFLO side, replica, replica, REFLO side, SENSE side, dummy).
 - The twelve summer nfets are interleaved in ABBA order between dummies, so both arms share one centroid. SENSE and REFLO, the summed nodes and the first-gate outputs run in pairs on tracks of the same span, with VCMPIN between the summed nodes.
 - P, the node that decides a brown-out, runs on the track next to its row with its latch buffer and the hysteresis switch beside the second gates, and carries 17 fF of wiring (extracted, `signoff extract signoff/comparator.toml`).
-- The MOS holding capacitor has an n-well of its own on VSS. The summer gate filter (1 MΩ res_high_po in 20 segments and four 16 µm MIM units) and the 0.13 pF timer capacitor stand in rows of their own.
+- The MOS holding capacitor has an n-well of its own on VSS. The summer gate filter (1 MΩ res_high_po in 20 segments and four 16 µm MIM units) and the 0.2 pF timer capacitor (8 by 12.5 µm, because a 10 µm square breaks metal4's wide-plate spacing to the next spine) stand in rows of their own.
 
-The ports are labelled on metal4, VDD, VSS, INP, INN, HOLD, RESET, HYS and OK on spines at the left edge, VCMP and VCMPIN where they lie. The cell is 86,173 µm² (`signoff run signoff/comparator.toml`), with no DRC error in the kit's KLayout deck and in Magic's full rules, and it matches the schematic in LVS. `make layout-plot` draws `doc/comparator_layout.png` with a Python that has the klayout module (`PYTHON_EXE`).
+The ports are labelled on metal4, VDD, VSS, INP, INN, HOLD, RESET, HYS and OK on spines at the left edge, VCMP and VCMPIN where they lie. The cell is @AREA@ µm² (`signoff run signoff/comparator.toml`), with no DRC error in the kit's KLayout deck and in Magic's full rules, and it matches the schematic in LVS. `make layout-plot` draws `doc/comparator_layout.png` with a Python that has the klayout module (`PYTHON_EXE`).
 
 ## Trim
 
@@ -104,6 +104,8 @@ make sim     # function bench on the whole macro at tt, writes doc/function_tt.p
 make test    # pytest, then the layout and signoff run on each configuration
 make plots   # datasheet plots in doc/ from the run folders of a signoff run
 make yield   # trimmed-trip spread of 1,000 parts from the model's mismatch samples, outside CI
+make glitch  # longest tolerated dip at five depths, writes doc/glitch_immunity.png, outside CI
+make hyst-codes  # hysteresis at codes 0, 8, 16, 24 and 31, writes doc/hysteresis_code.png, outside CI
 ```
 
 `make plots` reads the `model`, `trim` and `response` testbenches at tt, ss_cold and ff_hot from `build/signoff/shovane`, where `signoff run signoff/shovane.toml` leaves them, and writes `doc/trip_temperature.png`, `doc/trip_code.png` and `doc/response.png`. It runs no simulation, and it fails without drawing when a file or a figure is missing. `PLOT_ROOT` points it at another run folder, such as one that `signoff sim signoff/shovane.toml model trim response --corner tt,ss_cold,ff_hot --out DIR` leaves. The committed plots come from `make plots` after `make test` on this tree.
@@ -121,4 +123,6 @@ make yield   # trimmed-trip spread of 1,000 parts from the model's mismatch samp
 - `doc/trip_code.png` shows the falling trip against the TRIM code at 27 °C, from the model with the macro's readings at codes 8 and 24.
 - `doc/response.png` shows VDD, OK and NRST through the 100 ns dip and the step to 1.55 V.
 - `doc/function_tt.png` shows the function testbench at tt (`make sim`).
+- `doc/glitch_immunity.png` shows the longest dip from 1.70 V that leaves NRST high, against the dip's depth (`make glitch`).
+- `doc/hysteresis_code.png` shows the hysteresis against the TRIM code (`make hyst-codes`).
 - `signoff/pending` lists every row that is not met yet, with its figure and what was tried, and the parts not built yet.

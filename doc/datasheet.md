@@ -2,7 +2,7 @@
 
 Shovane is a brown-out and power-on-reset macro for the 1.8 V core rail on SKY130. It runs from the rail that it watches and holds NRST low while VDD is below its falling trip of 1.620 V. The trip is trimmed once at 27 °C with a 5-bit code and holds within ±20 mV from -40 to 125 °C. The hysteresis above it is 30 to 50 mV.
 
-A res_high_po divider taps VDD through a 32-step trim ladder and a five-level nfet tree (SENSE). A second divider of the same resistor unit takes 0.75 of the 0.9 V reference (REFLO, about 0.672 V), and carries a replica of the ladder and tree on the same code, so REFLO's impedance follows SENSE's. The comparator is op-amp-less and digital-based. An NMOS summer adds a common-mode correction (VCMP) to both inputs, two buffers of CMOS gates whose first gates are replica-biased to switch at REFLO form a differential stage, and a latch gives OK. An RC deglitch filter and a Schmitt trigger drive NRST, and a hold-off on two nfet thresholds keeps NRST low at supplies too low for the comparator.
+A res_high_po divider taps VDD through a 32-step trim ladder and a five-level nfet tree (SENSE). A second divider of the same resistor unit takes 0.75 of the 0.9 V reference (REFLO, about 0.672 V), and carries a replica of the ladder and tree on the same code, so REFLO's impedance follows SENSE's. The comparator is op-amp-less and digital-based. An NMOS summer adds a common-mode correction (VCMP) to both inputs, two buffers of CMOS gates whose first gates are replica-biased to switch at REFLO form a differential stage, and a latch gives OK. An RC deglitch filter (0.15 MΩ on a 5 pF pfet in accumulation) and a Schmitt trigger drive NRST, and a hold-off on two nfet thresholds keeps NRST low at supplies too low for the comparator.
 
 ```
           TRIM[4:0] ----------------+
@@ -49,7 +49,7 @@ The trip rises by about 5 mV per code, and the reciprocal of the trip is linear 
 4. Run `python3 -m shovane.trim 8 V8 24 V24`, which prints the code, or `refused:` with the reason and exits with 2.
 5. Strap or fuse TRIM to the code.
 
-The trim testbench reads the trip at OK, the comparator's output. NRST follows OK through the deglitch filter after about 1 to 2.8 µs (response row), so at 0.25 mV/µs a reading of NRST is up to 0.7 mV lower than the trip at OK. The approach in step 2 is slow because a fall of about 100 mV/µs that stops within a few mV above the trip can reset the latch.
+The trim testbench reads the trip at OK, the comparator's output. NRST follows OK through the deglitch filter after about 0.7 to 0.9 µs, so at 0.25 mV/µs a reading of NRST is up to 0.6 mV lower than the trip at OK. The approach in step 2 is slow because a fall of about 100 mV/µs that stops within a few mV above the trip can reset the latch.
 
 The procedure refuses, with a reason:
 
@@ -104,12 +104,13 @@ V_trip(code, T) = [k_ref(T) · V_REF · (1 - δ_src(T)) - V_os(T) - V_load(T)] /
 |---|---|---|
 | k_div | divider alone at 1.62 V, SENSE / VDD at every code at -40, 27 and 125 °C | 0.41483 at code 16 |
 | k_ref, δ_src | refdiv behind the 10 kΩ source, REFLO over the REF pin, and the drop across the source | 0.7500, 0.43% |
-| V_os | comparator alone with stiff inputs, REFLO - SENSE where OK falls on a 0.10 mV/µs ramp, the macro's trip ramp seen at SENSE | -1.11 mV |
-| V_load | divider and refdiv loaded by the comparator against unloaded copies, at the trip of code 16 | 4 µV |
+| R_th | SENSE's and REFLO's Thevenin resistance at code 16, from a 1 Hz probe in the divider and refdiv decks | @RTH@ |
+| V_os | comparator alone, each input behind its tap's R_th, the sources' REFLO - SENSE where OK falls on a 0.10 mV/µs ramp (the macro's trip ramp seen at SENSE), less V_load | @VOS@ |
+| V_load | the same run, the pins' difference less the sources' 1 µs before OK falls | @VLOAD@ |
 
-Between the three temperatures each term is interpolated by the parabola through them. The `model` testbench runs the production trim on the model's trips at codes 8 and 24 at 27 °C, simulates the whole macro at the model's code at -40, 27 and 125 °C, and prints the worst difference. The model reads 0.28 to 0.51 mV below the transistors at every corner and temperature. The cause of this small, steady difference has not been traced.
+Between the three temperatures each term is interpolated by the parabola through them. The `model` testbench runs the production trim on the model's trips at codes 8 and 24 at 27 °C, simulates the whole macro at the model's code at -40, 27 and 125 °C, and prints the worst difference. The summer draws the input difference through its arms, so at the trip each tap carries a current set by the comparator's own offset, and the loading is about 0.145 of the offset. The model therefore reads the offset and the loading on one comparator driven through the taps' resistances. Where it read them apart, with the inputs stiff and the loading at zero input difference, it sat 0.28 to 0.51 mV under the transistors.
 
-The trip jitter is an estimate, because ngspice's transient devices make no noise. The `model` testbench runs `.noise` on the comparator with the divider and refdiv at the model's trip and code, refers the noise at P's first-gate output to SENSE, integrates it from 1 kHz to the comparator's band edge (0.52 to 0.77 MHz, where the gain from SENSE falls 3 dB below its low-frequency value) and refers it to VDD. It reads 0.93 to 0.98 mV rms. The kT/C floor of the summed node that P reads (223 fF from an AC probe at 100 MHz, doubled at SENSE by the summer and referred to VDD) is 0.66 mV rms, and the testbench fails if its estimate falls under half of that floor. The budget's 3 mV at 3σ holds.
+The trip jitter is an estimate, because ngspice's transient devices make no noise. The `model` testbench runs `.noise` on the comparator with the divider and refdiv at the model's trip and code, refers the noise at P's first-gate output to SENSE, integrates it from 1 kHz to the comparator's band edge (where the gain from SENSE falls 3 dB below its low-frequency value) and refers it to VDD. It reads @JITTER@ mV rms. The kit's res_high_po makes its thermal noise in `.noise` in the models that the testbenches include (the combined continuous set), so the estimate holds the taps' noise. The testbench takes each tap's 4kTR from its simulated resistance, compares it with the tap's own `.noise` density at 1 kHz, and adds any part that is missing, white over the same band (@TAPADDED@ mV). The taps' whole 4kTR over the band is @TAPSHARE@ mV rms at VDD. The kT/C floor of the summed node that P reads (223 fF from an AC probe at 100 MHz, doubled at SENSE by the summer and referred to VDD) is 0.66 mV rms, and the testbench fails if its estimate falls under half of that floor. The budget's 3 mV at 3σ holds.
 
 ## Trim yield
 
@@ -131,6 +132,36 @@ The offset figures are the spread of the 30 samples of the comparator deck, from
 
 The block decks draw their own mismatch, so the loading deck's comparator is not the comparator deck's, and the loading is sampled independently of the offset. Most of the loading that follows the offset is removed by trim, because the `loading` testbench shows that with 12 mV of offset it changes by at most 0.6 mV at VDD between -40 and 125 °C.
 
+## Transient immunity
+
+A dip must outlast the comparator's delay to move OK, and OK then stays low after VDD returns until the common-mode loop lifts N, so the filter sees more than the dip itself. `make glitch` (outside CI) finds the longest dip from 1.70 V that leaves NRST above 1.2 V, at code 16 with 10 ns edges, by bisection to 20 ns. The width is the time at the dip's minimum. The five depths of one bisection step share one run, 20 µs apart, and the run checks that OK and NRST are high again before each dip. Every figure is from the whole macro with the extracted core.
+
+| Dip to | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.60 V | 1.52 µs | 2.22 µs | 1.26 µs |
+| 1.55 V | 0.74 µs | 1.08 µs | 0.62 µs |
+| 1.50 V | 0.48 µs | 0.72 µs | 0.42 µs |
+| 1.40 V | 0.26 µs | 0.40 µs | 0.26 µs |
+| 1.30 V | 0.14 µs | 0.24 µs | 0.20 µs |
+
+Below about 1.37 V summer-alive resets the latch at once, so the tolerated width falls to 0.14 to 0.24 µs at 1.30 V. The `glitch` row's 0.35 µs dip to 1.50 V lies 0.07 µs under the shortest of these widths (ff_hot).
+
+![Longest tolerated dip against its depth](glitch_immunity.png)
+
+## Hysteresis over the trim range
+
+`make hyst-codes` (outside CI) runs the `hyst` testbench's triangle at codes 0, 8, 16, 24 and 31, each moved onto its code's falling trip as the production fit predicts it from codes 8 and 24. The hysteresis stays within 30 to 50 mV at every code and corner, and grows with the code by about 0.25 mV a step, because the segment is fixed while the tap ratio moves. OK makes one edge on each slope everywhere. At code 16 the figures equal the `hysteresis` row's.
+
+| Code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 | 34.7 mV | 31.9 mV | 39.2 mV |
+| 8 | 36.6 mV | 33.7 mV | 41.2 mV |
+| 16 | 38.6 mV | 35.7 mV | 43.3 mV |
+| 24 | 40.7 mV | 37.7 mV | 45.4 mV |
+| 31 | 42.4 mV | 39.5 mV | 47.2 mV |
+
+![Hysteresis against the TRIM code](hysteresis_code.png)
+
 ## Plots
 
 The plots are drawn by `make plots` from the run folders of a `signoff sim` or `signoff run` of the `model`, `trim` and `response` testbenches, and by `make sim` for the function testbench.
@@ -148,4 +179,4 @@ The plots are drawn by `make plots` from the run folders of a `signoff sim` or `
 ## Known limitations
 
 - A fall of about 100 mV/µs that ends within a few mV above the trip can reset the latch, because it pulls both summed nodes down together. NRST follows only if OK stays low for longer than the filter rejects.
-- A deglitch filter capacitor typed a hundredfold too small is not caught by the dip row, because a 100 ns dip never takes OK low in this comparator (`signoff/pending`).
+- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile (`ramp_fast` row), so the cost is a later first decision, not a false release.

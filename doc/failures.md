@@ -36,7 +36,7 @@ In a probed copy of the response deck at tt, REFLO fell from 0.448 to 0.391 V in
 
 ## The dip row does not see the deglitch filter
 
-The planted fault that types the filter capacitor as 3.1 µm for 31 µm (τ falls a hundredfold) passed the dip row at every corner in the fault run of `signoff run`. OK never moves in a 100 ns dip. In a probed copy of the response deck at tt, a step down takes P low within about 0.3 µs, the summer pulls VCMP down, N falls too, and the latch holds until the pump has lifted VCMP enough to bring N up, about 1 µs later. A 100 ns dip ends long before that. The filter is therefore not what rejects the dip in this comparator. The capacitor fault stays in the configuration and is listed in `signoff/pending`. A second deglitch fault, the HOLD discharge gate typed as VDD, is caught by the dip row.
+The planted fault that types the filter capacitor as 3.1 µm for 31 µm (τ falls a hundredfold) passed the dip row at every corner in the fault run of `signoff run`. OK never moves in a 100 ns dip. In a probed copy of the response deck at tt, a step down takes P low within about 0.3 µs, the summer pulls VCMP down, N falls too, and the latch holds until the pump has lifted VCMP enough to bring N up, about 1 µs later. A 100 ns dip ends long before that. The filter is therefore not what rejects the dip in this comparator. A second deglitch fault, the HOLD discharge gate typed as VDD, is caught by the dip row. The `glitch` testbench now dips to 1.50 V for 0.35 µs, long enough to take OK low at tt and ff_hot and shorter than the filter rejects, and its row catches the capacitor fault at both corners (NRST falls to 0 V in a patched copy, `signoff sim`, extracted core). A width of 0.4 µs was chosen first, against the filter of 1.1 µs. With the faster filter (rejection 0.75 µs at ff_hot) OK then stayed low for 0.65 µs at ff_hot, too close to the rejection, because OK stays low after VDD returns until the common-mode loop lifts N, so the width was cut to 0.35 µs (OK low for 0.54 µs at ff_hot and 0.31 µs at tt).
 
 ## CM loop phase margin and limit cycle
 
@@ -124,3 +124,27 @@ The first loading deck of the model testbench measured the averages of the nodes
 ## Comparator deck too narrow for mismatch samples
 
 The model's comparator deck first ramped its input from +10 to -10 mV about REFLO. In the first `make yield`, 9 of the 90 mismatch samples stopped with "OK is low before the ramp", so the +10 mV start had not set their latch. The samples run later with a wider ramp trip as far as 9.3 mV above REFLO (an offset of -9.3 mV), close to that start. In the mismatch samples the ramp now runs from +25 to -25 mV at the same rate, about eight offset sigmas either way, and every sample runs. The `model` testbench keeps ±10 mV, because the nominal core trips within 2 mV of REFLO.
+
+## REFLO kicked and late after a fast power-up
+
+At ff_hot REFLO reached 0.730 V 1 µs into the `startup` testbench against 0.662 V at rest, and at ss_cold only 0.537 V. The summer's and the replica filter's channels draw their charge from REFLO as their gates rise with VDD, and the trim tree passes REFLO only above about 1.3 V. Behind about 0.5 MΩ and an effective 2.6 pF (a 20 nA step into REFLO in a probed copy at ff_hot) it settled with about 1.5 µs, and VCMP, which rests near 1.5 REFLO - 0.5 SENSE, settled in 4.97 µs at ff_hot and 4.76 µs at ss_cold (extracted core). A larger REFLO capacitor helped ff_hot and hurt ss_cold (1 pF gave 2.69 and 6.38 µs in probed copies). A string of 24 units from REF, switched onto REFLO for about 2 µs after a fast rise of VDD, now holds REFLO at its value through the kick, and draws nothing outside that window.
+
+## READY came before the first gates had settled
+
+With REFLO fast, READY rose about 5 µs into the `startup` testbench at ss_cold, while the first gates' outputs AP and AN were still slewing down from VDD. The loop read them as a low common mode, pushed VCMP 14 mV above its final value, and the testbench read 7.8 µs (probed copy, extracted core). Tying AP and AN to PBIAS during the precharge loaded PBIAS and delayed READY at every corner (3.9 to 4.1 µs at tt), and was not kept. The READY timer capacitor went from 0.13 to 0.2 pF, and the precharge source from w=32 to w=28, which puts VCMP a few mV above its final value at ss_cold. The testbench reads 3.89, 1.96 and 2.39 µs at tt, ss_cold and ff_hot. A 10 µm square timer capacitor failed the metal4 wide-spacing rule beside a spine, so it is drawn 8 by 12.5 µm.
+
+## Start-up at ss with low passives (open)
+
+The READY timer is a MIM capacitor, which follows the kit's capacitor corner, while the first gates slew on their own device capacitance. At the crossing corner ss, -40 °C, 1.62 V with low resistors and capacitors, READY again comes before AP and AN have settled, and the `startup` testbench reads 8.79 µs against 5 µs (`signoff sim` of `startup` with the crossing corners of `benches/crossings.toml`, extracted core). Before the start-up divider and the larger timer, the same run read 7.44 µs there and 6.22 µs at ss, -40 °C, 1.5 V (now 1.85 µs). In probed copies a timer capacitor of 9 by 9 µm took ss_cold to 8.6 µs and one of 11 by 11 µm took tt to 4.8 µs, so the timer sits in a narrow window. A READY that waits for AP and AN themselves, or a precharge level that follows SENSE as the loop's rest point does, would remove the dependence. Neither has been built, and the sign-off corners are met.
+
+## Deglitch filter spread with the MIM corner
+
+The filter's delay at ss_cold with high passives was 1.82 times its rejection at ss with low passives, so the response at ss_cold (2.81 µs) could not be cut without losing the 0.6 µs rejection. The MIM capacitor follows the kit's capacitor corner (about ±11.5%). A pfet in accumulation (w=31 l=20, about 5 pF) follows the gate oxide (about ±3.6%), which leaves the resistor's corner alone, and the ratio fell to 1.43. With the resistor cut to 0.15 MΩ the response reads 1.66, 2.33 and 1.44 µs (extracted core) and the shortest rejection is 0.66 µs (`deglitch_tb` at the crossing corners, schematic). A w=31 l=31 pfet has no model bin, because the kit's pfet stops at l=20.2 µm.
+
+## Model read under the macro and spread too narrow
+
+The model read the trimmed trip 0.28 to 0.51 mV under the whole macro, and its untrimmed σ at code 16 was 6.1, 5.8 and 6.4 mV against 8.1, 6.0 and 9.75 mV from the `untrimmed` testbench. Its loading deck held SENSE equal to REFLO, where the summer draws no differential current, and its comparator deck drove both inputs stiffly. At the trip the input difference is the comparator's own offset, and the summer arms draw it through the taps' 0.57 MΩ, which moves the trip by about 0.145 of the offset. The loading was also drawn on another comparator than the offset, so the two added in squares although they move together (correlation 0.99997 over 30 samples at tt). The comparator deck now drives each input through its tap's simulated Thevenin resistance and reads the offset and the loading on the same comparator. The model agrees with the macro within 0.042, 0.040 and 0.032 mV at tt, ss_cold and ff_hot on the design before the start-up and filter changes (`signoff sim signoff/shovane.toml model`), and its untrimmed spread is compared at each corner's own temperature, where the `untrimmed` testbench runs.
+
+## Model agreement read as a missing unit prefix
+
+With the model within a few tens of µV of the macro, `signoff` read the `model` row's 0.042 mV against its 5 mV limit as a figure printed in the wrong unit and marked the row not measured. The figure is in mV, with the model's and the macro's trips printed beside it, so the `model` testbench lists it in `as_printed`.
