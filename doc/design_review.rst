@@ -70,15 +70,15 @@ not met yet are listed in ``signoff/pending``.
        VCMP, and a slow summer adds its recovery to the response.
      - medium
      - The summer gates follow VDD through a low-pass of about 3 µs, and the divider has a
-       speed-up capacitor across its upper string so SENSE follows the step. Response 1.63
-       to 2.81 µs.
+       speed-up capacitor across its upper string so SENSE follows the step. Response 1.44
+       to 2.33 µs.
      - row ``response`` at every corner
    * - 7
      - The trim range covered an offset σ of 3 mV but the offset row allows 4 mV, and code
        16 ignored the drop across the 10 kΩ source.
      - medium
      - Gain to VDD is 2.41, code 16 is centred with the 10 kΩ drop counted (1.6200 V at tt on the schematic before the layout),
-       and units are 1 µm wide. The untrimmed trip stays within -22.2 to +26.5 mV at 3σ.
+       and units are 1 µm wide. The untrimmed trip stays within -17.8 to +21.2 mV at 3σ at tt.
      - rows ``trip``, ``untrimmed_stretch``. The trim procedure's tests refuse a result
        outside 0 to 31 (``tests/test_trim.py``).
    * - 8
@@ -171,7 +171,7 @@ not met yet are listed in ``signoff/pending``.
      - medium
      - VCMP is precharged from an eight-replica diode copy of REFLO while bias-ready or
        summer-alive is low. A start-up pull-down brings PBIAS down after a fast power-up,
-       and bias-ready follows once the mirror works. VCMP settles in 3.34 to 4.97 µs.
+       and bias-ready follows once the mirror works. VCMP settles in 1.96 to 3.89 µs.
      - row ``cmfb_startup`` at every corner
    * - 16
      - The jitter budget sat under the kT/C floor of the two summed nodes.
@@ -232,7 +232,7 @@ not met yet are listed in ``signoff/pending``.
      - A string of 24 units from REF is switched onto REFLO for about 2 µs after a fast rise
        of VDD and draws nothing outside that window. READY's timer grew from 0.13 to 0.2 pF,
        so READY waits at ss_cold until the first gates have left VDD, and the precharge
-       source went from w=32 to w=28. The project's target of 4.0 µs is met: @STARTUP@ µs
+       source went from w=32 to w=28. The project's target of 4.0 µs is met: 3.89, 1.96 and 2.39 µs
        at tt, ss_cold and ff_hot. The timer is a MIM capacitor, and at the crossing corner
        ss, -40 °C with low passives the testbench reads 8.79 µs (7.44 µs before), which is
        open (``doc/failures.md``).
@@ -246,7 +246,7 @@ not met yet are listed in ``signoff/pending``.
      - high
      - The filter capacitor is a pfet in accumulation (about 5 pF), which follows the gate
        oxide rather than the MIM corner, so only the resistor's corner is left, and the
-       resistor is 0.15 MΩ. The response reads @RESPONSE@ µs, under the project's
+       resistor is 0.15 MΩ. The response reads 1.66, 2.33 and 1.44 µs at tt, ss_cold and ff_hot, under the project's
        target of 2.4 µs. The filter rejects low pulses on OK up to 0.79, 0.87 and 0.75 µs at
        tt, ss_cold and ff_hot and up to 0.66 µs at the worst crossing, all above 0.6 µs
        (``deglitch_tb``, schematic).
@@ -257,8 +257,8 @@ not met yet are listed in ``signoff/pending``.
        capacitor typed a hundredfold too small passed every row.
      - medium
      - The ``glitch`` testbench dips from 1.70 to 1.50 V for 0.35 µs at code 16. OK stays
-       low for @OKLOW@ µs at tt and ff_hot, under the filter's rejection, and does not move at
-       ss_cold, where the comparator takes 1.29 µs. NRST stays at @GLITCHNRST@ V. The
+       low for 0.31 and 0.54 µs at tt and ff_hot, under the filter's rejection, and does not move at
+       ss_cold, where the comparator takes 1.29 µs. NRST stays at 1.500 V. The
        capacitor fault takes NRST to 0 V at tt and ff_hot. ``make glitch`` gives the
        longest tolerated dip at five depths.
      - own rows ``glitch`` (every corner) and ``glitch_reaches_ok`` (tt and ff_hot), fault
@@ -289,6 +289,6 @@ not met yet are listed in ``signoff/pending``.
      - The models that the testbenches include (the kit's combined continuous set) make
        res_high_po noisy, and each tap's ``.noise`` density is within 0.2% of 4kTR of its
        simulated resistance. The ``model`` testbench checks each tap against its 4kTR and
-       adds any missing part over the same band (@TAPADDED@ mV), and prints the taps' whole
-       share (@TAPSHARE@ mV).
+       adds any missing part over the same band (0.013 mV), and prints the taps' whole
+       share (0.25 to 0.27 mV).
      - row ``model`` (jitter estimate), ``make yield``

@@ -46,7 +46,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | comparator DRC errors, LVS | 0, match | 0, match | | | layout | yes |
 | comparator.area_um2 (gates nothing) | | 86,173 µm² | | | layout | |
 
-The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = @OFFSS@ mV at ss_cold and @OFFFF@ mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4 µs at the three corners. At the crossing corner ss, -40 °C with low passives it takes 8.8 µs (`doc/failures.md`). The deglitch filter's capacitor is a pfet in accumulation, so the filter spreads with its resistor alone, and it rejects low pulses on OK of up to 0.66 µs at its worst crossing corner (`deglitch_tb`, schematic). The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter capacitor typed a hundredfold too small is caught by the `glitch` row, the filter's HOLD discharge gate typed as VDD by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4 µs at the three corners. At the crossing corner ss, -40 °C with low passives it takes 8.8 µs (`doc/failures.md`). The deglitch filter's capacitor is a pfet in accumulation, so the filter spreads with its resistor alone, and it rejects low pulses on OK of up to 0.66 µs at its worst crossing corner (`deglitch_tb`, schematic). The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter capacitor typed a hundredfold too small is caught by the `glitch` row, the filter's HOLD discharge gate typed as VDD by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
 
 ## Ports
 

@@ -11,7 +11,7 @@ given as its least and greatest value (a..b).
 Note that a testbench which sets its own supply sees only the process, temperature and
 passives of a corner.
 
-This file is written by `benches/crossings.py` (`make crossings`) from commit 801acf8.
+This file is written by `benches/crossings.py` (`make crossings`) from commit 7441cf6.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -25,96 +25,96 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit 80
 | Figure | ss_cold_1v5 | ff_hot_1v5 | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
 | k16 | 0.41482 | 0.41322 | 0.41483 | 0.41267 |
-| reflo_v | 0.67228 | 0.66915 | 0.67141 | 0.66907 |
-| trip16_v | 1.6206 | 1.6194 | 1.6185 | 1.6213 |
-| step_mv | 5.0092 | 5.023 | 5.0025 | 5.0351 |
-| trip0_v | 1.5442 | 1.5428 | 1.5422 | 1.5445 |
-| trip31_v | 1.6995 | 1.6985 | 1.6972 | 1.7006 |
-| linearity_mv | 0.00092061 | 0.021954 | 0.00068524 | 0.030104 |
-| hyst_mv | 26.094 | 25.79 | 25.572 | 26.267 |
-| zsense0_kohm | 567.96 | 459.49 | 434.86 | 608.39 |
-| zreflo0_kohm | 567.65 | 460.15 | 436.02 | 607.4 |
+| reflo_v | 0.67228 | 0.66913 | 0.67141 | 0.66904 |
+| trip16_v | 1.6206 | 1.6193 | 1.6185 | 1.6213 |
+| step_mv | 5.0092 | 5.0228 | 5.0025 | 5.0349 |
+| trip0_v | 1.5442 | 1.5427 | 1.5422 | 1.5445 |
+| trip31_v | 1.6995 | 1.6984 | 1.6972 | 1.7005 |
+| linearity_mv | 0.00082447 | 0.025746 | 0.00061376 | 0.033678 |
+| hyst_mv | 26.094 | 25.789 | 25.572 | 26.266 |
+| zsense0_kohm | 567.96 | 459.49 | 434.85 | 608.39 |
+| zreflo0_kohm | 567.64 | 460.15 | 436.01 | 607.4 |
 | zsense16_kohm | 628.3 | 523.61 | 474.08 | 695.63 |
 | zreflo16_kohm | 627.78 | 524.09 | 475.08 | 694.4 |
-| zsense31_kohm | 536.31 | 449.22 | 403.6 | 597.19 |
-| zreflo31_kohm | 535.71 | 449.64 | 404.55 | 595.88 |
-| dz_max_kohm | 0.59926 | 0.65724 | 1.1633 | 1.3077 |
+| zsense31_kohm | 536.31 | 449.23 | 403.6 | 597.19 |
+| zreflo31_kohm | 535.71 | 449.64 | 404.54 | 595.88 |
+| dz_max_kohm | 0.59958 | 0.65487 | 1.1597 | 1.3087 |
 | dz_code | 31 | 0 | 0 | 31 |
-| tree_sense_kohm | 34.485 | 13.96 | 35.09 | 13.792 |
-| tree_reflo_kohm | 34.484 | 13.972 | 35.088 | 13.807 |
-| reflo_tau_us | 0.90844 | 0.62747 | 0.58637 | 0.97371 |
-| sense_tau_us | 0.71411 | 0.51295 | 0.47989 | 0.75978 |
-| load_shift_mv | 0.07562 | 0.075436 | 0.13082 | 0.16594 |
-| idd_ua | 0.82945 | 1.0263 | 1.1069 | 0.77733 |
-| iref_ua | 0.35613 | 0.43023 | 0.47461 | 0.32381 |
+| tree_sense_kohm | 34.488 | 13.963 | 35.092 | 13.795 |
+| tree_reflo_kohm | 34.489 | 13.972 | 35.094 | 13.808 |
+| reflo_tau_us | 0.91035 | 0.62887 | 0.58786 | 0.97551 |
+| sense_tau_us | 0.71411 | 0.51294 | 0.47989 | 0.75977 |
+| load_shift_mv | 0.075659 | 0.075194 | 0.13056 | 0.16606 |
+| idd_ua | 0.82945 | 1.0263 | 1.1069 | 0.77734 |
+| iref_ua | 0.35614 | 0.43038 | 0.47461 | 0.32395 |
 | trip16_cold_v | 1.6206 | 1.6187 | 1.6185 | 1.6208 |
 | trip16_room_v | 1.6208 | 1.6189 | 1.6187 | 1.621 |
-| trip16_hot_v | 1.6212 | 1.6194 | 1.6192 | 1.6213 |
-| drift_mv | 0.5523 | 0.68327 | 0.69635 | 0.54371 |
+| trip16_hot_v | 1.6211 | 1.6193 | 1.6191 | 1.6213 |
+| drift_mv | 0.47656 | 0.62437 | 0.63878 | 0.46619 |
 
-- ss_cold_1v5: `signoff sim benches/crossings.toml divider_tb --corner ss_cold_1v5`, 6 s
+- ss_cold_1v5: `signoff sim benches/crossings.toml divider_tb --corner ss_cold_1v5`, 7 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml divider_tb --corner ff_hot_1v5`, 4 s
-- ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 8 s
+- ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 7 s
 - ff_passives_high: `signoff sim benches/crossings.toml divider_tb --corner ff_passives_high`, 4 s
 
 ## comparator_tb
 
 | Figure | ss_cold_1v5 | ff_hot_1v5 | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| tup | 1.3059e-05 | 7.688e-06 | 8.198e-06 | 6.7762e-06 |
-| tdn | 1.4088e-05 | 1.2744e-05 | 1.3217e-05 | 1.2628e-05 |
-| vcmp_lo | 0.68222 | 0.67437 | 0.68694 | 0.68052 |
-| vcmp_hi | 0.67854 | 0.66823 | 0.66926 | 0.67078 |
-| sump_max | 0.6987 | 0.70396 | 0.69495 | 0.72587 |
-| sumn_max | 0.70611 | 0.71156 | 0.7022 | 0.73509 |
-| vcmp_max | 0.8088 | 0.72332 | 0.69768 | 0.76701 |
-| delay_up_us | 7.054 | 1.683 | 2.193 | 0.77123 |
-| delay_down_us | 2.0829 | 0.73854 | 1.2123 | 0.62342 |
-| vcmp_low_state_v | 0.68222 | 0.67437 | 0.68694 | 0.68053 |
-| vcmp_v | 0.67854 | 0.66823 | 0.66926 | 0.67078 |
-| summer_max_v | 0.8088 | 0.72332 | 0.7022 | 0.76701 |
-| idd_lo | -3.7134e-06 | -8.2572e-06 | -3.7063e-06 | -8.2958e-06 |
-| idd_hi | -1.6308e-06 | -7.1126e-06 | -1.6122e-06 | -7.1144e-06 |
-| idd_low_state_ua | -3.7134e-06 | -8.2572e-06 | -3.7062e-06 | -8.2958e-06 |
-| idd_ua | 3.7134 | 8.2572 | 3.7062 | 8.2958 |
+| tup | 1.0815e-05 | 7.469e-06 | 7.0077e-06 | 6.6769e-06 |
+| tdn | 1.3333e-05 | 1.255e-05 | 1.2946e-05 | 1.2431e-05 |
+| vcmp_lo | 0.67537 | 0.67723 | 0.67882 | 0.68561 |
+| vcmp_hi | 0.67121 | 0.66822 | 0.66948 | 0.67092 |
+| sump_max | 0.69956 | 0.70088 | 0.69242 | 0.72745 |
+| sumn_max | 0.707 | 0.70871 | 0.69975 | 0.73888 |
+| vcmp_max | 0.78468 | 0.71536 | 0.69155 | 0.76397 |
+| delay_up_us | 4.8099 | 1.464 | 1.0027 | 0.67189 |
+| delay_down_us | 1.3276 | 0.54534 | 0.94126 | 0.42623 |
+| vcmp_low_state_v | 0.67537 | 0.67723 | 0.67881 | 0.68561 |
+| vcmp_v | 0.67121 | 0.66822 | 0.66948 | 0.67092 |
+| summer_max_v | 0.78468 | 0.71536 | 0.69975 | 0.76397 |
+| idd_lo | -5.7506e-06 | -9.686e-06 | -3.1697e-06 | -9.845e-06 |
+| idd_hi | -1.6033e-06 | -7.6541e-06 | -1.6001e-06 | -7.6531e-06 |
+| idd_low_state_ua | -5.7506e-06 | -9.6859e-06 | -3.1697e-06 | -9.845e-06 |
+| idd_ua | 5.7506 | 9.686 | 3.1697 | 9.845 |
 
-- ss_cold_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ss_cold_1v5`, 12 s
-- ff_hot_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ff_hot_1v5`, 13 s
-- ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 12 s
-- ff_passives_high: `signoff sim benches/crossings.toml comparator_tb --corner ff_passives_high`, 12 s
+- ss_cold_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ss_cold_1v5`, 14 s
+- ff_hot_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ff_hot_1v5`, 14 s
+- ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 14 s
+- ff_passives_high: `signoff sim benches/crossings.toml comparator_tb --corner ff_passives_high`, 15 s
 
 ## deglitch_tb
 
 | Figure | ss_cold_1v5 | ff_hot_1v5 | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| dip1_min | 1.4994 | 1.4993 | 1.4993 | 1.4993 |
-| dip2_min | 1.4993 | 1.4994 | 1.4994 | 1.4994 |
-| t_reject | 3.1307e-05 | 3.0935e-05 | 3.0789e-05 | 3.1568e-05 |
-| reject_us | 1.3015 | 0.93023 | 0.78364 | 1.5632 |
-| filt_reject | 0.64428 | 0.62495 | 0.63472 | 0.62678 |
-| schmitt_low_170_v | 0.64428 | 0.62495 | 0.63472 | 0.62678 |
-| nrst_min_060_v | 1.4994 | 1.4993 | 1.4993 | 1.4993 |
-| nrst_min_074_v | 1.4993 | 1.4993 | 1.4994 | 1.4994 |
-| t_nrst | 5.2429e-05 | 5.1925e-05 | 5.1858e-05 | 5.2575e-05 |
-| t_reset | 5.2419e-05 | 5.1923e-05 | 5.1849e-05 | 5.2573e-05 |
-| delay_us | 1.4239 | 0.91964 | 0.85334 | 1.5701 |
-| driver_ns | 10.09 | 2 | 9.06 | 1.98 |
-| hold_max07 | 0.49683 | 6.4133e-07 | 0.39576 | 6.4133e-07 |
-| hold_max10 | 8.547e-08 | 1.2024e-07 | 8.5408e-08 | 1.2024e-07 |
-| nrst_max_from_07_v | 0.49683 | 6.4133e-07 | 0.39576 | 6.4133e-07 |
-| nrst_max_from_10_v | 8.547e-08 | 1.2024e-07 | 8.5408e-08 | 1.2024e-07 |
+| dip1_min | 1.4993 | 1.4994 | 1.4994 | 1.4994 |
+| dip2_min | 1.4994 | 1.4994 | -4.7838e-07 | 1.4993 |
+| t_reject | 3.0873e-05 | 3.0757e-05 | 3.0664e-05 | 3.1004e-05 |
+| reject_us | 0.8684 | 0.75182 | 0.65898 | 0.99887 |
+| filt_reject | 0.63544 | 0.62316 | 0.62899 | 0.62457 |
+| schmitt_low_170_v | 0.63544 | 0.62316 | 0.62899 | 0.62457 |
+| nrst_min_060_v | 1.4993 | 1.4994 | 1.4993 | 1.4994 |
+| nrst_min_074_v | 1.4994 | 1.4994 | -4.7838e-07 | 1.4993 |
+| t_nrst | 5.1945e-05 | 5.1739e-05 | 5.1717e-05 | 5.199e-05 |
+| t_reset | 5.1936e-05 | 5.1737e-05 | 5.1709e-05 | 5.1988e-05 |
+| delay_us | 0.94041 | 0.73424 | 0.71214 | 0.98475 |
+| driver_ns | 9.08 | 1.97 | 8.53 | 1.99 |
+| hold_max07 | 0.40178 | 6.4133e-07 | 0.37024 | 6.4133e-07 |
+| hold_max10 | 8.5409e-08 | 1.2024e-07 | 8.5417e-08 | 1.2024e-07 |
+| nrst_max_from_07_v | 0.40179 | 6.4133e-07 | 0.37024 | 6.4133e-07 |
+| nrst_max_from_10_v | 8.5409e-08 | 1.2024e-07 | 8.5417e-08 | 1.2024e-07 |
 | vdd_v | 1.5 | 1.5 | 1.62 | 1.98 |
-| droop | -9.7808e-05 | 1.2661e-05 | -2.9817e-07 | 0.0011472 |
-| droop_mv | -0.097808 | 0.012661 | -0.00029817 | 1.1472 |
-| t_tau | 0.00019134 | 0.00019094 | 0.0001908 | 0.00019157 |
-| tau_us | 1.3396 | 0.9328 | 0.7948 | 1.565 |
-| t_rise | 0.00034414 | 0.00034181 | 0.00034228 | 0.00035332 |
-| t_fall | 0.00053339 | 0.00052061 | 0.00052875 | 0.00050838 |
-| vth_lo | 0.5798 | 0.59404 | 0.63708 | 0.67664 |
-| schmitt_low_v | 0.5798 | 0.59404 | 0.63708 | 0.67664 |
-| vth_hi | 0.83914 | 0.74557 | 0.87284 | 0.85778 |
-| schmitt_high_v | 0.83914 | 0.74557 | 0.87284 | 0.85778 |
-| schmitt_hysteresis_v | 0.25934 | 0.15153 | 0.23576 | 0.18114 |
+| droop | -7.6633e-06 | 1.2663e-05 | 3.1947e-08 | 5.9677e-05 |
+| droop_mv | -0.0076633 | 0.012663 | 3.1947e-05 | 0.059677 |
+| t_tau | 0.00019088 | 0.00019074 | 0.00019066 | 0.00019102 |
+| tau_us | 0.8714 | 0.7368 | 0.6596 | 1.0164 |
+| t_rise | 0.00034363 | 0.00034158 | 0.00034211 | 0.00035267 |
+| t_fall | 0.00053293 | 0.00052038 | 0.00052863 | 0.00050778 |
+| vth_lo | 0.57939 | 0.59352 | 0.63644 | 0.67635 |
+| schmitt_low_v | 0.57939 | 0.59352 | 0.63644 | 0.67635 |
+| vth_hi | 0.83981 | 0.74661 | 0.87383 | 0.85809 |
+| schmitt_high_v | 0.83981 | 0.74661 | 0.87383 | 0.85809 |
+| schmitt_hysteresis_v | 0.26042 | 0.15309 | 0.23739 | 0.18174 |
 
 - ss_cold_1v5: `signoff sim benches/crossings.toml deglitch_tb --corner ss_cold_1v5`, 2 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml deglitch_tb --corner ff_hot_1v5`, 2 s

@@ -104,33 +104,37 @@ V_trip(code, T) = [k_ref(T) · V_REF · (1 - δ_src(T)) - V_os(T) - V_load(T)] /
 |---|---|---|
 | k_div | divider alone at 1.62 V, SENSE / VDD at every code at -40, 27 and 125 °C | 0.41483 at code 16 |
 | k_ref, δ_src | refdiv behind the 10 kΩ source, REFLO over the REF pin, and the drop across the source | 0.7500, 0.43% |
-| R_th | SENSE's and REFLO's Thevenin resistance at code 16, from a 1 Hz probe in the divider and refdiv decks | @RTH@ |
-| V_os | comparator alone, each input behind its tap's R_th, the sources' REFLO - SENSE where OK falls on a 0.10 mV/µs ramp (the macro's trip ramp seen at SENSE), less V_load | @VOS@ |
-| V_load | the same run, the pins' difference less the sources' 1 µs before OK falls | @VLOAD@ |
+| R_th | SENSE's and REFLO's Thevenin resistance at code 16, from a 1 Hz probe in the divider and refdiv decks | 573 kΩ each |
+| V_os | comparator alone, each input behind its tap's R_th, the sources' REFLO - SENSE where OK falls on a 0.10 mV/µs ramp (the macro's trip ramp seen at SENSE), less V_load | -1.12 mV |
+| V_load | the same run, the pins' difference less the sources' 1 µs before OK falls | -0.16 mV |
 
 Between the three temperatures each term is interpolated by the parabola through them. The `model` testbench runs the production trim on the model's trips at codes 8 and 24 at 27 °C, simulates the whole macro at the model's code at -40, 27 and 125 °C, and prints the worst difference. The summer draws the input difference through its arms, so at the trip each tap carries a current set by the comparator's own offset, and the loading is about 0.145 of the offset. The model therefore reads the offset and the loading on one comparator driven through the taps' resistances. Where it read them apart, with the inputs stiff and the loading at zero input difference, it sat 0.28 to 0.51 mV under the transistors.
 
-The trip jitter is an estimate, because ngspice's transient devices make no noise. The `model` testbench runs `.noise` on the comparator with the divider and refdiv at the model's trip and code, refers the noise at P's first-gate output to SENSE, integrates it from 1 kHz to the comparator's band edge (where the gain from SENSE falls 3 dB below its low-frequency value) and refers it to VDD. It reads @JITTER@ mV rms. The kit's res_high_po makes its thermal noise in `.noise` in the models that the testbenches include (the combined continuous set), so the estimate holds the taps' noise. The testbench takes each tap's 4kTR from its simulated resistance, compares it with the tap's own `.noise` density at 1 kHz, and adds any part that is missing, white over the same band (@TAPADDED@ mV). The taps' whole 4kTR over the band is @TAPSHARE@ mV rms at VDD. The kT/C floor of the summed node that P reads (223 fF from an AC probe at 100 MHz, doubled at SENSE by the summer and referred to VDD) is 0.66 mV rms, and the testbench fails if its estimate falls under half of that floor. The budget's 3 mV at 3σ holds.
+The trip jitter is an estimate, because ngspice's transient devices make no noise. The `model` testbench runs `.noise` on the comparator with the divider and refdiv at the model's trip and code, refers the noise at P's first-gate output to SENSE, integrates it from 1 kHz to the comparator's band edge (where the gain from SENSE falls 3 dB below its low-frequency value) and refers it to VDD. It reads 0.96, 0.93 and 0.98 mV rms at tt, ss_cold and ff_hot. The kit's res_high_po makes its thermal noise in `.noise` in the models that the testbenches include (the combined continuous set), so the estimate holds the taps' noise. The testbench takes each tap's 4kTR from its simulated resistance, compares it with the tap's own `.noise` density at 1 kHz, and adds any part that is missing, white over the same band (0.013 mV). The taps' whole 4kTR over the band is 0.25 to 0.27 mV rms at VDD. The kT/C floor of the summed node that P reads (223 fF from an AC probe at 100 MHz, doubled at SENSE by the summer and referred to VDD) is 0.66 mV rms, and the testbench fails if its estimate falls under half of that floor. The budget's 3 mV at 3σ holds.
 
 ## Trim yield
 
-`make yield` (outside CI) runs the `model` testbench at each corner, runs the model's block decks on 30 fixed-seed mismatch samples at each corner (`benches/yield.toml`), and draws 1,000 parts whose terms spread with the samples' covariance, so the offsets at the three temperatures of one part move together. Each part is trimmed with the production procedure from its trips at codes 8 and 24 at 27 °C, and its worst trip error at -40, 27 and 125 °C is judged. With jitter, each reading and each judged trip carries a draw of the jitter estimate.
+`make yield` (outside CI) runs the `model` testbench at each corner, runs the model's block decks on 100 fixed-seed mismatch samples at each corner (`benches/yield.toml`), and draws 1,000 parts whose terms spread with the samples' covariance, so the offsets at the three temperatures of one part move together. Each part is trimmed with the production procedure from its trips at codes 8 and 24 at 27 °C, and its worst trip error at -40, 27 and 125 °C is judged. With jitter, each reading and each judged trip carries a draw of the jitter estimate.
 
-| `make yield`, 1,000 parts, seed 1 | tt | ss_cold | ff_hot |
+| `make yield`, 100 samples, 1,000 parts, seed 1 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator offset σ at 27 °C in the samples (stiff inputs) | 2.64 mV | 2.50 mV | 2.79 mV |
-| its change from 27 to -40 °C and to 125 °C, σ | 0.57, 0.50 mV | 0.60, 0.54 mV | 0.55, 0.47 mV |
-| untrimmed trip at code 16, 27 °C, σ at VDD | 6.10 mV | 5.77 mV | 6.43 mV |
-| trimmed trip, worst of three temperatures, 99.7th percentile, static | 5.89 mV | 6.37 mV | 5.97 mV |
-| the same with jitter | 7.07 mV | 7.54 mV | 6.89 mV |
-| largest of 1,000 parts, with jitter | 8.14 mV | 7.70 mV | 7.48 mV |
+| comparator offset σ at 27 °C in the samples, inputs behind the taps' R_th | 3.00 mV | 2.86 mV | 3.15 mV |
+| its change from 27 to -40 °C and to 125 °C, σ | 0.54, 0.45 mV | 0.57, 0.49 mV | 0.51, 0.43 mV |
+| untrimmed trip at code 16, σ at VDD in the samples, at the corner's temperature | 8.37 mV (27 °C) | 6.81 mV (-40 °C) | 9.72 mV (125 °C) |
+| its terms alone: k_div, reference, V_os, V_load | 0.49, 0.23, 7.24, 1.05 mV | 0.49, 0.24, 5.85, 0.87 mV | 0.49, 0.24, 8.51, 1.12 mV |
+| the same σ on the whole macro (`untrimmed` testbench, 100 samples, extracted core) | 8.66 mV | 6.98 mV | 10.06 mV |
+| trimmed trip, worst of three temperatures, 99.7th percentile, static | 6.37 mV | 6.36 mV | 5.85 mV |
+| the same with jitter | 7.50 mV | 7.82 mV | 7.46 mV |
+| largest of 1,000 parts, with jitter | 8.63 mV | 9.29 mV | 8.36 mV |
 | refused by the trim | 0 | 0 | 0 |
 | yield within ±20 mV, with jitter | 100.0% | 100.0% | 100.0% |
 | yield within ±10 mV, with jitter | 100.0% | 100.0% | 100.0% |
 
-The offset figures are the spread of the 30 samples of the comparator deck, from their logs. Every other figure is printed by `make yield` (`build/yield/report.txt`). Thirty samples give each σ to about ±13%. The samples' offset σ is about 15% below the 3.05 mV of the `offset` row, which drives the comparator through 570 kΩ on each input where the model's comparator deck drives it stiffly. The model's untrimmed σ (6.1, 5.8 and 6.4 mV) is below that of the `untrimmed` testbench on the whole macro (8.1, 6.0 and 9.8 mV at tt, ss_cold and ff_hot, 30 samples each), so the model misses part of the part-to-part spread at tt and ff_hot. The cause has not been traced. Trim removes the constant part of every term, and only the change over temperature reaches the trimmed trip.
+The offset figures are the spread of the 100 samples of the comparator deck, from their logs. The whole-macro row comes from `signoff sim signoff/shovane.toml untrimmed --corner tt,ss_cold,ff_hot --samples 100` (tt run alone, ss_cold and ff_hot together), which judges nothing. Every other figure is printed by `make yield` (`build/yield/report.txt`). The model's untrimmed σ is 3.3%, 2.4% and 3.4% under the macro's at tt, ss_cold and ff_hot. The terms do not add in squares (their root sum square is 7.33, 5.94 and 8.60 mV), because V_os and V_load move together: the summer draws the offset through the taps, so V_load is about 0.145 of V_os. The divider's and refdiv's own resistor mismatch is the small k_div and reference share.
 
-The block decks draw their own mismatch, so the loading deck's comparator is not the comparator deck's, and the loading is sampled independently of the offset. Most of the loading that follows the offset is removed by trim, because the `loading` testbench shows that with 12 mV of offset it changes by at most 0.6 mV at VDD between -40 and 125 °C.
+At 30 samples each, the model read 7.63, 6.32 and 8.81 mV and the macro 9.43, 7.56 and 11.0 mV, 19%, 16% and 20% apart. Thirty samples give each σ to about ±13%. The macro's seeds go by sample number, so its first 30 of 100 samples are the 30 of that run, and over 100 samples its σ falls to 8.66, 6.98 and 10.06 mV while the model's rises to 8.37, 6.81 and 9.72 mV. The gap at 30 samples is the scatter of two small sample sets, not a missing term (`doc/failures.md`). Trim removes the constant part of every term, and only the change over temperature reaches the trimmed trip.
+
+The block decks draw their own mismatch, so the divider's and refdiv's samples are not the comparator's, which is right, because these are separate devices. The loading is read on the same comparator as the offset. Most of the loading that follows the offset is removed by trim, because the `loading` testbench shows that with 12 mV of offset it changes by at most 0.6 mV at VDD between -40 and 125 °C.
 
 ## Transient immunity
 
@@ -179,4 +183,4 @@ The plots are drawn by `make plots` from the run folders of a `signoff sim` or `
 ## Known limitations
 
 - A fall of about 100 mV/µs that ends within a few mV above the trip can reset the latch, because it pulls both summed nodes down together. NRST follows only if OK stays low for longer than the filter rejects.
-- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile (`ramp_fast` row), so the cost is a later first decision, not a false release.
+- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 2.0e-5 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted core), so the cost is a later first decision, not a false release.

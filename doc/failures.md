@@ -135,7 +135,7 @@ With REFLO fast, READY rose about 5 µs into the `startup` testbench at ss_cold,
 
 ## Start-up at ss with low passives (open)
 
-The READY timer is a MIM capacitor, which follows the kit's capacitor corner, while the first gates slew on their own device capacitance. At the crossing corner ss, -40 °C, 1.62 V with low resistors and capacitors, READY again comes before AP and AN have settled, and the `startup` testbench reads 8.79 µs against 5 µs (`signoff sim` of `startup` with the crossing corners of `benches/crossings.toml`, extracted core). Before the start-up divider and the larger timer, the same run read 7.44 µs there and 6.22 µs at ss, -40 °C, 1.5 V (now 1.85 µs). In probed copies a timer capacitor of 9 by 9 µm took ss_cold to 8.6 µs and one of 11 by 11 µm took tt to 4.8 µs, so the timer sits in a narrow window. A READY that waits for AP and AN themselves, or a precharge level that follows SENSE as the loop's rest point does, would remove the dependence. Neither has been built, and the sign-off corners are met.
+The READY timer is a MIM capacitor, which follows the kit's capacitor corner, while the first gates slew on their own device capacitance. At the crossing corner ss, -40 °C, 1.62 V with low resistors and capacitors, READY again comes before AP and AN have settled, and the `startup` testbench reads 8.79 µs against 5 µs (`signoff sim` of `startup` with the crossing corners of `benches/crossings.toml`, extracted core). Before the start-up divider and the larger timer, the same run read 7.44 µs there and 6.22 µs at ss, -40 °C, 1.5 V (now 1.85 µs). In probed copies a timer capacitor of 9 by 9 µm took ss_cold to 8.6 µs and one of 11 by 11 µm took tt to 4.8 µs, so the timer sits in a narrow window. A READY that waits for AP and AN themselves, or a precharge level that follows SENSE as the loop's rest point does, would remove the dependence. Neither has been built, and the sign-off corners are met. NRST stays low through that start: `ramp_fast` at the same crossing corner reads a highest NRST of 2.0e-5 V up to the rising trip.
 
 ## Deglitch filter spread with the MIM corner
 
@@ -143,7 +143,7 @@ The filter's delay at ss_cold with high passives was 1.82 times its rejection at
 
 ## Model read under the macro and spread too narrow
 
-The model read the trimmed trip 0.28 to 0.51 mV under the whole macro, and its untrimmed σ at code 16 was 6.1, 5.8 and 6.4 mV against 8.1, 6.0 and 9.75 mV from the `untrimmed` testbench. Its loading deck held SENSE equal to REFLO, where the summer draws no differential current, and its comparator deck drove both inputs stiffly. At the trip the input difference is the comparator's own offset, and the summer arms draw it through the taps' 0.57 MΩ, which moves the trip by about 0.145 of the offset. The loading was also drawn on another comparator than the offset, so the two added in squares although they move together (correlation 0.99997 over 30 samples at tt). The comparator deck now drives each input through its tap's simulated Thevenin resistance and reads the offset and the loading on the same comparator. The model agrees with the macro within 0.042, 0.040 and 0.032 mV at tt, ss_cold and ff_hot on the design before the start-up and filter changes (`signoff sim signoff/shovane.toml model`), and its untrimmed spread is compared at each corner's own temperature, where the `untrimmed` testbench runs.
+The model read the trimmed trip 0.28 to 0.51 mV under the whole macro, and its untrimmed σ at code 16 was 6.1, 5.8 and 6.4 mV against 8.1, 6.0 and 9.75 mV from the `untrimmed` testbench. Its loading deck held SENSE equal to REFLO, where the summer draws no differential current, and its comparator deck drove both inputs stiffly. At the trip the input difference is the comparator's own offset, and the summer arms draw it through the taps' 0.57 MΩ, which moves the trip by about 0.145 of the offset. The loading was also drawn on another comparator than the offset, so the two added in squares although they move together (correlation 0.99997 over 30 samples at tt). The comparator deck now drives each input through its tap's simulated Thevenin resistance and reads the offset and the loading on the same comparator. The model agrees with the macro within 0.038, 0.045 and 0.026 mV at tt, ss_cold and ff_hot (`signoff sim signoff/shovane.toml model`, extracted core), and its untrimmed spread is compared at each corner's own temperature, where the `untrimmed` testbench runs. @SPREADFAIL@
 
 ## Model agreement read as a missing unit prefix
 
