@@ -78,7 +78,7 @@ not met yet are listed in ``signoff/pending``.
        16 ignored the drop across the 10 kΩ source.
      - medium
      - Gain to VDD is 2.41, code 16 is centred with the 10 kΩ drop counted (1.6200 V at tt on the schematic before the layout),
-       and units are 1 µm wide. The untrimmed trip stays within -17.8 to +21.2 mV at 3σ at tt.
+       and units are 1 µm wide. The untrimmed trip stays within -25.9 to +30.7 mV at 3σ at tt.
      - rows ``trip``, ``untrimmed_stretch``. The trim procedure's tests refuse a result
        outside 0 to 31 (``tests/test_trim.py``).
    * - 8
@@ -271,8 +271,14 @@ not met yet are listed in ``signoff/pending``.
      - medium
      - The comparator deck drives each input through its tap's simulated Thevenin
        resistance and reads the offset and the loading on one comparator. The divider's and
-       refdiv's resistor mismatch was already sampled (0.43 and 0.26 mV at VDD). @SPREAD@
-     - ``make yield``, the ``untrimmed`` testbench at every corner (30 samples), row
+       refdiv's resistor mismatch was already sampled (0.49 and 0.23 to 0.24 mV at VDD over
+       100 samples). Over 100 samples the model's untrimmed σ at each corner's own
+       temperature is 8.37, 6.81 and 9.72 mV against the macro's 8.66, 6.98 and 10.06 mV,
+       2.4% to 3.4% under.
+       At 30 samples each the two read 16% to 20% apart, within the scatter of 30 samples
+       (about ±13% on each σ), so ``make yield`` draws on 100 samples. The model now agrees
+       with the macro within 0.026 to 0.045 mV.
+     - ``make yield``, the ``untrimmed`` testbench at every corner (30 and 100 samples), row
        ``model``
    * - 22
      - The hysteresis row is judged at the trimmed code only, while the segment is fixed and

@@ -17,36 +17,38 @@ VDD -----> holdoff ---- HOLD --> latch reset, deglitch discharge, NRST pull-down
 
 ## Results
 
-Figures printed by `signoff run` on this tree, which `make test` runs. In every testbench of `signoff/shovane.toml` the comparator core is the netlist extracted from its layout (capacitance only) and the other blocks are schematics, so the source of each figure below is "extracted core" in that sense. The offset row is also judged on the extracted core alone by `signoff/comparator.toml`. Every row is met at tt, ss_cold and ff_hot. The datasheet, `doc/datasheet.md`, gives every figure with its source and run, the trip model, the trip jitter estimate and the trim yield.
+Figures printed by `signoff run` on this tree, which `make test` runs. In every testbench of `signoff/shovane.toml` the comparator core is the netlist extracted from its layout (capacitance only) and the other blocks are schematics, so the source of each figure below is "extracted core" in that sense. The offset row is judged on the extracted core alone by `signoff/comparator.toml`. Every row is met at tt, ss_cold and ff_hot. The margin is the distance from the worst corner's figure to the limit, in the row's unit and as a share of the limit (for a range, to its nearer end). The datasheet, `doc/datasheet.md`, gives every figure with its source and run, the trip model, the trip jitter estimate and the trim yield.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Met |
+| Row | Limit | tt | ss_cold | ff_hot | Margin at the worst corner | Met |
 |---|---|---|---|---|---|---|
-| trip (trimmed, -40 to 125 °C) | ≤ 20 mV | 2.91 | 2.68 | 3.44 | extracted core | yes |
-| trip_stretch | ≤ 10 mV | 2.91 | 2.68 | 3.44 | extracted core | yes (stretch) |
-| untrimmed_stretch (code 16, mean ± 3σ, 30 samples) | ±40 mV | -22.2 to +26.5 | | | extracted core | yes (stretch) |
-| offset (σ, 30 samples) | ≤ 4 mV | 3.05 | | | extracted core alone | yes |
-| reset_hold | ≤ 0.2 V | 2.3e-6 | 1.7e-6 | 2.7e-6 | extracted core | yes |
-| hysteresis | 30 to 50 mV | 38.6 | 35.7 | 43.3 | extracted core | yes |
-| response | ≤ 3 µs | 1.96 | 2.81 | 1.63 | extracted core | yes |
-| dip (lowest NRST) | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | yes |
-| supply_current | ≤ 20 µA | 5.10 | | | extracted core | yes |
-| model (model against transistors, trimmed trip) | ≤ 5 mV | 0.445 | 0.382 | 0.512 | model and extracted core | yes |
-| function_typical, function (errors) | 0 | 0 | 0 | 0 | extracted core | yes |
-| cmfb_stability at 1.5 / 1.98 V | ≥ 45° | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | extracted core | yes |
-| cmfb_startup | ≤ 5 µs | 3.34 | 4.76 | 4.97 | extracted core | yes |
-| loading | ≤ 2 mV | 0.11 | 0.12 | 0.10 | extracted core | yes |
-| loading_offset (12 mV offset, code 8, own row) | ≤ 2 mV | 0.47 | 0.36 | 0.59 | extracted core | yes |
-| brownout_deep (errors, own row) | 0 | 0 | 0 | 0 | extracted core | yes |
-| alive_below_dip (own row) | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted core | yes |
-| alive_above_hold (own row) | ≥ 0 V | 0.264 | 0.236 | 0.369 | extracted core | yes |
-| ramp_fast, 1 µs power-up (own row) | ≤ 0.2 V | 5.7e-6 | 2.3e-5 | 5.5e-6 | extracted core | yes |
-| ramp_slow, 1 ms power-up (own row) | ≤ 0.2 V | 1.6e-6 | 1.4e-6 | 2.0e-6 | extracted core | yes |
-| ref_late, REF absent until 60 µs (own row) | ≤ 0.2 V | 1.0e-6 | 7.3e-7 | 6.7e-7 | extracted core | yes |
-| hyst_edges (own row) | ≤ 1 | 1 | 1 | 1 | extracted core | yes |
-| comparator DRC errors, LVS | 0, match | 0, match | | | layout | yes |
-| comparator.area_um2 (gates nothing) | | 86,173 µm² | | | layout | |
+| trip (trimmed, -40 to 125 °C), mV | ≤ 20 | 2.91 | 2.68 | 3.45 | 16.6 mV (83%) | yes |
+| trip_stretch, mV | ≤ 10 | 2.91 | 2.68 | 3.45 | 6.6 mV (66%) | yes (stretch) |
+| untrimmed_stretch (code 16, mean ± 3σ, 30 samples), mV | ±40 | -25.9 to +30.7 | | | 9.3 mV (23%) | yes (stretch) |
+| offset (σ, 30 samples, core alone), mV | ≤ 4 | 3.22 | | | 0.78 mV (20%) | yes |
+| reset_hold, V | ≤ 0.2 | 2.3e-6 | 1.8e-6 | 2.6e-6 | 0.2 V (100%) | yes |
+| hysteresis, mV | 30 to 50 | 38.6 | 35.7 | 43.3 | 5.7 mV (19%) | yes |
+| response, µs | ≤ 3 | 1.66 | 2.33 | 1.44 | 0.67 µs (22%) | yes |
+| dip (lowest NRST), V | ≥ 1.2 | 1.500 | 1.500 | 1.500 | 0.30 V (25%) | yes |
+| supply_current, µA | ≤ 20 | 5.10 | | | 14.9 µA (74%) | yes |
+| model (model against transistors, trimmed trip), mV | ≤ 5 | 0.038 | 0.045 | 0.026 | 4.96 mV (99%) | yes |
+| function_typical, function (errors) | 0 | 0 | 0 | 0 | | yes |
+| cmfb_stability at 1.5 / 1.98 V, degrees | ≥ 45 | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | 15.1° (34%) | yes |
+| cmfb_startup, µs | ≤ 5 | 3.89 | 1.96 | 2.39 | 1.12 µs (22%) | yes |
+| loading, mV | ≤ 2 | 0.11 | 0.12 | 0.10 | 1.88 mV (94%) | yes |
+| loading_offset (12 mV offset, code 8, own row), mV | ≤ 2 | 0.47 | 0.36 | 0.59 | 1.41 mV (71%) | yes |
+| brownout_deep (errors, own row) | 0 | 0 | 0 | 0 | | yes |
+| glitch (lowest NRST, 0.35 µs dip to 1.50 V, own row), V | ≥ 1.2 | 1.500 | 1.500 | 1.500 | 0.30 V (25%) | yes |
+| glitch_reaches_ok (OK low in that dip, own row), µs | ≥ 0.1 at tt and ff_hot | 0.31 | | 0.54 | 0.21 µs (210%) | yes |
+| alive_below_dip (own row), V | ≤ 1.5 | 1.371 | 1.366 | 1.346 | 0.13 V (8.6%) | yes |
+| alive_above_hold (own row), V | ≥ 0 | 0.264 | 0.236 | 0.369 | 0.236 V | yes |
+| ramp_fast, 1 µs power-up (own row), V | ≤ 0.2 | 5.8e-6 | 2.3e-5 | 5.6e-6 | 0.2 V (100%) | yes |
+| ramp_slow, 1 ms power-up (own row), V | ≤ 0.2 | 1.7e-6 | 1.4e-6 | 2.0e-6 | 0.2 V (100%) | yes |
+| ref_late, REF absent until 60 µs (own row), V | ≤ 0.2 | 9.6e-7 | 6.4e-7 | 6.4e-7 | 0.2 V (100%) | yes |
+| hyst_edges (own row) | ≤ 1 | 1 | 1 | 1 | | yes |
+| comparator DRC errors, LVS | 0, match | 0, match | | | | yes |
+| comparator.area_um2 (gates nothing) | | 86,297 µm² | | | | |
 
-The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4 µs at the three corners. At the crossing corner ss, -40 °C with low passives it takes 8.8 µs (`doc/failures.md`). The deglitch filter's capacitor is a pfet in accumulation, so the filter spreads with its resistor alone, and it rejects low pulses on OK of up to 0.66 µs at its worst crossing corner (`deglitch_tb`, schematic). The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter capacitor typed a hundredfold too small is caught by the `glitch` row, the filter's HOLD discharge gate typed as VDD by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic).
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4 µs at the three corners. At the crossing corner ss, -40 °C with low passives it takes 8.8 µs (`doc/failures.md`). The deglitch filter's capacitor is a pfet in accumulation, so the filter spreads with its resistor alone, and it rejects low pulses on OK of up to 0.66 µs at its worst crossing corner (`deglitch_tb`, schematic). The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter capacitor typed a hundredfold too small is caught by the `glitch` row, the filter's HOLD discharge gate typed as VDD by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic). The divider, refdiv, deglitch filter, hold-off and the top level are not drawn yet, and stand in `signoff/pending`.
 
 ## Ports
 
@@ -85,7 +87,7 @@ The comparator core, with its hysteresis switch, is drawn by `layout/comparator.
 - P, the node that decides a brown-out, runs on the track next to its row with its latch buffer and the hysteresis switch beside the second gates, and carries 17 fF of wiring (extracted, `signoff extract signoff/comparator.toml`).
 - The MOS holding capacitor has an n-well of its own on VSS. The summer gate filter (1 MΩ res_high_po in 20 segments and four 16 µm MIM units) and the 0.2 pF timer capacitor (8 by 12.5 µm, because a 10 µm square breaks metal4's wide-plate spacing to the next spine) stand in rows of their own.
 
-The ports are labelled on metal4, VDD, VSS, INP, INN, HOLD, RESET, HYS and OK on spines at the left edge, VCMP and VCMPIN where they lie. The cell is @AREA@ µm² (`signoff run signoff/comparator.toml`), with no DRC error in the kit's KLayout deck and in Magic's full rules, and it matches the schematic in LVS. `make layout-plot` draws `doc/comparator_layout.png` with a Python that has the klayout module (`PYTHON_EXE`).
+The ports are labelled on metal4, VDD, VSS, INP, INN, HOLD, RESET, HYS and OK on spines at the left edge, VCMP and VCMPIN where they lie. The cell is 86,297 µm² (`signoff run signoff/comparator.toml`), with no DRC error in the kit's KLayout deck and in Magic's full rules, and it matches the schematic in LVS. `make layout-plot` draws `doc/comparator_layout.png` with a Python that has the klayout module (`PYTHON_EXE`).
 
 ## Trim
 

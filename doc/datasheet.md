@@ -66,31 +66,33 @@ Every figure below comes from `signoff run signoff/shovane.toml`, run by `make t
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| trimmed trip, worst of -40, 27, 125 °C | ±20 mV | 2.91 | 2.68 | 3.44 | extracted core | `trim` |
+| trimmed trip, worst of -40, 27, 125 °C | ±20 mV | 2.91 | 2.68 | 3.45 | extracted core | `trim` |
 | code chosen by the production trim | | 15 | 15 | 15 | extracted core | `trim` |
-| untrimmed trip at code 16, mean ± 3σ (30 samples) | ±40 mV (stretch) | -22.2 to +26.5 | -16.8 to +19.0 | -26.1 to +32.4 | extracted core | `untrimmed`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml untrimmed --corner ss_cold,ff_hot --samples 30` |
-| comparator offset σ (30 samples) | ≤ 4 mV | 3.05 | 2.31 | 3.76 | extracted core alone | `offset` in `signoff/comparator.toml`, ss_cold and ff_hot by `signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30` |
-| highest NRST from 1.0 V to the rising trip, 100 µs ramp | ≤ 0.2 V | 2.3e-6 | 1.7e-6 | 2.7e-6 | extracted core | `ramp` |
+| untrimmed trip at code 16, mean ± 3σ | ±40 mV (stretch) | -25.9 to +30.7 (30 samples) | -20.1 to +21.8 (100 samples) | -27.9 to +32.5 (100 samples) | extracted core | `untrimmed`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml untrimmed --corner ss_cold,ff_hot --samples 100` |
+| comparator offset σ (30 samples) | ≤ 4 mV | 3.22 | 2.61 | 3.80 | extracted core alone | `offset` in `signoff/comparator.toml`, ss_cold and ff_hot by `signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30` |
+| highest NRST from 1.0 V to the rising trip, 100 µs ramp | ≤ 0.2 V | 2.3e-6 | 1.8e-6 | 2.6e-6 | extracted core | `ramp` |
 | hysteresis | 30 to 50 mV | 38.6 | 35.7 | 43.3 | extracted core | `hyst` |
-| NRST delay after a step from 1.70 to 1.55 V | ≤ 3 µs | 1.96 | 2.81 | 1.63 | extracted core | `response` |
+| NRST delay after a step from 1.70 to 1.55 V | ≤ 3 µs | 1.66 | 2.33 | 1.44 | extracted core | `response` |
 | lowest NRST through a 100 ns dip to 1.50 V | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | `response` |
+| lowest NRST through a 0.35 µs dip from 1.70 to 1.50 V, code 16 | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | `glitch` |
+| time OK spends below VDD/2 in that dip | ≥ 0.1 µs at tt and ff_hot | 0.31 | 0.00 | 0.54 | extracted core | `glitch` (ss_cold not judged, because the dip is shorter than the comparator's delay there) |
 | supply current at 1.8 V, at the corner's temperature | ≤ 20 µA | 5.10 | 2.91 | 9.19 | extracted core | `current`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml current --corner ss_cold,ff_hot` |
-| model against transistors, trimmed trip | ≤ 5 mV | 0.445 | 0.382 | 0.512 | model and extracted core | `model` |
-| code chosen by the production trim on the model | | 15 | 15 | 16 | model | `model` |
+| model against transistors, trimmed trip | ≤ 5 mV | 0.038 | 0.045 | 0.026 | model and extracted core | `model` |
+| code chosen by the production trim on the model | | 15 | 15 | 15 | model | `model` |
 | function checkpoints wrong | 0 | 0 | 0 | 0 | extracted core | `function` |
 | common-mode loop phase margin at 1.5 / 1.98 V | ≥ 45° | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | extracted core | `cmfb` |
-| VCMP settled after a 1 µs power-up | ≤ 5 µs | 3.34 | 4.76 | 4.97 | extracted core | `startup` |
+| VCMP settled after a 1 µs power-up | ≤ 5 µs | 3.89 | 1.96 | 2.39 | extracted core | `startup` |
 | summer loading drift, codes 0, 16, 31 | ≤ 2 mV | 0.11 | 0.12 | 0.10 | extracted core | `loading` |
 | summer loading drift with 12 mV offset, code 8 | ≤ 2 mV | 0.47 | 0.36 | 0.59 | extracted core | `loading` |
 | deep brown-out checkpoints wrong | 0 | 0 | 0 | 0 | extracted core | `deepdrop` |
 | summer-alive falls, slow ramp down | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted core | `bias` |
 | summer-alive above HOLD's fall | ≥ 0 V | 0.264 | 0.236 | 0.369 | extracted core | `bias` |
-| highest NRST, 1 µs power-up | ≤ 0.2 V | 5.7e-6 | 2.3e-5 | 5.5e-6 | extracted core | `ramp_fast` |
-| highest NRST, 1 ms power-up | ≤ 0.2 V | 1.6e-6 | 1.4e-6 | 2.0e-6 | extracted core | `ramp_slow` |
-| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 1.0e-6 | 7.3e-7 | 6.7e-7 | extracted core | `reflate` |
+| highest NRST, 1 µs power-up | ≤ 0.2 V | 5.8e-6 | 2.3e-5 | 5.6e-6 | extracted core | `ramp_fast` |
+| highest NRST, 1 ms power-up | ≤ 0.2 V | 1.7e-6 | 1.4e-6 | 2.0e-6 | extracted core | `ramp_slow` |
+| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 9.6e-7 | 6.4e-7 | 6.4e-7 | extracted core | `reflate` |
 | OK edges on each slope of the hysteresis triangle | ≤ 1 | 1 | 1 | 1 | extracted core | `hyst` |
 | trip jitter at VDD, rms, 27 °C (estimate) | | 0.96 | 0.93 | 0.98 | model (`.noise`, extracted core) | `model` |
-| comparator core area | | 86,173 µm² | | | layout | `signoff run signoff/comparator.toml` |
+| comparator core area | | 86,297 µm² | | | layout | `signoff run signoff/comparator.toml` |
 
 The offset, untrimmed-trip and supply-current rows are judged at tt alone, as the specification asks, and their figures at ss_cold and ff_hot come from the runs named in the table, which judge nothing. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down (`bias`). The comparator core has no DRC error and matches its schematic in LVS (`signoff run signoff/comparator.toml`, SIGNOFF PASS). Only the comparator core is drawn, so the area gives the core alone.
 
@@ -108,7 +110,7 @@ V_trip(code, T) = [k_ref(T) · V_REF · (1 - δ_src(T)) - V_os(T) - V_load(T)] /
 | V_os | comparator alone, each input behind its tap's R_th, the sources' REFLO - SENSE where OK falls on a 0.10 mV/µs ramp (the macro's trip ramp seen at SENSE), less V_load | -1.12 mV |
 | V_load | the same run, the pins' difference less the sources' 1 µs before OK falls | -0.16 mV |
 
-Between the three temperatures each term is interpolated by the parabola through them. The `model` testbench runs the production trim on the model's trips at codes 8 and 24 at 27 °C, simulates the whole macro at the model's code at -40, 27 and 125 °C, and prints the worst difference. The summer draws the input difference through its arms, so at the trip each tap carries a current set by the comparator's own offset, and the loading is about 0.145 of the offset. The model therefore reads the offset and the loading on one comparator driven through the taps' resistances. Where it read them apart, with the inputs stiff and the loading at zero input difference, it sat 0.28 to 0.51 mV under the transistors.
+Between the three temperatures each term is interpolated by the parabola through them. The `model` testbench runs the production trim on the model's trips at codes 8 and 24 at 27 °C, simulates the whole macro at the model's code at -40, 27 and 125 °C, and prints the worst difference. The summer draws the input difference through its arms, so at the trip each tap carries a current set by the comparator's own offset, and the loading is about 0.145 of the offset. The model therefore reads the offset and the loading on one comparator driven through the taps' resistances. Where it read them apart, with the inputs stiff and the loading at zero input difference, it sat 0.28 to 0.51 mV under the transistors. Read together they agree with the transistors within 0.038, 0.045 and 0.026 mV at tt, ss_cold and ff_hot.
 
 The trip jitter is an estimate, because ngspice's transient devices make no noise. The `model` testbench runs `.noise` on the comparator with the divider and refdiv at the model's trip and code, refers the noise at P's first-gate output to SENSE, integrates it from 1 kHz to the comparator's band edge (where the gain from SENSE falls 3 dB below its low-frequency value) and refers it to VDD. It reads 0.96, 0.93 and 0.98 mV rms at tt, ss_cold and ff_hot. The kit's res_high_po makes its thermal noise in `.noise` in the models that the testbenches include (the combined continuous set), so the estimate holds the taps' noise. The testbench takes each tap's 4kTR from its simulated resistance, compares it with the tap's own `.noise` density at 1 kHz, and adds any part that is missing, white over the same band (0.013 mV). The taps' whole 4kTR over the band is 0.25 to 0.27 mV rms at VDD. The kT/C floor of the summed node that P reads (223 fF from an AC probe at 100 MHz, doubled at SENSE by the summer and referred to VDD) is 0.66 mV rms, and the testbench fails if its estimate falls under half of that floor. The budget's 3 mV at 3σ holds.
 

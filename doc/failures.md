@@ -143,7 +143,7 @@ The filter's delay at ss_cold with high passives was 1.82 times its rejection at
 
 ## Model read under the macro and spread too narrow
 
-The model read the trimmed trip 0.28 to 0.51 mV under the whole macro, and its untrimmed σ at code 16 was 6.1, 5.8 and 6.4 mV against 8.1, 6.0 and 9.75 mV from the `untrimmed` testbench. Its loading deck held SENSE equal to REFLO, where the summer draws no differential current, and its comparator deck drove both inputs stiffly. At the trip the input difference is the comparator's own offset, and the summer arms draw it through the taps' 0.57 MΩ, which moves the trip by about 0.145 of the offset. The loading was also drawn on another comparator than the offset, so the two added in squares although they move together (correlation 0.99997 over 30 samples at tt). The comparator deck now drives each input through its tap's simulated Thevenin resistance and reads the offset and the loading on the same comparator. The model agrees with the macro within 0.038, 0.045 and 0.026 mV at tt, ss_cold and ff_hot (`signoff sim signoff/shovane.toml model`, extracted core), and its untrimmed spread is compared at each corner's own temperature, where the `untrimmed` testbench runs. @SPREADFAIL@
+The model read the trimmed trip 0.28 to 0.51 mV under the whole macro, and its untrimmed σ at code 16 was 6.1, 5.8 and 6.4 mV against 8.1, 6.0 and 9.75 mV from the `untrimmed` testbench. Its loading deck held SENSE equal to REFLO, where the summer draws no differential current, and its comparator deck drove both inputs stiffly. At the trip the input difference is the comparator's own offset, and the summer arms draw it through the taps' 0.57 MΩ, which moves the trip by about 0.145 of the offset. The loading was also drawn on another comparator than the offset, so the two added in squares although they move together (correlation 0.99997 over 30 samples at tt). The comparator deck now drives each input through its tap's simulated Thevenin resistance and reads the offset and the loading on the same comparator. The model agrees with the macro within 0.038, 0.045 and 0.026 mV at tt, ss_cold and ff_hot (`signoff sim signoff/shovane.toml model`, extracted core), and its untrimmed spread is compared at each corner's own temperature, where the `untrimmed` testbench runs. At 30 samples each, the model's untrimmed σ at the corner's temperature read 7.63, 6.32 and 8.81 mV against the macro's 9.43, 7.56 and 11.0 mV, 16% to 20% under, which misses the project's target of 15%. Thirty samples give each σ to about ±13%, so both were run again on 100 samples (`make yield`, and `signoff sim signoff/shovane.toml untrimmed --samples 100` at each corner): the model reads 8.37, 6.81 and 9.72 mV and the macro 8.66, 6.98 and 10.06 mV, 2.4% to 3.4% under. The macro's first 30 samples are those of the 30-sample run, so the gap at 30 samples was the scatter of two small sample sets. `make yield` now draws on 100 samples.
 
 ## Model agreement read as a missing unit prefix
 
