@@ -1,13 +1,11 @@
 """Longest dip from 1.70 V that leaves NRST high, at each depth, found by bisection at code 16."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from shovane.spice import (OutputUnreadable, SimulationFailed, macro_deck, read_figures,  # noqa: E402
+from shovane.spice import (SimulationFailed, bench_main, macro_deck, read_figures,  # noqa: E402
                            run_deck)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -174,30 +172,16 @@ def table(root):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", metavar="ROOT",
-                        help="print the table from the run folders under ROOT instead")
-    arguments = parser.parse_args(argv)
-    if arguments.table:
-        try:
-            print(table(arguments.table))
-        except OutputUnreadable as error:
-            print(f"glitch immunity table not printed: {error}", file=sys.stderr)
-            return 1
-        return 0
-
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/glitch_immunity"))
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    try:
-        widths = longest_tolerated(Judge(folder, temp), DEPTHS_V)
-    except (SimulationFailed, Undecided) as failure:
-        print(f"glitch immunity testbench failed: {failure}", file=sys.stderr)
-        return 1
+def measure(folder, temp):
+    widths = longest_tolerated(Judge(folder, temp), DEPTHS_V)
     print(f"code = {CODE}")
     for depth in DEPTHS_V:
         print(f"width_{label(depth)}_us = {widths[depth]:.4f}")
-    return 0
+
+
+def main(argv=None):
+    return bench_main(__doc__, "glitch immunity", measure, table, (SimulationFailed, Undecided),
+                      "build/glitch_immunity", argv)
 
 
 if __name__ == "__main__":

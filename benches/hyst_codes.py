@@ -1,15 +1,13 @@
 """Hysteresis on a slow triangle at codes across the trim range, each triangle placed on its
 code's falling trip."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from shovane import trim  # noqa: E402
-from shovane.spice import (OutputUnreadable, SimulationFailed, falling_trip, macro_deck,  # noqa: E402
+from shovane.spice import (SimulationFailed, bench_main, falling_trip, macro_deck,  # noqa: E402
                            read_figures, run_deck)
 
 CODES = (0, 8, 16, 24, 31)
@@ -138,26 +136,8 @@ def table(root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", metavar="ROOT",
-                        help="print the table from the run folders under ROOT instead")
-    arguments = parser.parse_args(argv)
-    if arguments.table:
-        try:
-            print(table(arguments.table))
-        except OutputUnreadable as error:
-            print(f"hysteresis table not printed: {error}", file=sys.stderr)
-            return 1
-        return 0
-
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/hyst_codes"))
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    try:
-        measure(folder, temp)
-    except (SimulationFailed, trim.TrimRefused) as failure:
-        print(f"hysteresis testbench failed: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return bench_main(__doc__, "hysteresis", measure, table,
+                      (SimulationFailed, trim.TrimRefused), "build/hyst_codes", argv)
 
 
 if __name__ == "__main__":

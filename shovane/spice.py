@@ -1,10 +1,12 @@
 """Decks for the whole macro, run in ngspice by the command testbenches, and readers of what
 the testbenches print."""
 
+import argparse
 import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -244,3 +246,28 @@ def production_trim(folder, codes=(8, 24), temp=27):
     code = trim.choose_code(code_a, trip_a, code_b, trip_b)
     intercept, slope, _ = trim.fit(code_a, trip_a, code_b, trip_b)
     return code, readings, trim.predicted_trip(intercept, slope, code)
+
+
+def bench_main(description, name, measure, table, failures, folder, argv=None):
+    """Run a command testbench in $SIGNOFF_DIR, or print its datasheet table from the run
+    folders of an earlier run. Returns the exit status."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--table", metavar="ROOT",
+                        help="print the table from the run folders under ROOT instead")
+    arguments = parser.parse_args(argv)
+    if arguments.table:
+        try:
+            print(table(arguments.table))
+        except OutputUnreadable as error:
+            print(f"{name} table not printed: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", folder))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    try:
+        measure(folder, temp)
+    except failures as failure:
+        print(f"{name} testbench failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
