@@ -5,12 +5,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from shovane.spice import (SimulationFailed, bench_main, macro_deck, read_figures,  # noqa: E402
-                           run_deck)
+from shovane.plots import CORNERS, GLITCH_DEPTHS as DEPTHS_V  # noqa: E402
+from shovane.plots import GLITCH_REST_V as REST_V, glitch_label as label, glitch_widths  # noqa: E402
+from shovane.spice import SimulationFailed, bench_main, macro_deck, run_deck  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-DEPTHS_V = (1.60, 1.55, 1.50, 1.40, 1.30)
-REST_V = 1.70
 CODE = 16
 EDGE_NS = 10.0
 NRST_MIN_V = 1.2
@@ -31,14 +29,11 @@ MAX_STEP_NS = 10
 READY_BEFORE_US = 0.1
 OK_READY_RATIO = 0.8
 NRST_READY_V = 0.9 * REST_V
+DIP_FIGURES = ("okready", "nrstready", "nrstmin", "okback", "nrstback")
 
 
 class Undecided(RuntimeError):
     """A bisection whose bounds do not bracket the longest tolerated width."""
-
-
-def label(depth):
-    return f"{depth:.2f}".replace(".", "p")
 
 
 # BISECTION ON A JUDGE OF MANY DIPS
@@ -108,14 +103,13 @@ def control(dips):
                   f"meas tran nrstmin{index} min v(nrst) from={start:.6g}u to={after}",
                   f"meas tran okback{index} find v(xdut.ok) at={after}",
                   f"meas tran nrstback{index} find v(nrst) at={after}"]
-        for name in ("okready", "nrstready", "nrstmin", "okback", "nrstback"):
+        for name in DIP_FIGURES:
             lines.append(f'echo "{name}{index} = $&{name}{index}"')
     return "\n".join(lines) + "\n"
 
 
 def figure_names(count):
-    return [f"{name}{index}" for index in range(count)
-            for name in ("okready", "nrstready", "nrstmin", "okback", "nrstback")]
+    return [f"{name}{index}" for index in range(count) for name in DIP_FIGURES]
 
 
 def verdicts_from(figures, dips):
@@ -161,14 +155,12 @@ class Judge:
 
 def table(root):
     """Markdown table of the longest tolerated width at each depth and corner."""
-    names = [f"width_{label(depth)}_us" for depth in DEPTHS_V]
-    logs = {corner: read_figures(Path(root) / "spec" / "glitch_immunity" / corner /
-                                 "command.log", names) for corner in CORNERS}
-    lines = ["| Dip to (V) | " + " | ".join(f"{corner} (µs)" for corner in CORNERS) + " |",
+    widths = {corner: glitch_widths(root, corner) for corner, _ in CORNERS}
+    lines = ["| Dip to (V) | " + " | ".join(f"{corner} (µs)" for corner, _ in CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
-    for depth, name in zip(DEPTHS_V, names):
+    for index, depth in enumerate(DEPTHS_V):
         lines.append(f"| {depth:.2f} | " +
-                     " | ".join(f"{logs[corner][name]:.2f}" for corner in CORNERS) + " |")
+                     " | ".join(f"{widths[corner][index]:.2f}" for corner, _ in CORNERS) + " |")
     return "\n".join(lines)
 
 

@@ -7,12 +7,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from shovane import trim  # noqa: E402
+from shovane.plots import CORNERS, HYSTERESIS_CODES as CODES  # noqa: E402
+from shovane.plots import HYSTERESIS_LIMITS_MV as LIMITS_MV, command_log  # noqa: E402
 from shovane.spice import (SimulationFailed, bench_main, falling_trip, macro_deck,  # noqa: E402
                            read_figures, run_deck)
 
-CODES = (0, 8, 16, 24, 31)
 READ_CODES = (8, 24)
-CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # TRIANGLE
 # The hyst testbench's triangle at code 16 runs from 1.54 to 1.74 V, 80 mV under and 120 mV
@@ -23,8 +23,6 @@ ABOVE_V = 0.120
 RAMP_US = 400.0
 POWER_UP_US = 20.0
 HOLD_US = 10.0
-
-LIMITS_MV = (30, 50)
 
 
 def triangle(bottom, top):
@@ -115,19 +113,19 @@ def table(root):
     """Markdown table of the hysteresis at each code and corner, from the command logs."""
     names = [f"{kind}_code{code}" for code in CODES
              for kind in ("hysteresis_mv", "falling_trip_v", "edges")]
-    logs = {corner: read_figures(Path(root) / "spec" / "hyst_codes" / corner / "command.log",
-                                 names) for corner in CORNERS}
+    logs = {corner: read_figures(command_log(root, "hyst_codes", corner), names)
+            for corner, _ in CORNERS}
     lines = ["| Code | " + " | ".join(f"{corner} falling trip (V) | {corner} hysteresis (mV)"
-                                      for corner in CORNERS) + " |",
+                                      for corner, _ in CORNERS) + " |",
              "|---|" + "---|---|" * len(CORNERS)]
     for code in CODES:
         cells = []
-        for corner in CORNERS:
+        for corner, _ in CORNERS:
             figures = logs[corner]
             value = figures[f"hysteresis_mv_code{code}"]
             inside = LIMITS_MV[0] <= value <= LIMITS_MV[1]
             edges = figures[f"edges_code{code}"]
-            note = "" if inside else " (outside 30 to 50)"
+            note = "" if inside else f" (outside {LIMITS_MV[0]} to {LIMITS_MV[1]})"
             if edges > 1:
                 note += f" ({edges:.0f} edges)"
             cells += [f"{figures[f'falling_trip_v_code{code}']:.4f}", f"{value:.1f}{note}"]

@@ -50,12 +50,14 @@ THEVENIN_CODE = 16
 
 
 def _thevenin(node, name, temp):
-    """Impedance at node from a 1 A AC probe at 1 Hz, where no capacitor of the taps matters."""
+    """Impedance at node from a 1 A AC probe at 1 Hz, where no capacitor of the taps matters.
+    The probe is switched off again afterwards."""
     return f"""alter iprobe ac = 1
 destroy all
 ac lin 1 1 1
 let thevenin = mag(v({node}))
-echo "{name}_{label(temp)} = $&thevenin\""""
+echo "{name}_{label(temp)} = $&thevenin"
+alter iprobe ac = 0"""
 
 
 def _tap_noise(node, source, name, temp):
@@ -80,7 +82,6 @@ let ratio = v(sense) / v(vdd)
 echo "kdiv_{label(temp)}_{code} = $&ratio\"""")
         steps.append(_alter_code(THEVENIN_CODE))
         steps.append(_thevenin("sense", "rsense", temp))
-        steps.append("alter iprobe ac = 0")
         steps.append(_tap_noise("sense", "vvdd", "nsense", temp))
     return _head("Divider tap ratio at every code and temperature") + f"""
 vvdd vdd 0 dc {SUPPLY_V} ac 0
@@ -111,7 +112,6 @@ let refpin = v(ref)
 echo "reflo_{label(temp)} = $&reflo"
 echo "refpin_{label(temp)} = $&refpin\"""")
         steps.append(_thevenin("reflo", "rreflo", temp))
-        steps.append("alter iprobe ac = 0")
         steps.append(_tap_noise("reflo", "vrefsource", "nreflo", temp))
     return _head("Reference divider behind its source at each temperature") + f"""
 vvdd vdd 0 {SUPPLY_V}

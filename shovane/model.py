@@ -225,19 +225,13 @@ def sample_parts(nominal, samples, count, seed):
     return [nominal.from_vector(base + row) for row in weights @ deviations]
 
 
-SPREAD_TERMS = ("k_div", "reference", "v_os", "v_load")
+# Each spread term and the fields of the model that it moves
+SPREAD_TERMS = {"k_div": ("k_div",), "reference": ("k_ref", "delta_src"), "v_os": ("v_os",),
+                "v_load": ("v_load",)}
 
 
 def _with_term(nominal, sample, term):
-    if term == "k_div":
-        return replace(nominal, k_div=sample.k_div)
-    if term == "reference":
-        return replace(nominal, k_ref=sample.k_ref, delta_src=sample.delta_src)
-    if term == "v_os":
-        return replace(nominal, v_os=sample.v_os)
-    if term == "v_load":
-        return replace(nominal, v_load=sample.v_load)
-    raise ModelError(f"no spread term {term}")
+    return replace(nominal, **{field: getattr(sample, field) for field in SPREAD_TERMS[term]})
 
 
 def untrimmed_spread(nominal, samples, code=16, temp=27):

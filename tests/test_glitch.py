@@ -98,7 +98,7 @@ def test_failed_minimum_fails():
 # PLOT AND TABLE
 
 def _root(tmp_path, text):
-    for corner in glitch.CORNERS:
+    for corner, _ in glitch.CORNERS:
         folder = tmp_path / "spec" / "glitch_immunity" / corner
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(text)

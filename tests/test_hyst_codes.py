@@ -13,7 +13,7 @@ LOG = ROOT / "tests" / "cases" / "hyst_codes_log.txt"
 
 
 def _root(tmp_path, text):
-    for corner in hyst_codes.CORNERS:
+    for corner, _ in hyst_codes.CORNERS:
         folder = tmp_path / "spec" / "hyst_codes" / corner
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(text)
