@@ -4,7 +4,7 @@ Shovane dip past the comparator and into the deglitch filter at code 16
 * DIP WIDTH
 * Time at 1.50 V between the 10 ns edges, the one value to re-choose when the filter or the
 * comparator changes. The dip must take OK low at ff_hot, where the comparator is fastest,
-* and leave OK low for less than the filter rejects at every corner (0.75, 0.79 and 0.87 us
+* and leave OK low for less than the filter rejects at every corner (0.75, 0.87 and 1.05 us
 * at ff_hot, tt and ss_cold in deglitch_tb). OK falls within the dip although the P delay
 * after a step to 1.55 V is 0.70 us at ff_hot, because 1.50 V overdrives the comparator
 * harder, and it stays low after VDD returns until the common-mode loop lifts N. 0.35 us

@@ -1,16 +1,16 @@
 .subckt deglitch VDD VSS OK HOLD RESET NRST
 
 * RC LOW-PASS
-* The capacitor is a pfet in accumulation in its own n-well on VSS, whose spread follows the
-* gate oxide (about 4%) and not the MIM corner (about 12%). With the resistor's corner alone
-* left, the slowest delay exceeds the shortest rejection by about 1.43 times.
-xrfilt OK FILT VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ about 0.15 MOhm, 0.94 us delay at ss_cold, ss with low passives still rejects 0.66 us
-xcfilt VSS FILT VSS VSS sky130_fd_pr__pfet_01v8 w=31 l=20 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ about 5 pF, l at the longest model bin
+* The resistor's and the capacitor's corners multiply, so the slowest delay (ss_cold, high
+* passives) is about 1.8 times the shortest rejection (ss with low passives). The filter is
+* sized for that shortest rejection to stay above 0.6 us.
+xrfilt OK FILT VSS sky130_fd_pr__res_high_po w=0.35 l=455 $ about 0.42 MOhm, ss with low passives still rejects 0.6 us
+xcfilt FILT VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF
 cw_ok OK VSS 3f
 cw_filt FILT VSS 3f
 
 * HOLD DISCHARGE
-xmdis FILT HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ longer than minimum to cut leakage at 125 C, three times the width for the larger capacitor
+xmdis FILT HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ longer than minimum to cut leakage at 125 C, still empties FILT within 0.1 us at 1 V
 
 * SCHMITT TRIGGER
 * The pull-up is weak and the pull-down strong, so the falling threshold sits near 0.64 V at
