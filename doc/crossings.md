@@ -11,7 +11,7 @@ given as its least and greatest value (a..b).
 Note that a testbench which sets its own supply sees only the process, temperature and
 passives of a corner.
 
-This file is written by `benches/crossings.py` (`make crossings`) from commit 7441cf6.
+This file is written by `benches/crossings.py` (`make crossings`) from commit 774ad21.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit 74
 
 - ss_cold_1v5: `signoff sim benches/crossings.toml divider_tb --corner ss_cold_1v5`, 7 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml divider_tb --corner ff_hot_1v5`, 4 s
-- ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 7 s
+- ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 6 s
 - ff_passives_high: `signoff sim benches/crossings.toml divider_tb --corner ff_passives_high`, 4 s
 
 ## comparator_tb
@@ -81,40 +81,40 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit 74
 - ss_cold_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ss_cold_1v5`, 14 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ff_hot_1v5`, 14 s
 - ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 14 s
-- ff_passives_high: `signoff sim benches/crossings.toml comparator_tb --corner ff_passives_high`, 15 s
+- ff_passives_high: `signoff sim benches/crossings.toml comparator_tb --corner ff_passives_high`, 14 s
 
 ## deglitch_tb
 
 | Figure | ss_cold_1v5 | ff_hot_1v5 | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| dip1_min | 1.4993 | 1.4994 | 1.4994 | 1.4994 |
-| dip2_min | 1.4994 | 1.4994 | -4.7838e-07 | 1.4993 |
-| t_reject | 3.0873e-05 | 3.0757e-05 | 3.0664e-05 | 3.1004e-05 |
-| reject_us | 0.8684 | 0.75182 | 0.65898 | 0.99887 |
-| filt_reject | 0.63544 | 0.62316 | 0.62899 | 0.62457 |
-| schmitt_low_170_v | 0.63544 | 0.62316 | 0.62899 | 0.62457 |
-| nrst_min_060_v | 1.4993 | 1.4994 | 1.4993 | 1.4994 |
-| nrst_min_074_v | 1.4994 | 1.4994 | -4.7838e-07 | 1.4993 |
-| t_nrst | 5.1945e-05 | 5.1739e-05 | 5.1717e-05 | 5.199e-05 |
-| t_reset | 5.1936e-05 | 5.1737e-05 | 5.1709e-05 | 5.1988e-05 |
-| delay_us | 0.94041 | 0.73424 | 0.71214 | 0.98475 |
-| driver_ns | 9.08 | 1.97 | 8.53 | 1.99 |
-| hold_max07 | 0.40178 | 6.4133e-07 | 0.37024 | 6.4133e-07 |
-| hold_max10 | 8.5409e-08 | 1.2024e-07 | 8.5417e-08 | 1.2024e-07 |
-| nrst_max_from_07_v | 0.40179 | 6.4133e-07 | 0.37024 | 6.4133e-07 |
-| nrst_max_from_10_v | 8.5409e-08 | 1.2024e-07 | 8.5417e-08 | 1.2024e-07 |
+| dip1_min | 1.4993 | 1.4993 | 1.4994 | 1.4994 |
+| dip2_min | 1.4994 | 1.4993 | -4.7147e-07 | 1.4994 |
+| t_reject | 3.106e-05 | 3.0756e-05 | 3.0641e-05 | 3.1266e-05 |
+| reject_us | 1.0549 | 0.7507 | 0.63629 | 1.2613 |
+| filt_reject | 0.64058 | 0.6239 | 0.62987 | 0.62604 |
+| schmitt_low_170_v | 0.64058 | 0.6239 | 0.62987 | 0.62604 |
+| nrst_min_060_v | 1.4993 | 1.4993 | 1.4994 | 1.4994 |
+| nrst_min_074_v | 1.4993 | 1.4993 | -4.7147e-07 | 1.4994 |
+| t_nrst | 5.2157e-05 | 5.1742e-05 | 5.1698e-05 | 5.2264e-05 |
+| t_reset | 5.2147e-05 | 5.174e-05 | 5.1689e-05 | 5.2262e-05 |
+| delay_us | 1.1517 | 0.73713 | 0.69252 | 1.259 |
+| driver_ns | 9.66 | 1.98 | 8.57 | 1.99 |
+| hold_max07 | 0.4499 | 6.4133e-07 | 0.37293 | 6.4133e-07 |
+| hold_max10 | 8.5445e-08 | 1.2024e-07 | 8.54e-08 | 1.2024e-07 |
+| nrst_max_from_07_v | 0.4499 | 6.4133e-07 | 0.37293 | 6.4133e-07 |
+| nrst_max_from_10_v | 8.5445e-08 | 1.2024e-07 | 8.54e-08 | 1.2024e-07 |
 | vdd_v | 1.5 | 1.5 | 1.62 | 1.98 |
-| droop | -7.6633e-06 | 1.2663e-05 | 3.1947e-08 | 5.9677e-05 |
-| droop_mv | -0.0076633 | 0.012663 | 3.1947e-05 | 0.059677 |
-| t_tau | 0.00019088 | 0.00019074 | 0.00019066 | 0.00019102 |
-| tau_us | 0.8714 | 0.7368 | 0.6596 | 1.0164 |
-| t_rise | 0.00034363 | 0.00034158 | 0.00034211 | 0.00035267 |
-| t_fall | 0.00053293 | 0.00052038 | 0.00052863 | 0.00050778 |
-| vth_lo | 0.57939 | 0.59352 | 0.63644 | 0.67635 |
-| schmitt_low_v | 0.57939 | 0.59352 | 0.63644 | 0.67635 |
-| vth_hi | 0.83981 | 0.74661 | 0.87383 | 0.85809 |
-| schmitt_high_v | 0.83981 | 0.74661 | 0.87383 | 0.85809 |
-| schmitt_hysteresis_v | 0.26042 | 0.15309 | 0.23739 | 0.18174 |
+| droop | -3.1357e-05 | 1.6862e-05 | 5.347e-07 | 0.00023073 |
+| droop_mv | -0.031357 | 0.016862 | 0.0005347 | 0.23073 |
+| t_tau | 0.00019108 | 0.00019076 | 0.00019065 | 0.00019127 |
+| tau_us | 1.0788 | 0.7515 | 0.6401 | 1.261 |
+| t_rise | 0.00034388 | 0.00034166 | 0.00034212 | 0.00035301 |
+| t_fall | 0.00053315 | 0.00052043 | 0.00052859 | 0.00050807 |
+| vth_lo | 0.57979 | 0.59371 | 0.63706 | 0.67655 |
+| schmitt_low_v | 0.57979 | 0.59371 | 0.63706 | 0.67655 |
+| vth_hi | 0.83927 | 0.74561 | 0.87281 | 0.85764 |
+| schmitt_high_v | 0.83927 | 0.74561 | 0.87281 | 0.85764 |
+| schmitt_hysteresis_v | 0.25948 | 0.1519 | 0.23575 | 0.18109 |
 
 - ss_cold_1v5: `signoff sim benches/crossings.toml deglitch_tb --corner ss_cold_1v5`, 2 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml deglitch_tb --corner ff_hot_1v5`, 2 s
