@@ -63,15 +63,15 @@ not met yet are listed in ``signoff/pending``.
        only a few mV of overdrive and NRST asserted at ff_hot.
      - high
      - The hysteresis switch follows RESET, the Schmitt trigger output, so a rejected dip
-       never engages it. τ is 0.82 µs at tt (finding 19).
+       never engages it. τ is 0.91 µs at tt (finding 19).
      - row ``dip`` at every corner
    * - 6
      - A 150 mV supply step couples through the summer gates into both summer nodes and
        VCMP, and a slow summer adds its recovery to the response.
      - medium
      - The summer gates follow VDD through a low-pass of about 3 µs, and the divider has a
-       speed-up capacitor across its upper string so SENSE follows the step. Response 1.44
-       to 2.33 µs.
+       speed-up capacitor across its upper string so SENSE follows the step. Response 1.45
+       to 2.54 µs.
      - row ``response`` at every corner
    * - 7
      - The trim range covered an offset σ of 3 mV but the offset row allows 4 mV, and code
@@ -244,12 +244,16 @@ not met yet are listed in ``signoff/pending``.
        times its rejection at ss with low passives. The drawn filter adds wiring on OK and
        FILT.
      - high
-     - The filter capacitor is a pfet in accumulation (about 5 pF), which follows the gate
-       oxide rather than the MIM corner, so only the resistor's corner is left, and the
-       resistor is 0.15 MΩ. The response reads 1.66, 2.33 and 1.44 µs at tt, ss_cold and ff_hot, under the project's
-       target of 2.4 µs. The filter rejects low pulses on OK up to 0.79, 0.87 and 0.75 µs at
-       tt, ss_cold and ff_hot and up to 0.66 µs at the worst crossing, all above 0.6 µs
-       (``deglitch_tb``, schematic).
+     - Not fixed within the specification. The filter's delay and its rejection are the same
+       RC discharge, so their ratio is the spread of res_high_po times that of the MIM
+       capacitor, 1.81 between ss_cold and ss with low passives. A pfet capacitor in
+       accumulation cut it to 1.43 and the response to 2.33 µs, but the specification makes
+       the filter a res_high_po and cap_mim_m3_1 RC, so it was withdrawn. The MIM filter is
+       sized for the 0.6 µs rejection (0.42 MΩ on 1.9 pF), which rejects 0.87, 1.05 and
+       0.75 µs at tt, ss_cold and ff_hot and 0.64 µs at the worst crossing (``deglitch_tb``,
+       schematic). The response reads 1.75, 2.54 and 1.45 µs at tt, ss_cold and ff_hot, so the
+       project's target of 2.4 µs is missed at ss_cold after three attempts
+       (``doc/failures.md``). It would need a faster comparator at ss_cold.
      - row ``response`` at every corner, ``deglitch_tb`` at the corners and crossings
        (``make blocks``, ``make crossings``)
    * - 20

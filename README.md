@@ -48,7 +48,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | comparator DRC errors, LVS | 0, match | 0, match | | | | yes |
 | comparator.area_um2 (gates nothing) | | 86,297 µm² | | | | |
 
-The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4 µs at the three corners. At the crossing corner ss, -40 °C with low passives it takes 8.8 µs (`doc/failures.md`). The deglitch filter's capacitor is a pfet in accumulation, so the filter spreads with its resistor alone, and it rejects low pulses on OK of up to 0.66 µs at its worst crossing corner (`deglitch_tb`, schematic). The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter capacitor typed a hundredfold too small is caught by the `glitch` row, the filter's HOLD discharge gate typed as VDD by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic). The divider, refdiv, deglitch filter, hold-off and the top level are not drawn yet, and stand in `signoff/pending`.
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4 µs at the three corners. At the crossing corner ss, -40 °C with low passives it takes 8.8 µs (`doc/failures.md`). The deglitch filter's resistor and MIM capacitor spread together, so its delay at ss_cold (1.15 µs) is 1.8 times its shortest rejection, 0.64 µs at the crossing corner ss, -40 °C with low passives (`deglitch_tb`, schematic). The response therefore reads 2.54 µs at ss_cold, under the 3 µs limit but over the project's own target of 2.4 µs (`doc/failures.md`). The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter capacitor typed a hundredfold too small is caught by the `glitch` row, the filter's HOLD discharge gate typed as VDD by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic). The divider, refdiv, deglitch filter, hold-off and the top level are not drawn yet, and stand in `signoff/pending`.
 
 ## Ports
 
@@ -67,7 +67,7 @@ The offset row is judged at tt only, and a run of the `offset` testbench at the 
 | `spice/divider.spice` | res_high_po string (unit w=1 l=38, about 12.7 kΩ), 32-unit trim ladder across an 8-unit shunt, hysteresis segment, five-level nfet tree, speed-up capacitor across the upper string |
 | `spice/refdiv.spice` | 0.75 of REF from the same unit (2.3 MΩ at tt), replica ladder and tree on the same code so REFLO's impedance follows SENSE's within 0.7 kΩ, 0.5 pF on REFLO, and a start-up string of 24 units switched onto REFLO for about 2 µs after a fast rise of VDD |
 | `spice/comparator.spice` | replica nfet on REFLO, NMOS summer, first gates with a unit-diode load, second gates, common-mode loop with a pfet accumulation capacitor, VCMP precharge, bias start-up, bias-ready, summer-alive, latch, hysteresis switch |
-| `spice/deglitch.spice` | 0.8 µs RC filter from OK (0.15 MΩ res_high_po on a 5 pF pfet in accumulation), HOLD discharge, Schmitt trigger (RESET), NRST driver |
+| `spice/deglitch.spice` | 0.9 µs RC filter from OK (0.42 MΩ res_high_po on a 1.9 pF MIM capacitor), HOLD discharge, Schmitt trigger (RESET), NRST driver |
 | `spice/holdoff.spice` | detector on two nfet thresholds with hysteresis, HOLD, NRST pull-down |
 | `spice/shovane.spice` | top level, wiring only, which also closes the comparator's common-mode loop from VCMP to VCMPIN |
 | `layout/comparator.tcl` | the comparator core drawn in Magic from the kit's device generators |

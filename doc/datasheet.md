@@ -2,7 +2,7 @@
 
 Shovane is a brown-out and power-on-reset macro for the 1.8 V core rail on SKY130. It runs from the rail that it watches and holds NRST low while VDD is below its falling trip of 1.620 V. The trip is trimmed once at 27 °C with a 5-bit code and holds within ±20 mV from -40 to 125 °C. The hysteresis above it is 30 to 50 mV.
 
-A res_high_po divider taps VDD through a 32-step trim ladder and a five-level nfet tree (SENSE). A second divider of the same resistor unit takes 0.75 of the 0.9 V reference (REFLO, about 0.672 V), and carries a replica of the ladder and tree on the same code, so REFLO's impedance follows SENSE's. The comparator is op-amp-less and digital-based. An NMOS summer adds a common-mode correction (VCMP) to both inputs, two buffers of CMOS gates whose first gates are replica-biased to switch at REFLO form a differential stage, and a latch gives OK. An RC deglitch filter (0.15 MΩ on a 5 pF pfet in accumulation) and a Schmitt trigger drive NRST, and a hold-off on two nfet thresholds keeps NRST low at supplies too low for the comparator.
+A res_high_po divider taps VDD through a 32-step trim ladder and a five-level nfet tree (SENSE). A second divider of the same resistor unit takes 0.75 of the 0.9 V reference (REFLO, about 0.672 V), and carries a replica of the ladder and tree on the same code, so REFLO's impedance follows SENSE's. The comparator is op-amp-less and digital-based. An NMOS summer adds a common-mode correction (VCMP) to both inputs, two buffers of CMOS gates whose first gates are replica-biased to switch at REFLO form a differential stage, and a latch gives OK. An RC deglitch filter (0.42 MΩ res_high_po on a 1.9 pF MIM capacitor) and a Schmitt trigger drive NRST, and a hold-off on two nfet thresholds keeps NRST low at supplies too low for the comparator.
 
 ```
           TRIM[4:0] ----------------+
@@ -49,7 +49,7 @@ The trip rises by about 5 mV per code, and the reciprocal of the trip is linear 
 4. Run `python3 -m shovane.trim 8 V8 24 V24`, which prints the code, or `refused:` with the reason and exits with 2.
 5. Strap or fuse TRIM to the code.
 
-The trim testbench reads the trip at OK, the comparator's output. NRST follows OK through the deglitch filter after about 0.7 to 0.9 µs, so at 0.25 mV/µs a reading of NRST is up to 0.6 mV lower than the trip at OK. The approach in step 2 is slow because a fall of about 100 mV/µs that stops within a few mV above the trip can reset the latch.
+The trim testbench reads the trip at OK, the comparator's output. NRST follows OK through the deglitch filter after 0.74 to 1.15 µs (`deglitch_tb` at ff_hot and ss_cold, schematic), so at 0.25 mV/µs a reading of NRST is up to 0.3 mV lower than the trip at OK. The approach in step 2 is slow because a fall of about 100 mV/µs that stops within a few mV above the trip can reset the latch.
 
 The procedure refuses, with a reason:
 
@@ -144,13 +144,13 @@ A dip must outlast the comparator's delay to move OK, and OK then stays low afte
 
 | Dip to | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1.60 V | 1.52 µs | 2.22 µs | 1.26 µs |
-| 1.55 V | 0.74 µs | 1.08 µs | 0.62 µs |
-| 1.50 V | 0.48 µs | 0.72 µs | 0.42 µs |
-| 1.40 V | 0.26 µs | 0.40 µs | 0.26 µs |
-| 1.30 V | 0.14 µs | 0.24 µs | 0.20 µs |
+| 1.60 V | 1.58 µs | 2.36 µs | 1.26 µs |
+| 1.55 V | 0.78 µs | 1.18 µs | 0.62 µs |
+| 1.50 V | 0.52 µs | 0.80 µs | 0.42 µs |
+| 1.40 V | 0.30 µs | 0.44 µs | 0.26 µs |
+| 1.30 V | 0.16 µs | 0.26 µs | 0.20 µs |
 
-Below about 1.37 V summer-alive resets the latch at once, so the tolerated width falls to 0.14 to 0.24 µs at 1.30 V. The `glitch` row's 0.35 µs dip to 1.50 V lies 0.07 µs under the shortest of these widths (ff_hot).
+Below about 1.37 V summer-alive resets the latch at once, so the tolerated width falls to 0.16 to 0.26 µs at 1.30 V. The `glitch` row's 0.35 µs dip to 1.50 V lies 0.07 µs under the shortest of these widths (ff_hot).
 
 ![Longest tolerated dip against its depth](glitch_immunity.png)
 
@@ -184,5 +184,6 @@ The plots are drawn by `make plots` from the run folders of a `signoff sim` or `
 
 ## Known limitations
 
+- The response reads 2.54 µs at ss_cold against the 3 µs limit. The filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (0.64 µs, at ss, -40 °C with low passives), and a shorter response needs a faster comparator at ss_cold (`doc/failures.md`).
 - A fall of about 100 mV/µs that ends within a few mV above the trip can reset the latch, because it pulls both summed nodes down together. NRST follows only if OK stays low for longer than the filter rejects.
 - At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 2.0e-5 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted core), so the cost is a later first decision, not a false release.

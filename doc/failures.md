@@ -137,9 +137,17 @@ With REFLO fast, READY rose about 5 µs into the `startup` testbench at ss_cold,
 
 The READY timer is a MIM capacitor, which follows the kit's capacitor corner, while the first gates slew on their own device capacitance. At the crossing corner ss, -40 °C, 1.62 V with low resistors and capacitors, READY again comes before AP and AN have settled, and the `startup` testbench reads 8.79 µs against 5 µs (`signoff sim` of `startup` with the crossing corners of `benches/crossings.toml`, extracted core). Before the start-up divider and the larger timer, the same run read 7.44 µs there and 6.22 µs at ss, -40 °C, 1.5 V (now 1.85 µs). In probed copies a timer capacitor of 9 by 9 µm took ss_cold to 8.6 µs and one of 11 by 11 µm took tt to 4.8 µs, so the timer sits in a narrow window. A READY that waits for AP and AN themselves, or a precharge level that follows SENSE as the loop's rest point does, would remove the dependence. Neither has been built, and the sign-off corners are met. NRST stays low through that start: `ramp_fast` at the same crossing corner reads a highest NRST of 2.0e-5 V up to the rising trip.
 
-## Deglitch filter spread with the MIM corner
+## Deglitch filter spread with the MIM corner (open)
 
-The filter's delay at ss_cold with high passives was 1.82 times its rejection at ss with low passives, so the response at ss_cold (2.81 µs) could not be cut without losing the 0.6 µs rejection. The MIM capacitor follows the kit's capacitor corner (about ±11.5%). A pfet in accumulation (w=31 l=20, about 5 pF) follows the gate oxide (about ±3.6%), which leaves the resistor's corner alone, and the ratio fell to 1.43. With the resistor cut to 0.15 MΩ the response reads 1.66, 2.33 and 1.44 µs (extracted core) and the shortest rejection is 0.66 µs (`deglitch_tb` at the crossing corners, schematic). A w=31 l=31 pfet has no model bin, because the kit's pfet stops at l=20.2 µm.
+The response read 2.81 µs at ss_cold, where P falls after 1.29 µs and OK after 1.39 µs, against the project's target of 2.4 µs. The filter's delay and its rejection are the same RC discharge to the Schmitt trigger's falling threshold, so the delay at ss_cold with high passives is the shortest rejection (ss, -40 °C with low passives) times the spread of res_high_po times that of the MIM capacitor, 1.81 in `deglitch_tb`. A rejection of 0.6 µs then leaves at least 1.09 µs of filter delay at ss_cold, and the response cannot reach 2.4 µs without a faster comparator there. Three attempts were recorded (`signoff sim signoff/shovane.toml response`, extracted core):
+
+- 0.52 MΩ on 1.9 pF of MIM: 2.81 µs at ss_cold, shortest rejection 0.78 µs.
+- 0.15 MΩ on a pfet in accumulation of about 5 pF, whose spread follows the gate oxide (about ±3.6%) and not the MIM corner: 2.33 µs, shortest rejection 0.66 µs, ratio 1.43. Withdrawn, because the specification makes the filter a res_high_po and cap_mim_m3_1 RC (next entry).
+- 0.42 MΩ on 1.9 pF of MIM, sized for the 0.6 µs rejection: 1.75, 2.54 and 1.45 µs at tt, ss_cold and ff_hot, shortest rejection 0.64 µs. This is the design, and 2.54 µs is the best figure within the specification. The locked 3 µs is met.
+
+## Filter capacitor outside the block's specification
+
+The pfet capacitor of the second attempt above met the response target and passed every row, but the specification names the deglitch filter's parts (res_high_po and cap_mim_m3_1), and no row checks what a capacitor is made of. It was found by reading the change against the specification, and the filter is a MIM capacitor again. The comparator's MOS holding capacitor is the one that the specification asks for, and the pfet capacitor of refdiv's start-up window sits in a block whose capacitors the specification does not name, so both stay.
 
 ## Model read under the macro and spread too narrow
 
