@@ -27,7 +27,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | offset (σ, 30 samples, core alone), mV | ≤ 4 | 3.22 | | | 0.78 mV (20%) | yes |
 | reset_hold, V | ≤ 0.2 | 2.3e-6 | 1.8e-6 | 2.6e-6 | 0.2 V (100%) | yes |
 | hysteresis, mV | 30 to 50 | 38.6 | 35.7 | 43.3 | 5.7 mV (19%) | yes |
-| response, µs | ≤ 3 | 1.66 | 2.33 | 1.44 | 0.67 µs (22%) | yes |
+| response, µs | ≤ 3 | 1.75 | 2.54 | 1.45 | 0.46 µs (15%) | yes |
 | dip (lowest NRST), V | ≥ 1.2 | 1.500 | 1.500 | 1.500 | 0.30 V (25%) | yes |
 | supply_current, µA | ≤ 20 | 5.10 | | | 14.9 µA (74%) | yes |
 | model (model against transistors, trimmed trip), mV | ≤ 5 | 0.038 | 0.045 | 0.026 | 4.96 mV (99%) | yes |
@@ -41,9 +41,9 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | glitch_reaches_ok (OK low in that dip, own row), µs | ≥ 0.1 at tt and ff_hot | 0.31 | | 0.54 | 0.21 µs (210%) | yes |
 | alive_below_dip (own row), V | ≤ 1.5 | 1.371 | 1.366 | 1.346 | 0.13 V (8.6%) | yes |
 | alive_above_hold (own row), V | ≥ 0 | 0.264 | 0.236 | 0.369 | 0.236 V | yes |
-| ramp_fast, 1 µs power-up (own row), V | ≤ 0.2 | 5.8e-6 | 2.3e-5 | 5.6e-6 | 0.2 V (100%) | yes |
+| ramp_fast, 1 µs power-up (own row), V | ≤ 0.2 | 5.8e-6 | 2.2e-5 | 5.6e-6 | 0.2 V (100%) | yes |
 | ramp_slow, 1 ms power-up (own row), V | ≤ 0.2 | 1.7e-6 | 1.4e-6 | 2.0e-6 | 0.2 V (100%) | yes |
-| ref_late, REF absent until 60 µs (own row), V | ≤ 0.2 | 9.6e-7 | 6.4e-7 | 6.4e-7 | 0.2 V (100%) | yes |
+| ref_late, REF absent until 60 µs (own row), V | ≤ 0.2 | 1.1e-6 | 6.9e-7 | 6.5e-7 | 0.2 V (100%) | yes |
 | hyst_edges (own row) | ≤ 1 | 1 | 1 | 1 | | yes |
 | comparator DRC errors, LVS | 0, match | 0, match | | | | yes |
 | comparator.area_um2 (gates nothing) | | 86,297 µm² | | | | |

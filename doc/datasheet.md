@@ -72,7 +72,7 @@ Every figure below comes from `signoff run signoff/shovane.toml`, run by `make t
 | comparator offset σ (30 samples) | ≤ 4 mV | 3.22 | 2.61 | 3.80 | extracted core alone | `offset` in `signoff/comparator.toml`, ss_cold and ff_hot by `signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30` |
 | highest NRST from 1.0 V to the rising trip, 100 µs ramp | ≤ 0.2 V | 2.3e-6 | 1.8e-6 | 2.6e-6 | extracted core | `ramp` |
 | hysteresis | 30 to 50 mV | 38.6 | 35.7 | 43.3 | extracted core | `hyst` |
-| NRST delay after a step from 1.70 to 1.55 V | ≤ 3 µs | 1.66 | 2.33 | 1.44 | extracted core | `response` |
+| NRST delay after a step from 1.70 to 1.55 V | ≤ 3 µs | 1.75 | 2.54 | 1.45 | extracted core | `response` |
 | lowest NRST through a 100 ns dip to 1.50 V | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | `response` |
 | lowest NRST through a 0.35 µs dip from 1.70 to 1.50 V, code 16 | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | `glitch` |
 | time OK spends below VDD/2 in that dip | ≥ 0.1 µs at tt and ff_hot | 0.31 | 0.00 | 0.54 | extracted core | `glitch` (ss_cold not judged, because the dip is shorter than the comparator's delay there) |
@@ -87,9 +87,9 @@ Every figure below comes from `signoff run signoff/shovane.toml`, run by `make t
 | deep brown-out checkpoints wrong | 0 | 0 | 0 | 0 | extracted core | `deepdrop` |
 | summer-alive falls, slow ramp down | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted core | `bias` |
 | summer-alive above HOLD's fall | ≥ 0 V | 0.264 | 0.236 | 0.369 | extracted core | `bias` |
-| highest NRST, 1 µs power-up | ≤ 0.2 V | 5.8e-6 | 2.3e-5 | 5.6e-6 | extracted core | `ramp_fast` |
+| highest NRST, 1 µs power-up | ≤ 0.2 V | 5.8e-6 | 2.2e-5 | 5.6e-6 | extracted core | `ramp_fast` |
 | highest NRST, 1 ms power-up | ≤ 0.2 V | 1.7e-6 | 1.4e-6 | 2.0e-6 | extracted core | `ramp_slow` |
-| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 9.6e-7 | 6.4e-7 | 6.4e-7 | extracted core | `reflate` |
+| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 1.1e-6 | 6.9e-7 | 6.5e-7 | extracted core | `reflate` |
 | OK edges on each slope of the hysteresis triangle | ≤ 1 | 1 | 1 | 1 | extracted core | `hyst` |
 | trip jitter at VDD, rms, 27 °C (estimate) | | 0.96 | 0.93 | 0.98 | model (`.noise`, extracted core) | `model` |
 | comparator core area | | 86,297 µm² | | | layout | `signoff run signoff/comparator.toml` |
@@ -186,4 +186,4 @@ The plots are drawn by `make plots` from the run folders of a `signoff sim` or `
 
 - The response reads 2.54 µs at ss_cold against the 3 µs limit. The filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (0.64 µs, at ss, -40 °C with low passives), and a shorter response needs a faster comparator at ss_cold (`doc/failures.md`).
 - A fall of about 100 mV/µs that ends within a few mV above the trip can reset the latch, because it pulls both summed nodes down together. NRST follows only if OK stays low for longer than the filter rejects.
-- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 2.0e-5 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted core), so the cost is a later first decision, not a false release.
+- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 2.1e-5 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted core), so the cost is a later first decision, not a false release.
