@@ -27,13 +27,19 @@ blocks:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# The cell is rebuilt every time, because a planted fault patches its script.
+# Every block is rebuilt every time, because a planted fault patches its script. Each script
+# writes build/layout/CELL.gds for each of its cells.
+BLOCK_SCRIPTS := $(filter-out layout/common.tcl,$(wildcard layout/*.tcl))
+
 layout:
 	rm -rf build/layout
-	mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl > build/layout.log 2>&1 </dev/null
-	@if grep -q "^Error" build/layout.log || [ ! -f build/layout/comparator.gds ]; then \
-		grep "^Error" build/layout.log; echo "layout build failed, see build/layout.log"; exit 1; fi
+	mkdir -p build/layout
+	@for script in $(BLOCK_SCRIPTS); do \
+		log=build/layout/$$(basename $$script .tcl).log; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $$script > $$log 2>&1 </dev/null; \
+		if grep -q "^Error" $$log || ! grep -q "^wrote " $$log; then \
+			grep "^Error" $$log; echo "layout build of $$script failed, see $$log"; exit 1; fi; \
+	done
 
 layout-plot: layout
 	$(PYTHON_EXE) -m shovane.layout_plot build/layout/comparator.gds doc/comparator_layout.png
