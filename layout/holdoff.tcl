@@ -1,0 +1,387 @@
+# Run by make layout from the project's root. It writes holdoff.gds into build/layout and
+# its own cells into build/layout/holdoff.
+
+set top_cell holdoff
+source layout/common.tcl
+file mkdir build/layout/holdoff
+cd build/layout/holdoff
+
+# Devices sit in rows, as in the comparator. Each source and drain strip and each
+# resistor's end rises on metal2 to a metal3 track of its net in the channel above its row,
+# each gate and each capacitor's plate falls to one in the channel below, and a metal4
+# spine joins the tracks of a net.
+set track_pitch 0.7
+set spine_pitch 0.9
+set device_gap 0.5
+
+# ROWS
+# Each device is {name type w l nf drain gate source}, each passive {name params plus
+# minus}, plus being the resistor's left end or the MIM's top plate. Dummies have every
+# terminal on VSS.
+
+# The long resistors are snakes of about 70 um segments, with both ends on one side. Magic
+# extracts a snake a little shorter or longer than nx times the generator's l, so each l
+# is set to extract within 0.03% of the schematic (109.97, 2090.01 and 1080.03 um). RS lies
+# between the two detector resistors, where their ends meet.
+set resistors {
+    {rtop {w 0.35 l 57 nx 2 snake 1} DET RS}
+    {rbot {w 0.35 l 69.68 nx 30 snake 1} RS VSS}
+    {rres {w 0.35 l 67.64 nx 16 snake 1} RV VDD}
+}
+
+# The detector and both read gate nfets set the thresholds, so they stand side by side in
+# one orientation between dummies. The inverters' nfets follow in the order of their nets.
+set nfets {
+    {dummy n 3 1 1 VSS VSS VSS}
+    {md1 n 4 1 1 VDD VDD DET}
+    {mr1 n 3 1 1 X DET MID}
+    {mr2 n 3 1 1 MID DET VSS}
+    {dummy n 3 1 1 VSS VSS VSS}
+    {mi1n n 0.42 0.15 1 XB X VSS}
+    {mi2n n 0.42 1 1 HOLD XB VSS}
+    {mset n 1 0.5 1 RS HOLD VSS}
+    {mpn n 2 0.15 1 NRST HOLD VSS}
+}
+
+set pfets {
+    {mld p 0.42 0.15 1 X DET RV}
+    {mi1p p 0.42 2 1 XB X VDD}
+    {mi2p p 1 0.15 1 HOLD XB VDD}
+}
+
+# The X capacitor comes first, above the read gate, to keep X short.
+set capacitors {
+    {cx {w 3 l 3} VDD X}
+    {cxb {w 4 l 4} XB VSS}
+    {cres {w 10 l 10} RV VSS}
+}
+
+set rows [list \
+    [list resistors resistors - $resistors] \
+    [list nfets n VSS $nfets] \
+    [list pfets p VDD $pfets] \
+    [list capacitors capacitors - $capacitors]]
+
+# The ports have spines at the left edge, in the schematic's order.
+set ports {VDD VSS HOLD NRST}
+
+cellname create shovane_scratch
+cellname create holdoff
+
+# PLACEMENT
+# Pins are {channel net x y pad}. The pad is strip, gate (also a tap or a resistor's end)
+# or drop (a via2 on a capacitor's metal3).
+
+set pins {}
+proc add_pin {channel net x y pad} {
+    global pins
+    lappend pins [list $channel $net $x $y $pad]
+}
+
+set track_y [dict create]
+proc lay_channel {channel nets y0} {
+    global track_y track_pitch
+    set y [expr {$y0 + 0.6}]
+    foreach n $nets {
+        dict set track_y $channel/$n $y
+        set y [expr {$y + $track_pitch}]
+    }
+    expr {$y0 + 1.2 + ([llength $nets] - 1) * $track_pitch}
+}
+
+proc add_net {listname net} {
+    upvar $listname nets
+    if {$net ni $nets} {lappend nets $net}
+}
+
+# The resistors stand upside down, with their ends on a channel above them, so that no
+# spine crosses a resistor's body.
+proc place_resistors {r resistors y} {
+    global passive right
+    set nets {}
+    set height 0
+    foreach p $resistors {
+        lassign $p pname params plus minus
+        foreach n [list $plus $minus] {add_net nets $n}
+        if {![info exists passive($params)]} {
+            set passive($params) [generate sky130_fd_pr__res_high_po_0p35 "$params guard 0"]
+        }
+        lassign [bounds [read_cell $passive($params)]] x0 y0 x1 y1
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+
+    # top-aligned, so that every end lies just under the channel
+    set top [expr {$y + 1.0 + $height}]
+    set x 1.2
+    foreach p $resistors {
+        lassign $p pname params plus minus
+        set def $passive($params)
+        set g [read_cell $def]
+        lassign [bounds $g] x0 y0 x1 y1
+
+        # flipped about the x axis, so a point (u, v) of the cell lies at (ox + u, oy - v)
+        set ox [on_grid [expr {$x - $x0}]]
+        set oy [on_grid [expr {$top + $y0}]]
+        box 0 0 0 0
+        getcell $def child 0 0 parent [um $ox] [um $oy] v
+        set ends [lsort -real -index 0 [dict get $g xpolycontact]]
+        foreach e $ends n [list $plus $minus] {
+            lassign $e ex0 ey0 ex1 ey1
+            set cx [expr {$ox + ($ex0 + $ex1) / 2}]
+            set cy [expr {$oy - $ey0 - 0.3}]
+            rect viali [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+            add_pin $r.strip $n $cx $cy strip
+        }
+        set x [expr {$x + ($x1 - $x0) + 2.0}]
+    }
+    set right [expr {max($right, $x)}]
+    lay_channel $r.strip $nets [expr {$top + 1.0}]
+}
+
+# The capacitors stand on a channel of their own, well clear of the MIM layer.
+proc place_capacitors {r capacitors y} {
+    global passive right
+    set nets {}
+    foreach p $capacitors {
+        foreach n [lrange $p 2 3] {add_net nets $n}
+    }
+    set y [lay_channel $r.gate $nets $y]
+    set base [expr {$y + 3.0}]
+    set top $base
+    set x 1.2
+    foreach p $capacitors {
+        lassign $p pname params plus minus
+        if {![info exists passive($params)]} {
+            set passive($params) [generate sky130_fd_pr__cap_mim_m3_1 "$params nx 1 ny 1"]
+        }
+        set def $passive($params)
+        set g [read_cell $def]
+        lassign [bounds $g] x0 y0 x1 y1
+        set ox [on_grid [expr {$x - $x0}]]
+        set oy [on_grid [expr {$base - $y0}]]
+        box 0 0 0 0
+        getcell $def child 0 0 parent [um $ox] [um $oy]
+
+        # The top plate is the metal4 over the MIM contact, the bottom plate leaves on the
+        # cell's lowest metal4 strip. Both are drawn down on metal4 and dropped to metal2
+        # below the MIM layer.
+        lassign [lindex [dict get $g mimcapcontact] 0] cx0 cy0 cx1 cy1
+        set strip {0 1e9 0 0}
+        foreach c [dict get $g metal4] {
+            if {[lindex $c 1] < [lindex $strip 1]} {set strip $c}
+        }
+        lassign $strip sx0 sy0 sx1 sy1
+        set low [expr {$oy + $sy0 - 1.7}]
+        foreach n [list $plus $minus] \
+                cx [list [expr {($cx0 + $cx1) / 2}] [expr {($sx0 + $sx1) / 2}]] \
+                cy [list [expr {$cy0 + 0.4}] [expr {$sy0 + 0.1}]] {
+            set cx [on_grid [expr {$ox + $cx}]]
+            rect m4 [expr {$cx - 0.2}] $low [expr {$cx + 0.2}] [expr {$oy + $cy}]
+            rect m3 [expr {$cx - 0.2}] [expr {$low - 0.5}] [expr {$cx + 0.2}] [expr {$low + 0.36}]
+            rect via3 [expr {$cx - 0.16}] [expr {$low + 0.02}] [expr {$cx + 0.16}] [expr {$low + 0.34}]
+            add_pin $r.gate $n $cx [expr {$low - 0.3}] drop
+        }
+        set x [expr {$x + ($x1 - $x0) + 2.0}]
+        set top [expr {max($top, $oy + $y1)}]
+    }
+    set right [expr {max($right, $x)}]
+    expr {$top + 1.6}
+}
+
+proc place_devices {r kind well devices y} {
+    global device_gap right
+    set gate_nets [list $well]
+    set strip_nets {}
+    set height 0
+    foreach d $devices {
+        lassign $d dname type w l nf drain gate source
+        add_net gate_nets $gate
+        add_net strip_nets $source
+        add_net strip_nets $drain
+        lassign [lindex [mos_cell $type $w $l $nf] 3] x0 y0 x1 y1
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+
+    # gate channel and tap
+    set y [lay_channel $r.gate $gate_nets $y]
+    set tap_y [expr {$y + 0.3}]
+    set dev_y [expr {$tap_y + 0.84}]
+
+    # devices, bottom-aligned
+    set x 1.2
+    foreach d $devices {
+        lassign $d dname type w l nf drain gate source
+        lassign [mos_cell $type $w $l $nf] def strips gates bbox
+        lassign $bbox x0 y0 x1 y1
+        set ox [on_grid [expr {$x - $x0}]]
+        set oy [on_grid [expr {$dev_y - $y0}]]
+        box 0 0 0 0
+        getcell $def child 0 0 parent [um $ox] [um $oy]
+        set i 0
+        foreach s $strips {
+            lassign $s sx sy
+            add_pin $r.strip [expr {$i % 2 ? $drain : $source}] [expr {$ox + $sx}] [expr {$oy + $sy}] strip
+            incr i
+        }
+        foreach gp $gates {
+            lassign $gp gx gy
+            add_pin $r.gate $gate [expr {$ox + $gx}] [expr {$oy + $gy}] gate
+        }
+        set x [expr {$x + ($x1 - $x0) + $device_gap}]
+    }
+    set row_right [expr {$x - $device_gap + 0.6}]
+    set right [expr {max($right, $row_right)}]
+
+    # tap along the row, joined to the well's net at its left end
+    tap $kind 0.3 $tap_y $row_right [expr {$tap_y + 0.34}]
+    add_pin $r.gate $well 0.7 [expr {$tap_y + 0.17}] gate
+    set top_y [expr {$dev_y + $height}]
+    if {$kind eq "p"} {
+        rect nwell 0.0 [expr {$tap_y - 0.3}] [expr {$row_right + 0.3}] [expr {$top_y + 0.3}]
+    }
+
+    # strip channel
+    lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}]
+}
+
+load holdoff
+set y 0.0
+set right 0.0
+set r 0
+foreach row $rows {
+    lassign $row name kind well devices
+    incr r
+    switch $kind {
+        resistors {set y [place_resistors $r $devices $y]}
+        capacitors {set y [place_capacitors $r $devices $y]}
+        default {set y [place_devices $r $kind $well $devices $y]}
+    }
+}
+
+# ROUTING
+
+# Pads: metal1 and via1 on each contact, or via2 on a capacitor's metal3 drop.
+foreach p $pins {
+    lassign $p channel net x y pad
+    switch $pad {
+        strip {rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]}
+        gate {rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]}
+        drop {
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            continue
+        }
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Spines: the ports' at the left edge, every other net's at the middle of its pins, moved
+# to the nearest column that is free over its height.
+set channels_of [dict create]
+set pin_x [dict create]
+foreach p $pins {
+    lassign $p channel net x
+    dict lappend pin_x $net $x
+    if {![dict exists $channels_of $net] || $channel ni [dict get $channels_of $net]} {
+        dict lappend channels_of $net $channel
+    }
+}
+proc net_extent {net} {
+    global channels_of track_y
+    set lo 1e9; set hi -1e9
+    foreach channel [dict get $channels_of $net] {
+        set ty [dict get $track_y $channel/$net]
+        set lo [expr {min($lo, $ty)}]
+        set hi [expr {max($hi, $ty)}]
+    }
+    list $lo $hi
+}
+set spine_x [dict create]
+set sx -1.0
+foreach net $ports {
+    dict set spine_x $net $sx
+    set sx [expr {$sx - $spine_pitch}]
+}
+set columns [dict create]
+set last_column [expr {int(($right - 1.0) / $spine_pitch)}]
+dict for {net chs} $channels_of {
+    if {$net in $ports || [llength $chs] < 2} continue
+    lassign [net_extent $net] lo hi
+    set xs [lsort -real [dict get $pin_x $net]]
+    set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
+    set want [expr {round(($middle - 1.0) / $spine_pitch)}]
+    for {set step 0} {$step <= 2 * $last_column} {incr step} {
+        set k [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        if {$k < 0 || $k > $last_column} continue
+        set clear 1
+        if {[dict exists $columns $k]} {
+            foreach used [dict get $columns $k] {
+                lassign $used a b
+                if {$a < $hi + 1.0 && $b > $lo - 1.0} {set clear 0; break}
+            }
+        }
+        if {$clear} break
+    }
+    if {!$clear} {error "no free column for the spine of $net"}
+    dict lappend columns $k [list $lo $hi]
+    dict set spine_x $net [expr {1.0 + $k * $spine_pitch}]
+}
+
+# metal3 tracks from their first pin or spine to their last
+set span [dict create]
+foreach p $pins {
+    lassign $p channel net x
+    set key $channel/$net
+    if {![dict exists $span $key]} {
+        set s [list $x $x]
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            set s [list [expr {min($x, $sx)}] [expr {max($x, $sx)}]]
+        }
+        dict set span $key $s
+    }
+    lassign [dict get $span $key] a b
+    dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+dict for {key s} $span {
+    lassign $s a b
+    set ty [dict get $track_y $key]
+    rect m3 [expr {$a - 0.4}] [expr {$ty - 0.17}] [expr {$b + 0.4}] [expr {$ty + 0.17}]
+}
+
+# metal2 stubs and via2
+foreach p $pins {
+    lassign $p channel net x y pad
+    set ty [dict get $track_y $channel/$net]
+    if {$ty > $y} {
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.185}]
+    } else {
+        rect m2 [expr {$x - 0.13}] [expr {$ty - 0.185}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect m2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+}
+
+# metal4 spines, via3 on each track
+dict for {net x} $spine_x {
+    lassign [net_extent $net] lo hi
+    foreach channel [dict get $channels_of $net] {
+        set ty [dict get $track_y $channel/$net]
+        rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+    }
+    rect m4 [expr {$x - 0.2}] [expr {$lo - 0.4}] [expr {$x + 0.2}] [expr {$hi + 0.4}]
+    if {$net in $ports} {
+        box [um [expr {$x - 0.2}]] [um [expr {$hi - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$hi + 0.2}]]
+        label $net c metal4
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+# OUTPUT
+cellname delete shovane_scratch
+select top cell
+puts "holdoff: [expr {[lindex [box size] 0] / 200.0}] x [expr {[lindex [box size] 1] / 200.0}] um"
+writeall force holdoff
+gds write ../holdoff.gds
+puts "wrote build/layout/holdoff.gds"
+quit -noprompt
