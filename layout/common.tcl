@@ -101,3 +101,221 @@ proc tap {kind x0 y0 x1 y1 {end 0.2}} {
         rect m1 [expr {$x0 + 0.025}] [expr {$y0 + $end - 0.06}] [expr {$x1 - 0.025}] [expr {$y1 - $end + 0.06}]
     }
 }
+
+# PLACEMENT
+# Pins are {channel net x y pad}. The pad is strip, gate (also a tap or a resistor's end)
+# or drop (a via2 on a capacitor's metal3). A channel holds a metal3 track for each of its
+# nets, at track_y of channel/net.
+
+set pins {}
+set track_y [dict create]
+
+proc add_pin {channel net x y pad} {
+    global pins
+    lappend pins [list $channel $net $x $y $pad]
+}
+
+# Devices {name type w l nf drain gate source}, bottom-aligned at dev_y from x on. The
+# strips alternate between source and drain from the left. Returns the right edge.
+proc place_mos {devices x dev_y strip_channel gate_channel} {
+    global device_gap
+    foreach d $devices {
+        lassign $d dname type w l nf drain gate source
+        lassign [mos_cell $type $w $l $nf] def strips gates bbox
+        lassign $bbox x0 y0 x1 y1
+        set ox [on_grid [expr {$x - $x0}]]
+        set oy [on_grid [expr {$dev_y - $y0}]]
+        box 0 0 0 0
+        getcell $def child 0 0 parent [um $ox] [um $oy]
+        set i 0
+        foreach s $strips {
+            lassign $s sx sy
+            add_pin $strip_channel [expr {$i % 2 ? $drain : $source}] [expr {$ox + $sx}] [expr {$oy + $sy}] strip
+            incr i
+        }
+        foreach gp $gates {
+            lassign $gp gx gy
+            add_pin $gate_channel $gate [expr {$ox + $gx}] [expr {$oy + $gy}] gate
+        }
+        set x [expr {$x + ($x1 - $x0) + $device_gap}]
+    }
+    expr {$x - $device_gap}
+}
+
+# A resistor cell placed at (ox, oy) has both ends at its bottom, on local interconnect.
+proc resistor_pins {g ox oy plus minus channel} {
+    set ends [lsort -real -index 0 [dict get $g xpolycontact]]
+    foreach e $ends n [list $plus $minus] {
+        lassign $e ex0 ey0 ex1 ey1
+        set cx [expr {$ox + ($ex0 + $ex1) / 2}]
+        set cy [expr {$oy + $ey0 + 0.3}]
+        rect viali [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+        add_pin $channel $n $cx $cy gate
+    }
+}
+
+# A MIM cell placed at (ox, oy): the bottom plate leaves it on a metal4 strip at its edge and
+# the top plate is the metal4 over the MIM contact. Both are drawn down on metal4 and dropped
+# to metal2 well clear of the MIM layer.
+proc mim_pins {g ox oy plus minus channel} {
+    lassign [lindex [dict get $g mimcapcontact] 0] cx0 cy0 cx1 cy1
+    set strip {0 1e9 0 0}
+    foreach c [dict get $g metal4] {
+        if {[lindex $c 1] < [lindex $strip 1]} {set strip $c}
+    }
+    lassign $strip sx0 sy0 sx1 sy1
+    set low [expr {$oy + $sy0 - 1.7}]
+    foreach n [list $plus $minus] \
+            cx [list [expr {($cx0 + $cx1) / 2}] [expr {($sx0 + $sx1) / 2}]] \
+            cy [list [expr {$cy0 + 0.4}] [expr {$sy0 + 0.1}]] {
+        set cx [on_grid [expr {$ox + $cx}]]
+        rect m4 [expr {$cx - 0.2}] $low [expr {$cx + 0.2}] [expr {$oy + $cy}]
+        rect m3 [expr {$cx - 0.2}] [expr {$low - 0.5}] [expr {$cx + 0.2}] [expr {$low + 0.36}]
+        rect via3 [expr {$cx - 0.16}] [expr {$low + 0.02}] [expr {$cx + 0.16}] [expr {$low + 0.34}]
+        add_pin $channel $n $cx [expr {$low - 0.3}] drop
+    }
+}
+
+# ROUTING
+
+# Pads: metal1 and via1 on each contact, or via2 on a capacitor's metal3 drop.
+proc draw_pads {} {
+    global pins
+    foreach p $pins {
+        lassign $p channel net x y pad
+        switch $pad {
+            strip {rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]}
+            gate {rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]}
+            drop {
+                rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+                continue
+            }
+        }
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
+# The channels that each net has pins in
+proc net_channels {} {
+    global pins
+    set channels_of [dict create]
+    foreach p $pins {
+        lassign $p channel net
+        if {![dict exists $channels_of $net] || $channel ni [dict get $channels_of $net]} {
+            dict lappend channels_of $net $channel
+        }
+    }
+    return $channels_of
+}
+
+# The lowest and highest track of a net
+proc net_extent {channels_of net} {
+    global track_y
+    set lo 1e9; set hi -1e9
+    foreach channel [dict get $channels_of $net] {
+        set ty [dict get $track_y $channel/$net]
+        set lo [expr {min($lo, $ty)}]
+        set hi [expr {max($hi, $ty)}]
+    }
+    list $lo $hi
+}
+
+# The spine column nearest want that is free over lo to hi, taken in columns (a dict of
+# column to its used spans)
+proc free_column {columns_name want lo hi last_column} {
+    upvar $columns_name columns
+    for {set step 0} {$step <= 2 * $last_column} {incr step} {
+        set k [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        if {$k < 0 || $k > $last_column} continue
+        set clear 1
+        if {[dict exists $columns $k]} {
+            foreach used [dict get $columns $k] {
+                lassign $used a b
+                if {$a < $hi + 1.0 && $b > $lo - 1.0} {set clear 0; break}
+            }
+        }
+        if {$clear} {
+            dict lappend columns $k [list $lo $hi]
+            return $k
+        }
+    }
+    error "no free column from $lo to $hi"
+}
+
+# The span of each channel/net's pins
+proc pin_spans {} {
+    global pins
+    set span [dict create]
+    foreach p $pins {
+        lassign $p channel net x
+        set key $channel/$net
+        if {[dict exists $span $key]} {
+            lassign [dict get $span $key] a b
+            dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set span $key [list $x $x]
+        }
+    }
+    return $span
+}
+
+# metal3 tracks, each out to its net's spine
+proc draw_tracks {span spine_x} {
+    global track_y
+    dict for {key s} $span {
+        lassign [split $key /] channel net
+        lassign $s a b
+        if {[dict exists $spine_x $net]} {
+            set a [expr {min($a, [dict get $spine_x $net])}]
+            set b [expr {max($b, [dict get $spine_x $net])}]
+        }
+        set ty [dict get $track_y $key]
+        rect m3 [expr {$a - 0.4}] [expr {$ty - 0.17}] [expr {$b + 0.4}] [expr {$ty + 0.17}]
+    }
+}
+
+# metal2 stubs from each pin to its track, and via2
+proc draw_stubs {} {
+    global pins track_y
+    foreach p $pins {
+        lassign $p channel net x y pad
+        set ty [dict get $track_y $channel/$net]
+        if {$ty > $y} {
+            rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.185}]
+        } else {
+            rect m2 [expr {$x - 0.13}] [expr {$ty - 0.185}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        }
+        rect m2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
+        rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+    }
+}
+
+# metal4 spines with via3 on each track, the ports labelled at the top of theirs
+proc draw_spines {channels_of spine_x ports} {
+    global track_y
+    dict for {net x} $spine_x {
+        lassign [net_extent $channels_of $net] lo hi
+        foreach channel [dict get $channels_of $net] {
+            set ty [dict get $track_y $channel/$net]
+            rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+        }
+        rect m4 [expr {$x - 0.2}] [expr {$lo - 0.4}] [expr {$x + 0.2}] [expr {$hi + 0.4}]
+        if {$net in $ports} {
+            box [um [expr {$x - 0.2}]] [um [expr {$hi - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$hi + 0.2}]]
+            label $net c metal4
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+}
+
+# The cell's size, its .mag files and its GDS one folder up
+proc write_cell {} {
+    global top_cell
+    cellname delete shovane_scratch
+    select top cell
+    puts "$top_cell: [expr {[lindex [box size] 0] / 200.0}] x [expr {[lindex [box size] 1] / 200.0}] um"
+    writeall force $top_cell
+    gds write ../$top_cell.gds
+    puts "wrote build/layout/$top_cell.gds"
+}

@@ -3,8 +3,8 @@
 
 set top_cell comparator
 source layout/common.tcl
-file mkdir build/layout
-cd build/layout
+file mkdir build/layout/comparator
+cd build/layout/comparator
 
 # Devices sit in rows. Each source and drain strip rises on metal2 to a metal3 track of its
 # net in the channel above its row, each gate falls to one in the channel below, and a metal4
@@ -251,14 +251,6 @@ cellname create shovane_scratch
 cellname create comparator
 
 # PLACEMENT
-# Pins are {channel net x y pad}. The pad is strip, gate (also a tap or a resistor's end)
-# or drop (a via2 on a capacitor's metal3).
-
-set pins {}
-proc add_pin {channel net x y pad} {
-    global pins
-    lappend pins [list $channel $net $x $y $pad]
-}
 
 proc channel_height {count} {
     global track_pitch
@@ -290,7 +282,6 @@ proc order_of {key} {
     return {}
 }
 
-set track_y [dict create]
 proc lay_channel {channel nets y0 {order {}}} {
     global track_y track_pitch
     if {"*" ni $order} {lappend order *}
@@ -336,35 +327,9 @@ proc place_passives {r passives y} {
         box 0 0 0 0
         getcell $def child 0 0 parent [um $ox] [um $oy]
         if {$kind eq "res"} {
-            # both ends sit at the bottom, on local interconnect
-            set ends [lsort -real -index 0 [dict get $g xpolycontact]]
-            foreach e $ends n [list $plus $minus] {
-                lassign $e ex0 ey0 ex1 ey1
-                set cx [expr {$ox + ($ex0 + $ex1) / 2}]
-                set cy [expr {$oy + $ey0 + 0.3}]
-                rect viali [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
-                add_pin $r.gate $n $cx $cy gate
-            }
+            resistor_pins $g $ox $oy $plus $minus $r.gate
         } else {
-            # The bottom plate leaves the cell on a metal4 strip at its edge and the top plate is
-            # the metal4 over the MIM contact. Both are drawn down on metal4 and dropped to
-            # metal2 well clear of the MIM layer.
-            lassign [lindex [dict get $g mimcapcontact] 0] cx0 cy0 cx1 cy1
-            set strip {0 1e9 0 0}
-            foreach c [dict get $g metal4] {
-                if {[lindex $c 1] < [lindex $strip 1]} {set strip $c}
-            }
-            lassign $strip sx0 sy0 sx1 sy1
-            set low [expr {$oy + $sy0 - 1.7}]
-            foreach n [list $plus $minus] \
-                    cx [list [expr {($cx0 + $cx1) / 2}] [expr {($sx0 + $sx1) / 2}]] \
-                    cy [list [expr {$cy0 + 0.4}] [expr {$sy0 + 0.1}]] {
-                set cx [on_grid [expr {$ox + $cx}]]
-                rect m4 [expr {$cx - 0.2}] $low [expr {$cx + 0.2}] [expr {$oy + $cy}]
-                rect m3 [expr {$cx - 0.2}] [expr {$low - 0.5}] [expr {$cx + 0.2}] [expr {$low + 0.36}]
-                rect via3 [expr {$cx - 0.16}] [expr {$low + 0.02}] [expr {$cx + 0.16}] [expr {$low + 0.34}]
-                add_pin $r.gate $n $cx [expr {$low - 0.3}] drop
-            }
+            mim_pins $g $ox $oy $plus $minus $r.gate
         }
         set x [expr {$x + ($x1 - $x0) + 2.0}]
         set top [expr {max($top, $oy + $y1)}]
@@ -392,28 +357,8 @@ foreach row $rows {
     set dev_y [expr {$tap_y + 0.84}]
 
     # devices, bottom-aligned
-    set x 1.2
-    foreach d $devices {
-        lassign $d dname type w l nf drain gate source
-        lassign [mos_cell $type $w $l $nf] def strips gates bbox
-        lassign $bbox x0 y0 x1 y1
-        set ox [on_grid [expr {$x - $x0}]]
-        set oy [on_grid [expr {$dev_y - $y0}]]
-        box 0 0 0 0
-        getcell $def child 0 0 parent [um $ox] [um $oy]
-        set i 0
-        foreach s $strips {
-            lassign $s sx sy
-            add_pin $r.strip [expr {$i % 2 ? $drain : $source}] [expr {$ox + $sx}] [expr {$oy + $sy}] strip
-            incr i
-        }
-        foreach gp $gates {
-            lassign $gp gx gy
-            add_pin $r.gate $gate [expr {$ox + $gx}] [expr {$oy + $gy}] gate
-        }
-        set x [expr {$x + ($x1 - $x0) + $device_gap}]
-    }
-    set row_right [expr {$x - $device_gap + 0.6}]
+    set x [place_mos $devices 1.2 $dev_y $r.strip $r.gate]
+    set row_right [expr {$x + 0.6}]
     set right [expr {max($right, $row_right)}]
 
     # taps along the row, joined to the well's net at the left end
@@ -436,41 +381,15 @@ foreach row $rows {
 
 # ROUTING
 
-# Pads: metal1 and via1 on each contact, or via2 on a passive's metal3 drop.
-foreach p $pins {
-    lassign $p channel net x y pad
-    switch $pad {
-        strip {rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]}
-        gate {rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]}
-        drop {
-            rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            continue
-        }
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+draw_pads
 
 # Spines: the edge ports' at the left edge, every other net's where its tracks are
 # shortest, in the nearest column that is free over its height.
-set channels_of [dict create]
+set channels_of [net_channels]
 set pin_x [dict create]
 foreach p $pins {
     lassign $p channel net x
     dict lappend pin_x $channel/$net $x
-    if {![dict exists $channels_of $net] || $channel ni [dict get $channels_of $net]} {
-        dict lappend channels_of $net $channel
-    }
-}
-proc net_extent {net} {
-    global channels_of track_y
-    set lo 1e9; set hi -1e9
-    foreach channel [dict get $channels_of $net] {
-        set ty [dict get $track_y $channel/$net]
-        set lo [expr {min($lo, $ty)}]
-        set hi [expr {max($hi, $ty)}]
-    }
-    list $lo $hi
 }
 proc best_x {net} {
     global channels_of pin_x
@@ -500,44 +419,21 @@ set columns [dict create]
 set inner {}
 dict for {net chs} $channels_of {
     if {$net ni $edge_ports && ([llength $chs] > 1 || $net in $ports)} {
-        lassign [net_extent $net] lo hi
+        lassign [net_extent $channels_of $net] lo hi
         lappend inner [list $net [expr {$hi - $lo}]]
     }
 }
 set last_column [expr {int(($right - 1.0) / $spine_pitch)}]
 foreach item [lsort -real -decreasing -index 1 $inner] {
     set net [lindex $item 0]
-    lassign [net_extent $net] lo hi
+    lassign [net_extent $channels_of $net] lo hi
     set want [expr {round(([best_x $net] - 1.0) / $spine_pitch)}]
-    for {set step 0} {$step <= 2 * $last_column} {incr step} {
-        set k [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-        if {$k < 0 || $k > $last_column} continue
-        set clear 1
-        if {[dict exists $columns $k]} {
-            foreach used [dict get $columns $k] {
-                lassign $used a b
-                if {$a < $hi + 1.0 && $b > $lo - 1.0} {set clear 0; break}
-            }
-        }
-        if {$clear} break
-    }
-    if {!$clear} {error "no free column for the spine of $net"}
-    dict lappend columns $k [list $lo $hi]
+    set k [free_column columns $want $lo $hi $last_column]
     dict set spine_x $net [expr {1.0 + $k * $spine_pitch}]
 }
 
 # track spans, paired nets over the same span
-set span [dict create]
-foreach p $pins {
-    lassign $p channel net x
-    set key $channel/$net
-    if {[dict exists $span $key]} {
-        lassign [dict get $span $key] a b
-        dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set span $key [list $x $x]
-    }
-}
+set span [pin_spans]
 dict for {key s} $span {
     lassign [split $key /] channel net
     if {[dict exists $spine_x $net]} {
@@ -559,46 +455,10 @@ foreach pair $pairs {
     }
 }
 
-# metal3 tracks
-dict for {key s} $span {
-    lassign $s a b
-    set ty [dict get $track_y $key]
-    rect m3 [expr {$a - 0.4}] [expr {$ty - 0.17}] [expr {$b + 0.4}] [expr {$ty + 0.17}]
-}
-
-# metal2 stubs and via2
-foreach p $pins {
-    lassign $p channel net x y pad
-    set ty [dict get $track_y $channel/$net]
-    if {$ty > $y} {
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.185}]
-    } else {
-        rect m2 [expr {$x - 0.13}] [expr {$ty - 0.185}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    rect m2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
-    rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
-}
-
-# metal4 spines, via3 on each track
-dict for {net x} $spine_x {
-    lassign [net_extent $net] lo hi
-    foreach channel [dict get $channels_of $net] {
-        set ty [dict get $track_y $channel/$net]
-        rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
-    }
-    rect m4 [expr {$x - 0.2}] [expr {$lo - 0.4}] [expr {$x + 0.2}] [expr {$hi + 0.4}]
-    if {$net in $ports} {
-        box [um [expr {$x - 0.2}]] [um [expr {$hi - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$hi + 0.2}]]
-        label $net c metal4
-        port make [expr {[lsearch $ports $net] + 1}]
-    }
-}
+draw_tracks $span $spine_x
+draw_stubs
+draw_spines $channels_of $spine_x $ports
 
 # OUTPUT
-cellname delete shovane_scratch
-select top cell
-puts "comparator: [expr {[lindex [box size] 0] / 200.0}] x [expr {[lindex [box size] 1] / 200.0}] um"
-writeall force comparator
-gds write comparator.gds
-puts "wrote build/layout/comparator.gds"
+write_cell
 quit -noprompt

@@ -18,20 +18,20 @@ set device_gap 0.5
 set ports {VDD VSS OK HOLD RESET NRST}
 
 # ROWS
-# Each device is {name type w l drain gate source}, one finger each. The devices that FILT
+# Each device is {name type w l nf drain gate source}, one finger each. The devices that FILT
 # drives come first and the NRST driver last.
 set n_row {
-    {mdis n 1 0.5 FILT HOLD VSS}
-    {mn1 n 8 0.15 NMID FILT VSS}
-    {mn2 n 8 0.15 RESET FILT NMID}
-    {mnf n 1 0.15 NMID RESET VDD}
-    {mno n 3 0.15 NRST RESET VSS}
+    {mdis n 1 0.5 1 FILT HOLD VSS}
+    {mn1 n 8 0.15 1 NMID FILT VSS}
+    {mn2 n 8 0.15 1 RESET FILT NMID}
+    {mnf n 1 0.15 1 NMID RESET VDD}
+    {mno n 3 0.15 1 NRST RESET VSS}
 }
 set p_row {
-    {mp1 p 0.6 0.15 PMID FILT VDD}
-    {mp2 p 0.6 0.15 RESET FILT PMID}
-    {mpf p 0.42 4 PMID RESET VSS}
-    {mpo p 8 0.35 NRST RESET VDD}
+    {mp1 p 0.6 0.15 1 PMID FILT VDD}
+    {mp2 p 0.6 0.15 1 RESET FILT PMID}
+    {mpf p 0.42 4 1 PMID RESET VSS}
+    {mpo p 8 0.35 1 NRST RESET VDD}
 }
 
 # The filter resistor is a snake of 14 segments of 32.5 um, 455 um in all. The generator
@@ -57,16 +57,7 @@ cellname create shovane_scratch
 cellname create deglitch
 
 # PLACEMENT
-# Pins are {channel net x y pad}. The pad is strip, gate (also a tap or a resistor's end)
-# or drop (a via2 on a capacitor's metal3).
 
-set pins {}
-proc add_pin {channel net x y pad} {
-    global pins
-    lappend pins [list $channel $net $x $y $pad]
-}
-
-set track_y [dict create]
 proc lay_channel {channel nets y0} {
     global track_y track_pitch track_order
     set order [dict get $track_order $channel]
@@ -90,10 +81,10 @@ proc place_row {name kind well devices y {more_nets {}}} {
     set strip_nets {}
     set height 0
     foreach d $devices {
-        lassign $d dname type w l drain gate source
+        lassign $d dname type w l nf drain gate source
         if {$gate ni $gate_nets} {lappend gate_nets $gate}
         foreach n [list $source $drain] {if {$n ni $strip_nets} {lappend strip_nets $n}}
-        lassign [lindex [mos_cell $type $w $l 1] 3] x0 y0 x1 y1
+        lassign [lindex [mos_cell $type $w $l $nf] 3] x0 y0 x1 y1
         set height [expr {max($height, $y1 - $y0)}]
     }
 
@@ -104,26 +95,8 @@ proc place_row {name kind well devices y {more_nets {}}} {
     set dev_y [expr {$tap_y + 0.84}]
 
     # devices, bottom-aligned
-    set x 1.2
-    foreach d $devices {
-        lassign $d dname type w l drain gate source
-        lassign [mos_cell $type $w $l 1] def strips gates bbox
-        lassign $bbox x0 y0 x1 y1
-        set ox [on_grid [expr {$x - $x0}]]
-        set oy [on_grid [expr {$dev_y - $y0}]]
-        box 0 0 0 0
-        getcell $def child 0 0 parent [um $ox] [um $oy]
-        foreach s $strips net [list $source $drain] {
-            lassign $s sx sy
-            add_pin $name.strip $net [expr {$ox + $sx}] [expr {$oy + $sy}] strip
-        }
-        foreach gp $gates {
-            lassign $gp gx gy
-            add_pin $name.gate $gate [expr {$ox + $gx}] [expr {$oy + $gy}] gate
-        }
-        set x [expr {$x + ($x1 - $x0) + $device_gap}]
-    }
-    set row_right [expr {$x - $device_gap + 0.6}]
+    set x [place_mos $devices 1.2 $dev_y $name.strip $name.gate]
+    set row_right [expr {$x + 0.6}]
     set right [expr {max($right, $row_right)}]
 
     # tap along the row, joined to the well's net at the left end
@@ -159,35 +132,9 @@ proc place_passives {channel passives x base} {
         box 0 0 0 0
         getcell $def child 0 0 parent [um $ox] [um $oy]
         if {$kind eq "res"} {
-            # both ends sit at the bottom, on local interconnect
-            set ends [lsort -real -index 0 [dict get $g xpolycontact]]
-            foreach e $ends n [list $plus $minus] {
-                lassign $e ex0 ey0 ex1 ey1
-                set cx [expr {$ox + ($ex0 + $ex1) / 2}]
-                set cy [expr {$oy + $ey0 + 0.3}]
-                rect viali [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
-                add_pin $channel $n $cx $cy gate
-            }
+            resistor_pins $g $ox $oy $plus $minus $channel
         } else {
-            # The bottom plate leaves the cell on a metal4 strip at its edge and the top plate is
-            # the metal4 over the MIM contact. Both are drawn down on metal4 and dropped to
-            # metal2 well clear of the MIM layer.
-            lassign [lindex [dict get $g mimcapcontact] 0] cx0 cy0 cx1 cy1
-            set strip {0 1e9 0 0}
-            foreach c [dict get $g metal4] {
-                if {[lindex $c 1] < [lindex $strip 1]} {set strip $c}
-            }
-            lassign $strip sx0 sy0 sx1 sy1
-            set low [expr {$oy + $sy0 - 1.7}]
-            foreach n [list $plus $minus] \
-                    cx [list [expr {($cx0 + $cx1) / 2}] [expr {($sx0 + $sx1) / 2}]] \
-                    cy [list [expr {$cy0 + 0.4}] [expr {$sy0 + 0.1}]] {
-                set cx [on_grid [expr {$ox + $cx}]]
-                rect m4 [expr {$cx - 0.2}] $low [expr {$cx + 0.2}] [expr {$oy + $cy}]
-                rect m3 [expr {$cx - 0.2}] [expr {$low - 0.5}] [expr {$cx + 0.2}] [expr {$low + 0.36}]
-                rect via3 [expr {$cx - 0.16}] [expr {$low + 0.02}] [expr {$cx + 0.16}] [expr {$low + 0.34}]
-                add_pin $channel $n $cx [expr {$low - 0.3}] drop
-            }
+            mim_pins $g $ox $oy $plus $minus $channel
         }
         set x [expr {$x + ($x1 - $x0) + 2.0}]
     }
@@ -203,36 +150,9 @@ place_passives n.gate $passives [expr {$right + 2.5}] $filter_base
 
 # ROUTING
 
-# Pads: metal1 and via1 on each contact, or via2 on a capacitor's metal3 drop.
-foreach p $pins {
-    lassign $p channel net x y pad
-    switch $pad {
-        strip {rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]}
-        gate {rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]}
-        drop {
-            rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            continue
-        }
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Channels of each net and the span of its pins in each
-set channels_of [dict create]
-set span [dict create]
-foreach p $pins {
-    lassign $p channel net x
-    if {![dict exists $channels_of $net] || $channel ni [dict get $channels_of $net]} {
-        dict lappend channels_of $net $channel
-    }
-    if {[dict exists $span $channel/$net]} {
-        lassign [dict get $span $channel/$net] a b
-        dict set span $channel/$net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set span $channel/$net [list $x $x]
-    }
-}
+draw_pads
+set channels_of [net_channels]
+set span [pin_spans]
 
 # Spines: the ports' at the left edge, FILT's at the pin that adds the least track to the
 # channels it joins.
@@ -255,53 +175,10 @@ foreach channel [dict get $channels_of FILT] {
 }
 dict set spine_x FILT [on_grid [lindex $best 0]]
 
-# metal3 tracks, each out to its spine
-dict for {key s} $span {
-    lassign [split $key /] channel net
-    lassign $s a b
-    if {[dict exists $spine_x $net]} {
-        set a [expr {min($a, [dict get $spine_x $net])}]
-        set b [expr {max($b, [dict get $spine_x $net])}]
-    }
-    set ty [dict get $track_y $key]
-    rect m3 [expr {$a - 0.4}] [expr {$ty - 0.17}] [expr {$b + 0.4}] [expr {$ty + 0.17}]
-}
-
-# metal2 stubs and via2
-foreach p $pins {
-    lassign $p channel net x y pad
-    set ty [dict get $track_y $channel/$net]
-    if {$ty > $y} {
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.185}]
-    } else {
-        rect m2 [expr {$x - 0.13}] [expr {$ty - 0.185}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    rect m2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
-    rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
-}
-
-# metal4 spines, via3 on each track, the ports labelled at the top of theirs
-dict for {net x} $spine_x {
-    set lo 1e9; set hi -1e9
-    foreach channel [dict get $channels_of $net] {
-        set ty [dict get $track_y $channel/$net]
-        rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
-        set lo [expr {min($lo, $ty)}]
-        set hi [expr {max($hi, $ty)}]
-    }
-    rect m4 [expr {$x - 0.2}] [expr {$lo - 0.4}] [expr {$x + 0.2}] [expr {$hi + 0.4}]
-    if {$net in $ports} {
-        box [um [expr {$x - 0.2}]] [um [expr {$hi - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$hi + 0.2}]]
-        label $net c metal4
-        port make [expr {[lsearch $ports $net] + 1}]
-    }
-}
+draw_tracks $span $spine_x
+draw_stubs
+draw_spines $channels_of $spine_x $ports
 
 # OUTPUT
-cellname delete shovane_scratch
-select top cell
-puts "deglitch: [expr {[lindex [box size] 0] / 200.0}] x [expr {[lindex [box size] 1] / 200.0}] um"
-writeall force deglitch
-gds write ../deglitch.gds
-puts "wrote build/layout/deglitch.gds"
+write_cell
 quit -noprompt
