@@ -41,8 +41,12 @@ layout:
 			grep "^Error" $$log; echo "layout build of $$script failed, see $$log"; exit 1; fi; \
 	done
 
+DRAWN_CELLS := comparator divider refdiv deglitch holdoff
+
 layout-plot: layout
-	$(PYTHON_EXE) -m shovane.layout_plot build/layout/comparator.gds doc/comparator_layout.png
+	@for cell in $(DRAWN_CELLS); do \
+		$(PYTHON_EXE) -m shovane.layout_plot build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Outside CI: the model at each corner, 100 mismatch samples of its block figures, and the
 # trimmed trip of 1,000 parts drawn from them.
