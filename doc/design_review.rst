@@ -5,13 +5,14 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 the PDK's model cards without circuit simulation. A second reading of the plan, also without
 simulation, added four cases (R1 to R4). After the first transistor build missed ten rows,
 mostly at ss_cold, the plan was read again against that build, which added findings 11 to 17
-and moved REFLO to 0.75 of REF. Drawing the comparator core added findings L1 to L4. A review
-of the macro with its core drawn added findings 18 to 22 and 25. Its findings 23, 24 and 26
-concern the compaction of the core and the drawing of the other blocks, and enter this table
-with the work that covers them. Every
-finding below names the row, testbench or run of ``signoff/shovane.toml`` or
-``signoff/comparator.toml`` that covers it. Figures quoted below come from the whole
-``signoff run`` on this tree, with the comparator core extracted from its layout and the other
+and moved REFLO to 0.75 of REF. Drawing the comparator core added findings L1 to L4, and drawing the other blocks L5 to L8. A review
+of the macro with its core drawn added findings 18 to 22 and 25. Its finding 23
+concerns the compaction of the core and enters this table with the work that covers it.
+Findings 24 and 26 were covered by drawing the divider, refdiv, deglitch filter and hold-off.
+Every finding below names the row, testbench or run of a configuration in ``signoff/`` that
+covers it. Figures quoted in findings 24 and 26 come from the whole ``signoff run`` on this
+tree, with every block extracted from its layout. Those quoted in the other findings come from
+the runs on the tree where each was covered, with the comparator core extracted and the other
 blocks as schematics, except where a probed copy of a testbench deck is named. Rows that are
 not met yet are listed in ``signoff/pending``.
 
@@ -224,6 +225,41 @@ not met yet are listed in ``signoff/pending``.
        interleaved in ABBA order with dummies, paired nets on tracks of the same span with
        VCMPIN between the summed nodes.
      - row ``offset`` on the extracted core, LVS fault ``input_half_on_sumn``
+   * - L5
+     - The narrower divider unit halves the string's poly capacitance. A speed-up capacitor
+       halved with it left SENSE behind a fast fall of VDD, so the ``glitch`` dip no longer
+       took OK low at tt and the response rose to 2.68 µs at ss_cold (schematic taps).
+     - high
+     - The speed-up capacitor stays at 0.5 pF, above the string's own capacitance. With
+       every block extracted the response reads 1.76, 2.55 and 1.47 µs, and OK stays low for
+       0.40 and 0.56 µs in the ``glitch`` dip at tt and ff_hot.
+     - rows ``response``, ``glitch_reaches_ok``, ``glitch``, ``dip``
+   * - L6
+     - SENSE and REFLO are nodes of several hundred kΩ, so coupling from VDD or a TRIM line
+       moves the trip with every edge, and the trees' drawn junctions leak at 125 °C.
+     - high
+     - SENSE and REFLO run on the same path below the tree's last level, cross no VDD or
+       TRIM line and keep 8 µm from the nearest TRIM track. Every switch has minimum source
+       and drain. The taps drift 0.53, 0.47 and 0.62 mV over -40 to 125 °C at tt, ss_cold
+       and ff_hot.
+     - rows ``taps_drift`` (``signoff/taps.toml``), ``trip``, ``loading``
+   * - L7
+     - The extraction adds capacitance on FILT, the filter's 0.42 MΩ node, which lengthens
+       the rejection and the delay alike.
+     - medium
+     - FILT runs on the filter's channel beside VSS and away from VDD, RESET and NRST, and
+       carries 107 fF, about 16 fF of it wiring. The drawn filter rejects 0.93, 1.10 and
+       0.85 µs, about 5% over its schematic, and the response keeps 0.45 µs to its limit.
+     - rows ``deglitch_reject`` (``signoff/deglitch.toml``), ``response``
+   * - L8
+     - A planted fault that patches only the schematic of a drawn block no longer reaches the
+       testbenches, which simulate the extraction, and fails LVS instead.
+     - medium
+     - The filter capacitor fault types its slip in the schematic and in the layout script
+       drawn from it, and the discharge fault wires the filter's HOLD pin to VDD at the top
+       level, which is still a schematic.
+     - faults ``deglitch_cap_decimal`` (row ``glitch``) and ``deglitch_discharge_gate`` (row
+       ``dip``)
    * - 18
      - ``cmfb_startup`` read 4.97 µs at ff_hot against 5 µs, where REFLO was still settling
        from the kick of a 1 µs power-up (0.730 V at 1 µs against 0.662 V at rest). Any
@@ -302,3 +338,29 @@ not met yet are listed in ``signoff/pending``.
        adds any missing part over the same band (0.013 mV), and prints the taps' whole
        share (0.25 to 0.27 mV).
      - row ``model`` (jitter estimate), ``make yield``
+   * - 24
+     - Only the comparator was drawn, so the wiring of the other blocks, the resistor arrays'
+       parasitics and the trees' junction leakage at 125 °C were unchecked, and an integrator
+       had no GDS of the macro.
+     - high
+     - Divider and refdiv (``layout/taps.tcl``, refdiv's replica ladder and tree drawn as
+       copies of the divider's), the deglitch filter and the hold-off are drawn, each with its
+       own configuration and row on its extraction. Every testbench of
+       ``signoff/shovane.toml`` simulates all five extracted blocks, and every row holds. The
+       taps drift 0.53, 0.47 and 0.62 mV, the filter rejects 0.93, 1.10 and 0.85 µs and HOLD
+       falls at 1.311, 1.396 and 1.192 V at tt, ss_cold and ff_hot. The top level, its LEF and
+       the ``macro_function`` row wait for the macro's drawing and stand in
+       ``signoff/pending``.
+     - rows ``taps_drift``, ``deglitch_reject``, ``holdoff_release``, every row of
+       ``signoff/shovane.toml``; fault ``taps_tree_gates_exchanged`` (LVS)
+   * - 26
+     - The PDK's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm,
+       and the divider's and refdiv's unit was w=1 µm, which cannot be drawn from them.
+     - high
+     - Every unit moved to w=0.69 l=25.9 (12.44 kΩ against 12.43 kΩ), which keeps every ratio
+       and halves the unit's area and poly capacitance, at 0.84% body mismatch against 0.58%.
+       Every row was rerun on the schematic before drawing. All held but
+       ``glitch_reaches_ok``, because the speed-up capacitor had been halved with the poly
+       capacitance, and it held again at 0.5 pF (``doc/failures.md``). The untrimmed trip at
+       code 16 reads -20.4 to +24.3 mV with the taps drawn (30 samples, tt).
+     - rows ``taps_drift``, ``trip``, ``untrimmed_stretch``, ``glitch_reaches_ok``

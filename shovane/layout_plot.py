@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 900
+SIZE_PX = 900
 
 
 def plot(gds, png, layer_properties):
@@ -19,8 +19,10 @@ def plot(gds, png, layer_properties):
     view.set_config("grid-visible", "false")
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height_px = max(1, round(WIDTH_PX * box.height() / box.width()))
-    view.save_image(str(png), WIDTH_PX, height_px)
+    scale = SIZE_PX / max(box.width(), box.height())
+    width_px = max(1, round(scale * box.width()))
+    height_px = max(1, round(scale * box.height()))
+    view.save_image(str(png), width_px, height_px)
 
 
 def main(argv):

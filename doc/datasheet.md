@@ -7,7 +7,7 @@ A res_high_po divider taps VDD through a 32-step trim ladder and a five-level nf
 ```
           TRIM[4:0] ----------------+
               |                     |
-VDD --+--> divider ---- SENSE ------|--------+      comparator (drawn core)
+VDD --+--> divider ---- SENSE ------|--------+      comparator
       |        HYS <--- hysteresis switch <--|---------------------------------- RESET
       |                                      +--> summer --> first gate P --+
 REF --+--> refdiv ----- REFLO ---------------+--> summer --> first gate N --+--> latch --> OK --> deglitch --> NRST
@@ -62,39 +62,42 @@ The procedure refuses, with a reason:
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/shovane.toml`, run by `make test` on this tree, unless the Run column names another command. In those testbenches the comparator core is the netlist extracted from its layout (capacitance only) and the divider, refdiv, deglitch and holdoff blocks are schematics with estimated wire loads, which is what "extracted core" means in the Source column. The trip, hysteresis, trim and model testbenches sweep VDD themselves, and the trim and model testbenches set their own temperatures (-40, 27 and 125 °C) at each corner's process.
+Every figure below comes from `signoff run signoff/shovane.toml`, run by `make test` on this tree, unless the Run column names another command. In those testbenches each of the five blocks is the netlist extracted from its layout (capacitance only), and the top level that wires them is a schematic with estimated wire loads, which is what "extracted blocks" means in the Source column. The trip, hysteresis, trim and model testbenches sweep VDD themselves, and the trim and model testbenches set their own temperatures (-40, 27 and 125 °C) at each corner's process.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| trimmed trip, worst of -40, 27, 125 °C | ±20 mV | 2.91 | 2.68 | 3.45 | extracted core | `trim` |
-| code chosen by the production trim | | 15 | 15 | 15 | extracted core | `trim` |
-| untrimmed trip at code 16, mean ± 3σ | ±40 mV (stretch) | -25.9 to +30.7 (30 samples) | -20.1 to +21.8 (100 samples) | -27.9 to +32.5 (100 samples) | extracted core | `untrimmed`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml untrimmed --corner ss_cold,ff_hot --samples 100` |
+| trimmed trip, worst of -40, 27, 125 °C | ±20 mV | 2.90 | 2.69 | 3.39 | extracted blocks | `trim` |
+| code chosen by the production trim | | 15 | 15 | 15 | extracted blocks | `trim` |
+| untrimmed trip at code 16, mean ± 3σ | ±40 mV (stretch) | -20.4 to +24.3 (30 samples) | UT_SS (100 samples) | UT_FF (100 samples) | extracted blocks | `untrimmed`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml untrimmed --corner tt,ss_cold,ff_hot --samples 100` |
 | comparator offset σ (30 samples) | ≤ 4 mV | 3.22 | 2.61 | 3.80 | extracted core alone | `offset` in `signoff/comparator.toml`, ss_cold and ff_hot by `signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30` |
-| highest NRST from 1.0 V to the rising trip, 100 µs ramp | ≤ 0.2 V | 2.3e-6 | 1.8e-6 | 2.6e-6 | extracted core | `ramp` |
-| hysteresis | 30 to 50 mV | 38.6 | 35.7 | 43.3 | extracted core | `hyst` |
-| NRST delay after a step from 1.70 to 1.55 V | ≤ 3 µs | 1.75 | 2.54 | 1.45 | extracted core | `response` |
-| lowest NRST through a 100 ns dip to 1.50 V | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | `response` |
-| lowest NRST through a 0.35 µs dip from 1.70 to 1.50 V, code 16 | ≥ 1.2 V | 1.500 | 1.500 | 1.500 | extracted core | `glitch` |
-| time OK spends below VDD/2 in that dip | ≥ 0.1 µs at tt and ff_hot | 0.31 | 0.00 | 0.54 | extracted core | `glitch` (ss_cold not judged, because the dip is shorter than the comparator's delay there) |
-| supply current at 1.8 V, at the corner's temperature | ≤ 20 µA | 5.10 | 2.91 | 9.19 | extracted core | `current`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml current --corner ss_cold,ff_hot` |
-| model against transistors, trimmed trip | ≤ 5 mV | 0.038 | 0.045 | 0.026 | model and extracted core | `model` |
+| highest NRST from 1.0 V to the rising trip, 100 µs ramp | ≤ 0.2 V | 4.6e-6 | 3.8e-6 | 5.0e-6 | extracted blocks | `ramp` |
+| hysteresis | 30 to 50 mV | 38.6 | 35.6 | 43.3 | extracted blocks | `hyst` |
+| NRST delay after a step from 1.70 to 1.55 V | ≤ 3 µs | 1.76 | 2.55 | 1.47 | extracted blocks | `response` |
+| lowest NRST through a 100 ns dip to 1.50 V | ≥ 1.2 V | 1.500 | 1.500 | 1.499 | extracted blocks | `response` |
+| lowest NRST through a 0.35 µs dip from 1.70 to 1.50 V, code 16 | ≥ 1.2 V | 1.499 | 1.500 | 1.499 | extracted blocks | `glitch` |
+| time OK spends below VDD/2 in that dip | ≥ 0.1 µs at tt and ff_hot | 0.40 | 0.00 | 0.56 | extracted blocks | `glitch` (ss_cold not judged, because the dip is shorter than the comparator's delay there) |
+| supply current at 1.8 V, at the corner's temperature | ≤ 20 µA | 5.10 | 2.92 | 9.19 | extracted blocks | `current`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml current --corner ss_cold,ff_hot` |
+| model against transistors, trimmed trip | ≤ 5 mV | 0.013 | 0.022 | 0.011 | model and extracted blocks | `model` |
 | code chosen by the production trim on the model | | 15 | 15 | 15 | model | `model` |
-| function checkpoints wrong | 0 | 0 | 0 | 0 | extracted core | `function` |
-| common-mode loop phase margin at 1.5 / 1.98 V | ≥ 45° | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | extracted core | `cmfb` |
-| VCMP settled after a 1 µs power-up | ≤ 5 µs | 3.89 | 1.96 | 2.39 | extracted core | `startup` |
-| summer loading drift, codes 0, 16, 31 | ≤ 2 mV | 0.11 | 0.12 | 0.10 | extracted core | `loading` |
-| summer loading drift with 12 mV offset, code 8 | ≤ 2 mV | 0.47 | 0.36 | 0.59 | extracted core | `loading` |
-| deep brown-out checkpoints wrong | 0 | 0 | 0 | 0 | extracted core | `deepdrop` |
-| summer-alive falls, slow ramp down | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted core | `bias` |
-| summer-alive above HOLD's fall | ≥ 0 V | 0.264 | 0.236 | 0.369 | extracted core | `bias` |
-| highest NRST, 1 µs power-up | ≤ 0.2 V | 5.8e-6 | 2.2e-5 | 5.6e-6 | extracted core | `ramp_fast` |
-| highest NRST, 1 ms power-up | ≤ 0.2 V | 1.7e-6 | 1.4e-6 | 2.0e-6 | extracted core | `ramp_slow` |
-| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 1.1e-6 | 6.9e-7 | 6.5e-7 | extracted core | `reflate` |
-| OK edges on each slope of the hysteresis triangle | ≤ 1 | 1 | 1 | 1 | extracted core | `hyst` |
-| trip jitter at VDD, rms, 27 °C (estimate) | | 0.96 | 0.93 | 0.98 | model (`.noise`, extracted core) | `model` |
-| comparator core area | | 86,297 µm² | | | layout | `signoff run signoff/comparator.toml` |
+| function checkpoints wrong | 0 | 0 | 0 | 0 | extracted blocks | `function` |
+| common-mode loop phase margin at 1.5 / 1.98 V | ≥ 45° | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | extracted core alone | `cmfb` |
+| VCMP settled after a 1 µs power-up | ≤ 5 µs | 4.08 | 1.83 | 2.40 | extracted blocks | `startup` |
+| summer loading drift, codes 0, 16, 31 | ≤ 2 mV | 0.11 | 0.12 | 0.10 | extracted blocks | `loading` |
+| summer loading drift with 12 mV offset, code 8 | ≤ 2 mV | 0.47 | 0.36 | 0.59 | extracted blocks | `loading` |
+| deep brown-out checkpoints wrong | 0 | 0 | 0 | 0 | extracted blocks | `deepdrop` |
+| summer-alive falls, slow ramp down | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted blocks | `bias` |
+| summer-alive above HOLD's fall | ≥ 0 V | 0.267 | 0.254 | 0.371 | extracted blocks | `bias` |
+| highest NRST, 1 µs power-up | ≤ 0.2 V | 2.2e-5 | 4.9e-3 | 2.1e-5 | extracted blocks | `ramp_fast` |
+| highest NRST, 1 ms power-up | ≤ 0.2 V | 3.5e-6 | 3.1e-6 | 4.0e-6 | extracted blocks | `ramp_slow` |
+| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 8.1e-6 | 8.0e-6 | 5.5e-6 | extracted blocks | `reflate` |
+| OK edges on each slope of the hysteresis triangle | ≤ 1 | 1 | 1 | 1 | extracted blocks | `hyst` |
+| trip jitter at VDD, rms, 27 °C (estimate) | | 0.96 | 0.93 | 0.98 | model (`.noise`, extracted blocks) | `model` |
+| divider and refdiv trip drift, -40 to 125 °C, code 16 | ≤ 2 mV | 0.53 | 0.47 | 0.62 | extracted divider and refdiv | `taps` in `signoff/taps.toml` |
+| longest OK low pulse that leaves NRST above 0.9 VDD, 1 pF | ≥ 0.6 µs | 0.93 | 1.10 | 0.85 | extracted deglitch | `deglitch` in `signoff/deglitch.toml` |
+| VDD where HOLD falls, 1 V/ms rising ramp | 0.7 to 1.5 V | 1.311 | 1.396 | 1.192 | extracted holdoff | `holdoff` in `signoff/holdoff.toml` |
+| cell areas: comparator, divider, refdiv, deglitch, holdoff | | 86,297, 25,515, 39,933, 2,805 and 5,834 µm² | | | layout | `signoff run` of each block's configuration |
 
-The offset, untrimmed-trip and supply-current rows are judged at tt alone, as the specification asks, and their figures at ss_cold and ff_hot come from the runs named in the table, which judge nothing. HOLD falls at 1.11, 1.13 and 0.98 V on a slow ramp down (`bias`). The comparator core has no DRC error and matches its schematic in LVS (`signoff run signoff/comparator.toml`, SIGNOFF PASS). Only the comparator core is drawn, so the area gives the core alone.
+The offset, untrimmed-trip and supply-current rows are judged at tt alone, as the specification asks, and their figures at ss_cold and ff_hot come from the runs named in the table, which judge nothing. HOLD falls at 1.10, 1.11 and 0.97 V on a slow ramp down (`bias`). Every drawn block has no DRC error and matches its schematic in LVS (`signoff run` of `signoff/comparator.toml`, `signoff/taps.toml`, `signoff/deglitch.toml` and `signoff/holdoff.toml`, each SIGNOFF PASS). The top level is not drawn yet, so the areas are those of the blocks alone, 160,384 µm² in all.
 
 ## Trip model
 
@@ -182,8 +185,13 @@ The plots are drawn by `make plots` from the run folders of a `signoff sim` or `
 
 ![Comparator core layout](comparator_layout.png)
 
+![Divider layout](divider_layout.png) ![Refdiv layout](refdiv_layout.png) ![Hold-off layout](holdoff_layout.png)
+
+![Deglitch filter layout](deglitch_layout.png)
+
 ## Known limitations
 
-- The response reads 2.54 µs at ss_cold against the 3 µs limit. The filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (0.64 µs, at ss, -40 °C with low passives), and a shorter response needs a faster comparator at ss_cold (`doc/failures.md`).
+- The response reads 2.55 µs at ss_cold against the 3 µs limit. The filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (0.63 µs at ss, -40 °C with low passives, `deglitch_tb` on the schematic, `doc/crossings.md`), and a shorter response needs a faster comparator at ss_cold (`doc/failures.md`).
+- With every block extracted, VCMP settles 4.08 µs after a 1 µs power-up at tt, against 3.83 µs with the divider and refdiv as schematics. The limit is 5 µs (`doc/failures.md`).
 - A fall of about 100 mV/µs that ends within a few mV above the trip can reset the latch, because it pulls both summed nodes down together. NRST follows only if OK stays low for longer than the filter rejects.
-- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 2.1e-5 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted core), so the cost is a later first decision, not a false release.
+- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settled 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core with the other blocks as schematics). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 2.1e-5 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted core with the other blocks as schematics), so the cost is a later first decision, not a false release.

@@ -156,3 +156,43 @@ The model read the trimmed trip 0.28 to 0.51 mV under the whole macro, and its u
 ## Model agreement read as a missing unit prefix
 
 With the model within a few tens of µV of the macro, `signoff` read the `model` row's 0.042 mV against its 5 mV limit as a figure printed in the wrong unit and marked the row not measured. The figure is in mV, with the model's and the macro's trips printed beside it, so the `model` testbench lists it in `as_printed`.
+
+## Divider unit that the PDK cannot draw
+
+The divider's and refdiv's unit was res_high_po w=1 l=38, and the PDK's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm. Every unit of both strings, the ladders, the arms and the start-up string moved to w=0.69 l=25.9, which gives 12.44 kΩ against 12.43 kΩ at 27 °C (ngspice operating point of one unit of each), so every ratio is kept. The unit's body mismatch rises from 0.58% to 0.84%, and the untrimmed trip at code 16 moved from -25.9 to +30.7 mV to -26.1 to +30.8 mV (30 samples, tt, `signoff run signoff/shovane.toml` with the new unit in the schematic divider and refdiv), because the comparator's offset sets most of that spread.
+
+## Speed-up capacitor scaled with the unit
+
+The smaller unit halves the string's poly capacitance, so the speed-up capacitor across the upper string was first halved with it, to 0.25 pF. On the schematic blocks the response then read 2.68 µs at ss_cold (2.54 µs before), and the `glitch` testbench's dip no longer took OK low at tt, which missed the `glitch_reaches_ok` row (0 µs against 0.1 µs, `signoff run signoff/shovane.toml`). The capacitor went back to 0.5 pF, above the string's own capacitance, so SENSE leads a fast fall of VDD. The response read 2.47 µs at ss_cold and OK stayed low for 0.50 and 0.62 µs at tt and ff_hot in the same dip (`signoff sim` of `response` and `glitch`, schematic divider and refdiv, extracted deglitch and holdoff).
+
+## Filter capacitor larger than the generator draws
+
+The deglitch filter's MIM capacitor was one device of 31 by 31 µm, and the generator draws MIM sides of 30 µm at most. It is two units of 15.95 by 30 µm, the split with the least perimeter, whose sum is 1.944 pF against 1.942 pF (ngspice `.ac` of both at tt, within 0.4% with high and low capacitors).
+
+## Snake resistors extracted short
+
+The hold-off's 110 µm resistor drawn as a snake of two 55 µm segments extracted at 105.97 µm, 3.7% short, because Magic's snake is not nx times the generator's length. Each snake's segment length is set from a trial extraction, so the three resistors extract within 0.03% of the schematic.
+
+## Spines over the resistor bodies
+
+With the hold-off's resistors as generated, their ends at the bottom, the DET, RS and RV spines ran about 57 µm over the resistor bodies. The resistor row is turned over, with its channel above it and its cells top-aligned, so that every end lies just under the channel and no spine crosses a body.
+
+## Via enclosure on the tree's pins
+
+The first divider layout ended its metal2 stubs at the via centre on the device pins, which gave 226 metal2 enclosure errors in the KLayout deck and 1,043 in Magic's rules. Each pin now has a metal2 pad, as in the comparator.
+
+## Resistor implant missing from the second cell
+
+The divider and refdiv share one generated unit cell. Magic left the resistor implant layer out of the second GDS that it wrote with that cell, so refdiv's units extracted as res_generic_po and LVS failed. Each device cell is read back from its file before each write.
+
+## Latch-up spacing on the window capacitor
+
+The corners of refdiv's 16 by 16 µm pfet capacitor were more than 15 µm from its only n-tap (LU.3). A second n-tap stands on its far side.
+
+## Circuit faults on a drawn block
+
+Once the deglitch filter is simulated from its extraction, a fault that patches only its schematic no longer reaches the testbenches and breaks its LVS instead. The filter capacitor fault now types the slip (3.0 for 30 µm in the units' length) in the schematic and in the layout script drawn from it, and the glitch row catches it on the extraction. The discharge fault typed the discharge gate as VDD, which leaves the cell's HOLD pin with no device to draw, so it moved to the top level, where the deglitch filter's HOLD pin is wired to VDD. The dip row catches it.
+
+## Start-up slower with the taps extracted (open)
+
+With the divider and refdiv as schematics, and the other three blocks extracted, VCMP settled 3.83 µs after a 1 µs power-up at tt (`signoff run signoff/shovane.toml`). With all five blocks extracted it takes 4.08 µs, which meets the 5 µs limit but not the project's own target of 4 µs. The extracted strings and trees carry 0.6 and 0.8 pF of wiring (`divider.wiring_fF` and `refdiv.wiring_fF`), and REFLO settles behind its 0.5 MΩ from the start-up string's hand-over, so the READY timer, which did not change, now comes later against REFLO. The timer sits in a narrow window (the entry on start-up at ss with low passives), and it was not moved.
