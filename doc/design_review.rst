@@ -297,9 +297,10 @@ not met yet are listed in ``signoff/pending``.
        capacitor typed a hundredfold too small passed every row.
      - medium
      - The ``glitch`` testbench dips from 1.70 to 1.50 V for 0.35 µs at code 16. OK stays
-       low for 0.31 and 0.54 µs at tt and ff_hot, under the filter's rejection, and does not move at
-       ss_cold, where the comparator takes 1.29 µs. NRST stays at 1.500 V. The
-       capacitor fault takes NRST to 0 V at tt and ff_hot. ``make glitch`` gives the
+       low for 0.40 and 0.56 µs at tt and ff_hot with every block extracted, under the
+       filter's rejection, and does not move at ss_cold, where the comparator took 1.29 µs.
+       NRST stays at 1.499 V. The capacitor fault, now a tenfold slip in the length of both
+       units in the schematic and the layout, takes NRST to 0 V at tt and ff_hot. ``make glitch`` gives the
        longest tolerated dip at five depths.
      - own rows ``glitch`` (every corner) and ``glitch_reaches_ok`` (tt and ff_hot), fault
        ``deglitch_cap_decimal``; ``make glitch``

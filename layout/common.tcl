@@ -142,6 +142,30 @@ proc place_mos {devices x dev_y strip_channel gate_channel} {
     expr {$x - $device_gap}
 }
 
+# A row of devices above the gate channel that ends at y, on a tap joined to the well's net
+# at its left end. A row taller than 10 um has a second tap above its devices and one up its
+# left end, to keep every diffusion within 15 um of a tap. Returns the top of the row.
+proc mos_row {kind well devices y height strip_channel gate_channel} {
+    global right
+    set tap_y [expr {$y + 0.3}]
+    set dev_y [expr {$tap_y + 0.84}]
+    set row_right [expr {[place_mos $devices 1.2 $dev_y $strip_channel $gate_channel] + 0.6}]
+    set right [expr {max($right, $row_right)}]
+    tap $kind 0.3 $tap_y $row_right [expr {$tap_y + 0.34}]
+    add_pin $gate_channel $well 0.7 [expr {$tap_y + 0.17}] gate
+    set top_y [expr {$dev_y + $height}]
+    if {$height > 10} {
+        set top_y [expr {$top_y + 0.84}]
+        tap $kind 0.3 [expr {$top_y - 0.34}] $row_right $top_y
+        tap $kind 0.3 $tap_y 0.64 $top_y 0.6
+        add_pin $strip_channel $well 0.7 [expr {$top_y - 0.17}] strip
+    }
+    if {$kind eq "p"} {
+        rect nwell 0.0 [expr {$tap_y - 0.3}] [expr {$row_right + 0.3}] [expr {$top_y + 0.3}]
+    }
+    return $top_y
+}
+
 # A resistor cell placed at (ox, oy) has both ends at its bottom, on local interconnect.
 proc resistor_pins {g ox oy plus minus channel} {
     set ends [lsort -real -index 0 [dict get $g xpolycontact]]

@@ -257,9 +257,9 @@ proc channel_height {count} {
     expr {1.2 + ($count - 1) * $track_pitch}
 }
 
-# Nets of each row's gate and strip channels, known before placement.
-# A row taller than 10 um has a second tap above its devices and one up its left end,
-# and its tall device comes first, to keep every diffusion within 15 um of a tap.
+# Nets of each row's gate and strip channels, known before placement. A row taller than
+# 10 um has its well's net in its strip channel for its upper tap, and its tall device
+# comes first, to keep every diffusion within 15 um of a tap.
 proc row_nets {row} {
     lassign $row name kind well devices
     set gate_nets [list $well]
@@ -351,30 +351,8 @@ foreach row $rows {
     }
     lassign [row_nets $row] gate_nets strip_nets height
 
-    # gate channel and tap
     set y [lay_channel $r.gate $gate_nets $y [order_of $name.gate]]
-    set tap_y [expr {$y + 0.3}]
-    set dev_y [expr {$tap_y + 0.84}]
-
-    # devices, bottom-aligned
-    set x [place_mos $devices 1.2 $dev_y $r.strip $r.gate]
-    set row_right [expr {$x + 0.6}]
-    set right [expr {max($right, $row_right)}]
-
-    # taps along the row, joined to the well's net at the left end
-    tap $kind 0.3 $tap_y $row_right [expr {$tap_y + 0.34}]
-    add_pin $r.gate $well 0.7 [expr {$tap_y + 0.17}] gate
-    set top_y [expr {$dev_y + $height}]
-    if {$height > 10} {
-        set top_y [expr {$top_y + 0.84}]
-        tap $kind 0.3 [expr {$top_y - 0.34}] $row_right $top_y
-        tap $kind 0.3 $tap_y 0.64 $top_y 0.6
-        add_pin $r.strip $well 0.7 [expr {$top_y - 0.17}] strip
-    }
-    if {$kind eq "p"} {
-        rect nwell 0.0 [expr {$tap_y - 0.3}] [expr {$row_right + 0.3}] [expr {$top_y + 0.3}]
-    }
-
+    set top_y [mos_row $kind $well $devices $y $height $r.strip $r.gate]
     # strip channel
     set y [lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}] [order_of $name.strip]]
 }

@@ -76,7 +76,7 @@ proc lay_channel {channel nets y0} {
 }
 
 proc place_row {name kind well devices y {more_nets {}}} {
-    global device_gap right gate_top
+    global gate_top
     set gate_nets [concat [list $well] $more_nets]
     set strip_nets {}
     set height 0
@@ -88,25 +88,9 @@ proc place_row {name kind well devices y {more_nets {}}} {
         set height [expr {max($height, $y1 - $y0)}]
     }
 
-    # gate channel and tap
     set y [lay_channel $name.gate $gate_nets $y]
     set gate_top $y
-    set tap_y [expr {$y + 0.3}]
-    set dev_y [expr {$tap_y + 0.84}]
-
-    # devices, bottom-aligned
-    set x [place_mos $devices 1.2 $dev_y $name.strip $name.gate]
-    set row_right [expr {$x + 0.6}]
-    set right [expr {max($right, $row_right)}]
-
-    # tap along the row, joined to the well's net at the left end
-    tap $kind 0.3 $tap_y $row_right [expr {$tap_y + 0.34}]
-    add_pin $name.gate $well 0.7 [expr {$tap_y + 0.17}] gate
-    set top_y [expr {$dev_y + $height}]
-    if {$kind eq "p"} {
-        rect nwell 0.0 [expr {$tap_y - 0.3}] [expr {$row_right + 0.3}] [expr {$top_y + 0.3}]
-    }
-
+    set top_y [mos_row $kind $well $devices $y $height $name.strip $name.gate]
     # strip channel
     lay_channel $name.strip $strip_nets [expr {$top_y + 0.7}]
 }

@@ -162,7 +162,7 @@ proc place_capacitors {r capacitors y} {
 }
 
 proc place_devices {r kind well devices y} {
-    global device_gap right
+    global right
     set gate_nets [list $well]
     set strip_nets {}
     set height 0
@@ -175,24 +175,8 @@ proc place_devices {r kind well devices y} {
         set height [expr {max($height, $y1 - $y0)}]
     }
 
-    # gate channel and tap
     set y [lay_channel $r.gate $gate_nets $y]
-    set tap_y [expr {$y + 0.3}]
-    set dev_y [expr {$tap_y + 0.84}]
-
-    # devices, bottom-aligned
-    set x [place_mos $devices 1.2 $dev_y $r.strip $r.gate]
-    set row_right [expr {$x + 0.6}]
-    set right [expr {max($right, $row_right)}]
-
-    # tap along the row, joined to the well's net at its left end
-    tap $kind 0.3 $tap_y $row_right [expr {$tap_y + 0.34}]
-    add_pin $r.gate $well 0.7 [expr {$tap_y + 0.17}] gate
-    set top_y [expr {$dev_y + $height}]
-    if {$kind eq "p"} {
-        rect nwell 0.0 [expr {$tap_y - 0.3}] [expr {$row_right + 0.3}] [expr {$top_y + 0.3}]
-    }
-
+    set top_y [mos_row $kind $well $devices $y $height $r.strip $r.gate]
     # strip channel
     lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}]
 }

@@ -143,14 +143,14 @@ The block decks draw their own mismatch, so the divider's and refdiv's samples a
 
 ## Transient immunity
 
-A dip must outlast the comparator's delay to move OK, and OK then stays low after VDD returns until the common-mode loop lifts N, so the filter sees more than the dip itself. `make glitch` (outside CI) finds the longest dip from 1.70 V that leaves NRST above 1.2 V, at code 16 with 10 ns edges, by bisection to 20 ns. The width is the time at the dip's minimum. The five depths of one bisection step share one run, 20 µs apart, and the run checks that OK and NRST are high again before each dip. Every figure is from the whole macro with the extracted core.
+A dip must outlast the comparator's delay to move OK, and OK then stays low after VDD returns until the common-mode loop lifts N, so the filter sees more than the dip itself. `make glitch` (outside CI) finds the longest dip from 1.70 V that leaves NRST above 1.2 V, at code 16 with 10 ns edges, by bisection to 20 ns. The width is the time at the dip's minimum. The five depths of one bisection step share one run, 20 µs apart, and the run checks that OK and NRST are high again before each dip. Every figure is from the whole macro with every block extracted.
 
 | Dip to | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1.60 V | 1.58 µs | 2.36 µs | 1.26 µs |
-| 1.55 V | 0.78 µs | 1.18 µs | 0.62 µs |
-| 1.50 V | 0.52 µs | 0.80 µs | 0.42 µs |
-| 1.40 V | 0.30 µs | 0.44 µs | 0.26 µs |
+| 1.60 V | 1.54 µs | 2.28 µs | 1.26 µs |
+| 1.55 V | 0.78 µs | 1.16 µs | 0.64 µs |
+| 1.50 V | 0.54 µs | 0.80 µs | 0.42 µs |
+| 1.40 V | 0.30 µs | 0.44 µs | 0.28 µs |
 | 1.30 V | 0.16 µs | 0.26 µs | 0.20 µs |
 
 Below about 1.37 V summer-alive resets the latch at once, so the tolerated width falls to 0.16 to 0.26 µs at 1.30 V. The `glitch` row's 0.35 µs dip to 1.50 V lies 0.07 µs under the shortest of these widths (ff_hot).
@@ -159,15 +159,15 @@ Below about 1.37 V summer-alive resets the latch at once, so the tolerated width
 
 ## Hysteresis over the trim range
 
-`make hyst-codes` (outside CI) runs the `hyst` testbench's triangle at codes 0, 8, 16, 24 and 31, each moved onto its code's falling trip as the production fit predicts it from codes 8 and 24. The hysteresis stays within 30 to 50 mV at every code and corner, and grows with the code by about 0.25 mV a step, because the segment is fixed while the tap ratio moves. OK makes one edge on each slope everywhere. At code 16 the figures equal the `hysteresis` row's.
+`make hyst-codes` (outside CI) runs the `hyst` testbench's triangle at codes 0, 8, 16, 24 and 31, each moved onto its code's falling trip as the production fit predicts it from codes 8 and 24. The hysteresis stays within 30 to 50 mV at every code and corner, and grows with the code by about 0.25 mV a step, because the segment is fixed while the tap ratio moves. OK makes one edge on each slope everywhere. At code 16 the figures equal the `hysteresis` row's. Every figure is from the whole macro with every block extracted.
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 34.7 mV | 31.9 mV | 39.2 mV |
-| 8 | 36.6 mV | 33.7 mV | 41.2 mV |
-| 16 | 38.6 mV | 35.7 mV | 43.3 mV |
-| 24 | 40.7 mV | 37.7 mV | 45.4 mV |
-| 31 | 42.4 mV | 39.5 mV | 47.2 mV |
+| 0 | 34.7 mV | 31.8 mV | 39.2 mV |
+| 8 | 36.6 mV | 33.6 mV | 41.2 mV |
+| 16 | 38.6 mV | 35.6 mV | 43.3 mV |
+| 24 | 40.6 mV | 37.6 mV | 45.4 mV |
+| 31 | 42.4 mV | 39.4 mV | 47.2 mV |
 
 ![Hysteresis against the TRIM code](hysteresis_code.png)
 
