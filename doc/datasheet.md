@@ -68,7 +68,7 @@ Every figure below comes from `signoff run signoff/shovane.toml`, run by `make t
 |---|---|---|---|---|---|---|
 | trimmed trip, worst of -40, 27, 125 °C | ±20 mV | 2.90 | 2.69 | 3.39 | extracted blocks | `trim` |
 | code chosen by the production trim | | 15 | 15 | 15 | extracted blocks | `trim` |
-| untrimmed trip at code 16, mean ± 3σ | ±40 mV (stretch) | -20.4 to +24.3 (30 samples) | UT_SS (100 samples) | UT_FF (100 samples) | extracted blocks | `untrimmed`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml untrimmed --corner tt,ss_cold,ff_hot --samples 100` |
+| untrimmed trip at code 16, mean ± 3σ | ±40 mV (stretch) | -20.4 to +24.3 (30 samples) | -17.9 to +22.9 (100 samples) | -23.7 to +33.2 (100 samples) | extracted blocks | `untrimmed`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml untrimmed --corner tt,ss_cold,ff_hot --samples 100` |
 | comparator offset σ (30 samples) | ≤ 4 mV | 3.22 | 2.61 | 3.80 | extracted core alone | `offset` in `signoff/comparator.toml`, ss_cold and ff_hot by `signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30` |
 | highest NRST from 1.0 V to the rising trip, 100 µs ramp | ≤ 0.2 V | 4.6e-6 | 3.8e-6 | 5.0e-6 | extracted blocks | `ramp` |
 | hysteresis | 30 to 50 mV | 38.6 | 35.6 | 43.3 | extracted blocks | `hyst` |
@@ -125,19 +125,19 @@ The trip jitter is an estimate, because ngspice's transient devices make no nois
 |---|---|---|---|
 | comparator offset σ at 27 °C in the samples, inputs behind the taps' R_th | 3.00 mV | 2.86 mV | 3.15 mV |
 | its change from 27 to -40 °C and to 125 °C, σ | 0.54, 0.45 mV | 0.57, 0.49 mV | 0.51, 0.43 mV |
-| untrimmed trip at code 16, σ at VDD in the samples, at the corner's temperature | 8.37 mV (27 °C) | 6.81 mV (-40 °C) | 9.72 mV (125 °C) |
-| its terms alone: k_div, reference, V_os, V_load | 0.49, 0.23, 7.24, 1.05 mV | 0.49, 0.24, 5.85, 0.87 mV | 0.49, 0.24, 8.51, 1.12 mV |
-| the same σ on the whole macro (`untrimmed` testbench, 100 samples, extracted core) | 8.66 mV | 6.98 mV | 10.06 mV |
-| trimmed trip, worst of three temperatures, 99.7th percentile, static | 6.37 mV | 6.36 mV | 5.85 mV |
-| the same with jitter | 7.50 mV | 7.82 mV | 7.46 mV |
-| largest of 1,000 parts, with jitter | 8.63 mV | 9.29 mV | 8.36 mV |
+| untrimmed trip at code 16, σ at VDD in the samples, at the corner's temperature | 8.33 mV (27 °C) | 6.76 mV (-40 °C) | 9.68 mV (125 °C) |
+| its terms alone: k_div, reference, V_os, V_load | 0.67, 0.38, 7.24, 1.05 mV | 0.67, 0.38, 5.85, 0.86 mV | 0.67, 0.38, 8.51, 1.12 mV |
+| the same σ on the whole macro (`untrimmed` testbench, 100 samples, extracted blocks) | 8.30 mV | 6.81 mV | 9.48 mV |
+| trimmed trip, worst of three temperatures, 99.7th percentile, static | 6.09 mV | 5.95 mV | 6.10 mV |
+| the same with jitter | 8.11 mV | 7.42 mV | 7.59 mV |
+| largest of 1,000 parts, with jitter | 8.97 mV | 9.65 mV | 8.65 mV |
 | refused by the trim | 0 | 0 | 0 |
 | yield within ±20 mV, with jitter | 100.0% | 100.0% | 100.0% |
 | yield within ±10 mV, with jitter | 100.0% | 100.0% | 100.0% |
 
-The offset figures are the spread of the 100 samples of the comparator deck, from their logs. The whole-macro row comes from `signoff sim signoff/shovane.toml untrimmed --corner tt,ss_cold,ff_hot --samples 100` (tt run alone, ss_cold and ff_hot together), which judges nothing. Every other figure is printed by `make yield` (`build/yield/report.txt`). The model's untrimmed σ is 3.3%, 2.4% and 3.4% under the macro's at tt, ss_cold and ff_hot. The terms do not add in squares (their root sum square is 7.33, 5.94 and 8.60 mV), because V_os and V_load move together: the summer draws the offset through the taps, so V_load is about 0.145 of V_os. The divider's and refdiv's own resistor mismatch is the small k_div and reference share.
+The offset figures are the spread of the 100 samples of the comparator deck, from their logs. The whole-macro row comes from `signoff sim signoff/shovane.toml untrimmed --corner tt,ss_cold,ff_hot --samples 100`, which judges nothing. Every other figure is printed by `make yield` (`build/yield/report.txt`). The model's untrimmed σ is 0.4% over, 0.7% under and 2.1% over the macro's at tt, ss_cold and ff_hot. The terms do not add in squares (their root sum square is 7.35, 5.96 and 8.62 mV), because V_os and V_load move together: the summer draws the offset through the taps, so V_load is about 0.145 of V_os. The divider's and refdiv's own resistor mismatch is the small k_div and reference share, which the narrower unit (w=0.69 against w=1) raised from 0.49 and 0.23 mV.
 
-At 30 samples each, the model read 7.63, 6.32 and 8.81 mV and the macro 9.43, 7.56 and 11.0 mV, 19%, 16% and 20% apart. Thirty samples give each σ to about ±13%. The macro's seeds go by sample number, so its first 30 of 100 samples are the 30 of that run, and over 100 samples its σ falls to 8.66, 6.98 and 10.06 mV while the model's rises to 8.37, 6.81 and 9.72 mV. The gap at 30 samples is the scatter of two small sample sets, not a missing term (`doc/failures.md`). Trim removes the constant part of every term, and only the change over temperature reaches the trimmed trip.
+Before the divider, refdiv, deglitch filter and hold-off were drawn, at 30 samples each, the model read 7.63, 6.32 and 8.81 mV and the macro 9.43, 7.56 and 11.0 mV, 19%, 16% and 20% apart. Thirty samples give each σ to about ±13%. The macro's seeds go by sample number, so its first 30 of 100 samples are the 30 of that run, and over 100 samples the two came within 3.4% of each other, as they do here. The gap at 30 samples is the scatter of two small sample sets, not a missing term (`doc/failures.md`). Trim removes the constant part of every term, and only the change over temperature reaches the trimmed trip.
 
 The block decks draw their own mismatch, so the divider's and refdiv's samples are not the comparator's, which is right, because these are separate devices. The loading is read on the same comparator as the offset. Most of the loading that follows the offset is removed by trim, because the `loading` testbench shows that with 12 mV of offset it changes by at most 0.6 mV at VDD between -40 and 125 °C.
 

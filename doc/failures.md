@@ -159,7 +159,7 @@ With the model within a few tens of µV of the macro, `signoff` read the `model`
 
 ## Divider unit that the PDK cannot draw
 
-The divider's and refdiv's unit was res_high_po w=1 l=38, and the PDK's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm. Every unit of both strings, the ladders, the arms and the start-up string moved to w=0.69 l=25.9, which gives 12.44 kΩ against 12.43 kΩ at 27 °C (ngspice operating point of one unit of each), so every ratio is kept. The unit's body mismatch rises from 0.58% to 0.84%, and the untrimmed trip at code 16 moved from -25.9 to +30.7 mV to -26.1 to +30.8 mV (30 samples, tt, `signoff run signoff/shovane.toml` with the new unit in the schematic divider and refdiv), because the comparator's offset sets most of that spread.
+The divider's and refdiv's unit was res_high_po w=1 l=38, and the PDK's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm. Every unit of both strings, the ladders, the arms and the start-up string moved to w=0.69 l=25.9, which gives 12.44 kΩ against 12.43 kΩ at 27 °C (ngspice operating point of one unit of each), so every ratio is kept. The unit's body mismatch rises from 0.58% to 0.84%, and the untrimmed trip at code 16 moved from -25.9 to +30.7 mV to -26.1 to +30.8 mV (30 samples, tt, `signoff run signoff/shovane.toml` with the new unit in the schematic divider and refdiv), because the comparator's offset sets most of that spread. In `make yield` the divider's share of the untrimmed σ rose from 0.49 to 0.67 mV and refdiv's from 0.23 to 0.38 mV, and the trimmed trip's 99.7th percentile with jitter is 8.11, 7.42 and 7.59 mV at tt, ss_cold and ff_hot with every block drawn.
 
 ## Speed-up capacitor scaled with the unit
 
