@@ -50,7 +50,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | holdoff_release (holdoff alone, 1 V/ms), V | 0.7 to 1.5 | 1.311 | 1.396 | 1.192 | 0.104 V (6.9%) | yes |
 | DRC errors and LVS of comparator, divider, refdiv, deglitch and holdoff | 0, match | 0, match | | | | yes |
 
-The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.10, 1.11 and 0.97 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4.1 µs at the three corners. With the divider and refdiv extracted it takes 4.08 µs at tt, against 3.83 µs with them as schematics, which is over the project's own target of 4 µs, and at the crossing corner ss, -40 °C with low passives it took 8.8 µs with the blocks other than the core as schematics (`doc/failures.md`). The deglitch filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (`doc/failures.md`). The response therefore reads 2.55 µs at ss_cold, under the 3 µs limit but over the project's own target of 2.4 µs. The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter's capacitor units with their length typed as 3.0 for 30 µm, in the schematic and in the layout drawn from it, are caught by the `glitch` row, the filter's HOLD pin wired to VDD at the top level by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Of the layout faults, half of a first-gate input strapped to the wrong summed node is caught by LVS in `signoff/comparator.toml`, and two gates of the divider's tree exchanged by LVS in `signoff/taps.toml`. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic). The top level is not drawn yet, and stands in `signoff/pending`.
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.10, 1.11 and 0.97 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4.1 µs at the three corners. With the divider and refdiv extracted it takes 4.08 µs at tt, against 3.83 µs with them as schematics, which is over the project's own target of 4 µs, and at the crossing corner ss, -40 °C with low passives it takes 8.7 µs (`doc/failures.md`). The deglitch filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (`doc/failures.md`). The response therefore reads 2.55 µs at ss_cold, under the 3 µs limit but over the project's own target of 2.4 µs. The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter's capacitor units with their length typed as 3.0 for 30 µm, in the schematic and in the layout drawn from it, are caught by the `glitch` row, the filter's HOLD pin wired to VDD at the top level by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Of the layout faults, half of a first-gate input strapped to the wrong summed node is caught by LVS in `signoff/comparator.toml`, and two gates of the divider's tree exchanged by LVS in `signoff/taps.toml`. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic). The top level is not drawn yet, and stands in `signoff/pending`.
 
 ## Ports
 

@@ -194,4 +194,4 @@ The plots are drawn by `make plots` from the run folders of a `signoff sim` or `
 - The response reads 2.55 µs at ss_cold against the 3 µs limit. The filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (0.63 µs at ss, -40 °C with low passives, `deglitch_tb` on the schematic, `doc/crossings.md`), and a shorter response needs a faster comparator at ss_cold (`doc/failures.md`).
 - With every block extracted, VCMP settles 4.08 µs after a 1 µs power-up at tt, against 3.83 µs with the divider and refdiv as schematics. The limit is 5 µs (`doc/failures.md`).
 - A fall of about 100 mV/µs that ends within a few mV above the trip can reset the latch, because it pulls both summed nodes down together. NRST follows only if OK stays low for longer than the filter rejects.
-- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settled 8.8 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` at the crossing corners of `benches/crossings.toml`, extracted core with the other blocks as schematics). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 2.1e-5 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted core with the other blocks as schematics), so the cost is a later first decision, not a false release.
+- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.7 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` with that corner of `benches/crossings.toml` added to `signoff/shovane.toml`, extracted blocks). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 6.8e-3 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted blocks), so the cost is a later first decision, not a false release.

@@ -135,7 +135,7 @@ With REFLO fast, READY rose about 5 µs into the `startup` testbench at ss_cold,
 
 ## Start-up at ss with low passives (open)
 
-The READY timer is a MIM capacitor, which follows the kit's capacitor corner, while the first gates slew on their own device capacitance. At the crossing corner ss, -40 °C, 1.62 V with low resistors and capacitors, READY again comes before AP and AN have settled, and the `startup` testbench reads 8.79 µs against 5 µs (`signoff sim` of `startup` with the crossing corners of `benches/crossings.toml`, extracted core). Before the start-up divider and the larger timer, the same run read 7.44 µs there and 6.22 µs at ss, -40 °C, 1.5 V (now 1.85 µs). In probed copies a timer capacitor of 9 by 9 µm took ss_cold to 8.6 µs and one of 11 by 11 µm took tt to 4.8 µs, so the timer sits in a narrow window. A READY that waits for AP and AN themselves, or a precharge level that follows SENSE as the loop's rest point does, would remove the dependence. Neither has been built, and the sign-off corners are met. NRST stays low through that start: `ramp_fast` at the same crossing corner reads a highest NRST of 2.1e-5 V up to the rising trip.
+The READY timer is a MIM capacitor, which follows the kit's capacitor corner, while the first gates slew on their own device capacitance. At the crossing corner ss, -40 °C, 1.62 V with low resistors and capacitors, READY again comes before AP and AN have settled, and the `startup` testbench reads 8.79 µs against 5 µs (`signoff sim` of `startup` with the crossing corners of `benches/crossings.toml`, extracted core). Before the start-up divider and the larger timer, the same run read 7.44 µs there and 6.22 µs at ss, -40 °C, 1.5 V (now 1.85 µs). In probed copies a timer capacitor of 9 by 9 µm took ss_cold to 8.6 µs and one of 11 by 11 µm took tt to 4.8 µs, so the timer sits in a narrow window. A READY that waits for AP and AN themselves, or a precharge level that follows SENSE as the loop's rest point does, would remove the dependence. Neither has been built, and the sign-off corners are met. NRST stays low through that start: `ramp_fast` at the same crossing corner reads a highest NRST of 2.1e-5 V up to the rising trip. With every block drawn the same two runs read 8.69 µs and 6.8e-3 V (`signoff sim` of `startup` and `ramp_fast` at that corner, with the crossing corners added to `signoff/shovane.toml`).
 
 ## Deglitch filter spread with the MIM corner (open)
 
