@@ -245,6 +245,34 @@ proc net_extent {channels_of net} {
     list $lo $hi
 }
 
+# Spines of the ports at the left edge, in order, spine_pitch apart from x = -1
+proc edge_spines {ports} {
+    global spine_pitch
+    set spine_x [dict create]
+    set sx -1.0
+    foreach net $ports {
+        dict set spine_x $net $sx
+        set sx [expr {$sx - $spine_pitch}]
+    }
+    return $spine_x
+}
+
+# The end of a pin span of net where its spine adds the least metal3 to its channels
+proc least_track_x {span channels_of net} {
+    set ranges {}
+    foreach channel [dict get $channels_of $net] {lappend ranges [dict get $span $channel/$net]}
+    set best {}
+    foreach candidate [concat {*}$ranges] {
+        set added 0
+        foreach range $ranges {
+            lassign $range a b
+            set added [expr {$added + max(0, $a - $candidate, $candidate - $b)}]
+        }
+        if {$best eq "" || $added < [lindex $best 1]} {set best [list $candidate $added]}
+    }
+    lindex $best 0
+}
+
 # The spine column nearest want that is free over lo to hi, taken in columns (a dict of
 # column to its used spans)
 proc free_column {columns_name want lo hi last_column} {

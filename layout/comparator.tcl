@@ -364,35 +364,8 @@ draw_pads
 # Spines: the edge ports' at the left edge, every other net's where its tracks are
 # shortest, in the nearest column that is free over its height.
 set channels_of [net_channels]
-set pin_x [dict create]
-foreach p $pins {
-    lassign $p channel net x
-    dict lappend pin_x $channel/$net $x
-}
-proc best_x {net} {
-    global channels_of pin_x
-    set ranges {}
-    foreach channel [dict get $channels_of $net] {
-        set xs [lsort -real [dict get $pin_x $channel/$net]]
-        lappend ranges [list [lindex $xs 0] [lindex $xs end]]
-    }
-    set best {}
-    foreach candidate [concat {*}$ranges] {
-        set added 0
-        foreach range $ranges {
-            lassign $range a b
-            set added [expr {$added + max(0, $a - $candidate, $candidate - $b)}]
-        }
-        if {$best eq "" || $added < [lindex $best 1]} {set best [list $candidate $added]}
-    }
-    lindex $best 0
-}
-set spine_x [dict create]
-set sx -1.0
-foreach net $edge_ports {
-    dict set spine_x $net $sx
-    set sx [expr {$sx - $spine_pitch}]
-}
+set span [pin_spans]
+set spine_x [edge_spines $edge_ports]
 set columns [dict create]
 set inner {}
 dict for {net chs} $channels_of {
@@ -405,13 +378,12 @@ set last_column [expr {int(($right - 1.0) / $spine_pitch)}]
 foreach item [lsort -real -decreasing -index 1 $inner] {
     set net [lindex $item 0]
     lassign [net_extent $channels_of $net] lo hi
-    set want [expr {round(([best_x $net] - 1.0) / $spine_pitch)}]
+    set want [expr {round(([least_track_x $span $channels_of $net] - 1.0) / $spine_pitch)}]
     set k [free_column columns $want $lo $hi $last_column]
     dict set spine_x $net [expr {1.0 + $k * $spine_pitch}]
 }
 
 # track spans, paired nets over the same span
-set span [pin_spans]
 dict for {key s} $span {
     lassign [split $key /] channel net
     if {[dict exists $spine_x $net]} {

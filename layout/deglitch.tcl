@@ -91,6 +91,7 @@ proc place_row {name kind well devices y {more_nets {}}} {
     set y [lay_channel $name.gate $gate_nets $y]
     set gate_top $y
     set top_y [mos_row $kind $well $devices $y $height $name.strip $name.gate]
+
     # strip channel
     lay_channel $name.strip $strip_nets [expr {$top_y + 0.7}]
 }
@@ -140,24 +141,8 @@ set span [pin_spans]
 
 # Spines: the ports' at the left edge, FILT's at the pin that adds the least track to the
 # channels it joins.
-set spine_x [dict create]
-set sx -1.0
-foreach net $ports {
-    dict set spine_x $net $sx
-    set sx [expr {$sx - $spine_pitch}]
-}
-set best {}
-foreach channel [dict get $channels_of FILT] {
-    foreach candidate [dict get $span $channel/FILT] {
-        set added 0
-        foreach other [dict get $channels_of FILT] {
-            lassign [dict get $span $other/FILT] a b
-            set added [expr {$added + max(0, $a - $candidate, $candidate - $b)}]
-        }
-        if {$best eq "" || $added < [lindex $best 1]} {set best [list $candidate $added]}
-    }
-}
-dict set spine_x FILT [on_grid [lindex $best 0]]
+set spine_x [edge_spines $ports]
+dict set spine_x FILT [on_grid [least_track_x $span $channels_of FILT]]
 
 draw_tracks $span $spine_x
 draw_stubs

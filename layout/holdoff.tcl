@@ -177,6 +177,7 @@ proc place_devices {r kind well devices y} {
 
     set y [lay_channel $r.gate $gate_nets $y]
     set top_y [mos_row $kind $well $devices $y $height $r.strip $r.gate]
+
     # strip channel
     lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}]
 }
@@ -207,12 +208,7 @@ foreach p $pins {
     lassign $p channel net x
     dict lappend pin_x $net $x
 }
-set spine_x [dict create]
-set sx -1.0
-foreach net $ports {
-    dict set spine_x $net $sx
-    set sx [expr {$sx - $spine_pitch}]
-}
+set spine_x [edge_spines $ports]
 set columns [dict create]
 set last_column [expr {int(($right - 1.0) / $spine_pitch)}]
 dict for {net chs} $channels_of {

@@ -433,9 +433,8 @@ port_label HYS metal3 [expr {$vss_x + 2.0}] [gap_y 5]
 
 # SPEED-UP CAPACITOR
 # Beside lad32's dummies. Its lower plate joins them on metal3, its upper plate the rail.
-# The speed-up capacitor and refdiv's REFLO capacitor are both 16 um squares, one cell.
-set mim16 [generate sky130_fd_pr__cap_mim_m3_1 "w 16 l 16 nx 1 ny 1"]
-set mim $mim16
+# Refdiv's REFLO capacitor is the same 16 um cell.
+set mim [generate sky130_fd_pr__cap_mim_m3_1 "w 16 l 16 nx 1 ny 1"]
 set g [read_cell $mim]
 lassign [bounds $g] x0 y0 x1 y1
 set cap_y [row_y 1]
@@ -648,7 +647,6 @@ bvia3 $vss_x [g_u 1]
 m4v $wire_fasttap [band_y [c_u 1]] [gap_y 7]
 m4v $wire_window [band_y [g_u 2]] $window_top
 
-set mim $mim16
 set g [read_cell $mim]
 lassign [bounds $g] x0 y0 x1 y1
 lassign [lindex [dict get $g mimcapcontact] 0] cx0 cy0 cx1 cy1

@@ -195,4 +195,4 @@ Once the deglitch filter is simulated from its extraction, a fault that patches 
 
 ## Start-up slower with the taps extracted (open)
 
-With the divider and refdiv as schematics, and the other three blocks extracted, VCMP settled 3.83 µs after a 1 µs power-up at tt (`signoff run signoff/shovane.toml`). With all five blocks extracted it takes 4.08 µs, which meets the 5 µs limit but not the project's own target of 4 µs. The extracted strings and trees carry 0.6 and 0.8 pF of wiring (`divider.wiring_fF` and `refdiv.wiring_fF`), and REFLO settles behind its 0.5 MΩ from the start-up string's hand-over, so the READY timer, which did not change, now comes later against REFLO. The timer sits in a narrow window (the entry on start-up at ss with low passives), and it was not moved.
+With the divider and refdiv as schematics, and the other three blocks extracted, VCMP settled 3.83 µs after a 1 µs power-up at tt (`signoff run signoff/shovane.toml`). With all five blocks extracted it takes 4.08 µs, which meets the 5 µs limit but not the project's own target of 4 µs. The extracted strings and trees carry 0.6 and 0.8 pF of wiring (`divider.wiring_fF` and `refdiv.wiring_fF`), which slows SENSE and REFLO behind their 0.5 MΩ, but no probed run has traced which node sets the extra 0.25 µs. The READY timer sits in a narrow window (the entry on start-up at ss with low passives), and it was not moved.
