@@ -166,6 +166,67 @@ proc mos_row {kind well devices y height strip_channel gate_channel} {
     return $top_y
 }
 
+proc add_net {listname net} {
+    upvar $listname nets
+    if {$net ni $nets} {lappend nets $net}
+}
+
+# The track order of a channel, from the script's track_order dict if it names the channel:
+# the nets listed before * from the bottom, then the channel's other nets in their own order,
+# then those listed after *.
+proc order_of {key} {
+    global track_order
+    if {[info exists track_order] && [dict exists $track_order $key]} {
+        return [dict get $track_order $key]
+    }
+    return {}
+}
+
+# A channel's tracks, track_pitch apart from y0 + 0.6 in the given order. Returns its top.
+proc lay_channel {channel nets y0 {order {}}} {
+    global track_y track_pitch
+    if {"*" ni $order} {lappend order *}
+    set at [lsearch -exact $order *]
+    set ordered {}
+    foreach n [lrange $order 0 [expr {$at - 1}]] {if {$n in $nets} {lappend ordered $n}}
+    foreach n $nets {if {$n ni $order} {lappend ordered $n}}
+    foreach n [lrange $order [expr {$at + 1}] end] {if {$n in $nets} {lappend ordered $n}}
+    set y [expr {$y0 + 0.6}]
+    foreach n $ordered {
+        dict set track_y $channel/$n $y
+        set y [expr {$y + $track_pitch}]
+    }
+    expr {$y0 + 1.2 + ([llength $ordered] - 1) * $track_pitch}
+}
+
+# A row of devices between its gate channel, channel.gate, and its strip channel,
+# channel.strip, each in the track order that track_order gives for name.gate and
+# name.strip. The gate channel holds the well's net, the gates and any extra nets, the
+# strip channel the sources and drains, and the well's net too in a row taller than 10 um
+# for its upper tap. Returns the top of the strip channel and leaves the top of the gate
+# channel in gate_top.
+proc device_row {channel name kind well devices y {extra_gate_nets {}}} {
+    global gate_top
+    set gate_nets [list $well]
+    set strip_nets {}
+    set height 0
+    foreach d $devices {
+        lassign $d dname type w l nf drain gate source
+        add_net gate_nets $gate
+        add_net strip_nets $source
+        add_net strip_nets $drain
+        lassign [lindex [mos_cell $type $w $l $nf] 3] x0 y0 x1 y1
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+    foreach n $extra_gate_nets {add_net gate_nets $n}
+    if {$height > 10} {add_net strip_nets $well}
+
+    set y [lay_channel $channel.gate $gate_nets $y [order_of $name.gate]]
+    set gate_top $y
+    set top_y [mos_row $kind $well $devices $y $height $channel.strip $channel.gate]
+    lay_channel $channel.strip $strip_nets [expr {$top_y + 0.7}] [order_of $name.strip]
+}
+
 # A resistor cell placed at (ox, oy) has both ends at its bottom, on local interconnect.
 proc resistor_pins {g ox oy plus minus channel} {
     set ends [lsort -real -index 0 [dict get $g xpolycontact]]
@@ -198,6 +259,54 @@ proc mim_pins {g ox oy plus minus channel} {
         rect via3 [expr {$cx - 0.16}] [expr {$low + 0.02}] [expr {$cx + 0.16}] [expr {$low + 0.34}]
         add_pin $channel $n $cx [expr {$low - 0.3}] drop
     }
+}
+
+# A passive {name kind params plus minus}, kind res (res_high_po of 0.35 um) or mim, with
+# its left edge at x and its bottom at base, and its ends on channel. Each kind and size is
+# generated once. Returns the x of the next passive, 2 um on, and the passive's top.
+proc place_passive {p x base channel} {
+    global passive
+    lassign $p pname kind params plus minus
+    if {![info exists passive($kind/$params)]} {
+        if {$kind eq "res"} {
+            set passive($kind/$params) [generate sky130_fd_pr__res_high_po_0p35 "$params guard 0"]
+        } else {
+            set passive($kind/$params) [generate sky130_fd_pr__cap_mim_m3_1 "$params nx 1 ny 1"]
+        }
+    }
+    set def $passive($kind/$params)
+    set g [read_cell $def]
+    lassign [bounds $g] x0 y0 x1 y1
+    set ox [on_grid [expr {$x - $x0}]]
+    set oy [on_grid [expr {$base - $y0}]]
+    box 0 0 0 0
+    getcell $def child 0 0 parent [um $ox] [um $oy]
+    if {$kind eq "res"} {
+        resistor_pins $g $ox $oy $plus $minus $channel
+    } else {
+        mim_pins $g $ox $oy $plus $minus $channel
+    }
+    list [expr {$x + ($x1 - $x0) + 2.0}] [expr {$oy + $y1}]
+}
+
+# A row of passives from x = 1.2 on a channel of its own, standing 3 um above it, well
+# clear of the MIM layer. Returns the row's top.
+proc passive_row {channel passives y} {
+    global right
+    set nets {}
+    foreach p $passives {
+        foreach n [lrange $p 3 4] {add_net nets $n}
+    }
+    set y [lay_channel $channel $nets $y]
+    set base [expr {$y + 3.0}]
+    set top $base
+    set x 1.2
+    foreach p $passives {
+        lassign [place_passive $p $x $base $channel] x passive_top
+        set top [expr {max($top, $passive_top)}]
+    }
+    set right [expr {max($right, $x)}]
+    expr {$top + 1.6}
 }
 
 # ROUTING

@@ -251,92 +251,9 @@ cellname create shovane_scratch
 cellname create comparator
 
 # PLACEMENT
-
-proc channel_height {count} {
-    global track_pitch
-    expr {1.2 + ($count - 1) * $track_pitch}
-}
-
-# Nets of each row's gate and strip channels, known before placement. A row taller than
-# 10 um has its well's net in its strip channel for its upper tap, and its tall device
-# comes first, to keep every diffusion within 15 um of a tap.
-proc row_nets {row} {
-    lassign $row name kind well devices
-    set gate_nets [list $well]
-    set strip_nets {}
-    set height 0
-    foreach d $devices {
-        lassign $d dname type w l nf drain gate source
-        if {$gate ni $gate_nets} {lappend gate_nets $gate}
-        foreach n [list $source $drain] {if {$n ni $strip_nets} {lappend strip_nets $n}}
-        lassign [lindex [mos_cell $type $w $l $nf] 3] x0 y0 x1 y1
-        set height [expr {max($height, $y1 - $y0)}]
-    }
-    if {$height > 10 && $well ni $strip_nets} {lappend strip_nets $well}
-    list $gate_nets $strip_nets $height
-}
-
-proc order_of {key} {
-    global track_order
-    if {[dict exists $track_order $key]} {return [dict get $track_order $key]}
-    return {}
-}
-
-proc lay_channel {channel nets y0 {order {}}} {
-    global track_y track_pitch
-    if {"*" ni $order} {lappend order *}
-    set at [lsearch -exact $order *]
-    set ordered {}
-    foreach n [lrange $order 0 [expr {$at - 1}]] {if {$n in $nets} {lappend ordered $n}}
-    foreach n $nets {if {$n ni $order} {lappend ordered $n}}
-    foreach n [lrange $order [expr {$at + 1}] end] {if {$n in $nets} {lappend ordered $n}}
-    set nets $ordered
-    set y [expr {$y0 + 0.6}]
-    foreach n $nets {
-        dict set track_y $channel/$n $y
-        set y [expr {$y + $track_pitch}]
-    }
-    expr {$y0 + [channel_height [llength $nets]]}
-}
-
-# A row of passives stands on a channel of its own, well clear of the MIM layer.
-proc place_passives {r passives y} {
-    global passive right
-    set pass_nets {}
-    foreach p $passives {
-        foreach n [lrange $p 3 4] {if {$n ni $pass_nets} {lappend pass_nets $n}}
-    }
-    set y [lay_channel $r.gate $pass_nets $y]
-    set base [expr {$y + 3.0}]
-    set top $base
-    set x 1.2
-    foreach p $passives {
-        lassign $p pname kind params plus minus
-        if {![info exists passive($kind/$params)]} {
-            if {$kind eq "res"} {
-                set passive($kind/$params) [generate sky130_fd_pr__res_high_po_0p35 "$params guard 0"]
-            } else {
-                set passive($kind/$params) [generate sky130_fd_pr__cap_mim_m3_1 "$params nx 1 ny 1"]
-            }
-        }
-        set def $passive($kind/$params)
-        set g [read_cell $def]
-        lassign [bounds $g] x0 y0 x1 y1
-        set ox [on_grid [expr {$x - $x0}]]
-        set oy [on_grid [expr {$base - $y0}]]
-        box 0 0 0 0
-        getcell $def child 0 0 parent [um $ox] [um $oy]
-        if {$kind eq "res"} {
-            resistor_pins $g $ox $oy $plus $minus $r.gate
-        } else {
-            mim_pins $g $ox $oy $plus $minus $r.gate
-        }
-        set x [expr {$x + ($x1 - $x0) + 2.0}]
-        set top [expr {max($top, $oy + $y1)}]
-    }
-    set right [expr {max($right, $x)}]
-    expr {$top + 1.6}
-}
+# Each row stands on its gate channel with its strip channel above it (device_row), or is a
+# row of passives on a channel of its own (passive_row). A row taller than 10 um has its
+# tall device first, to keep every diffusion within 15 um of a tap.
 
 load comparator
 set y 0.0
@@ -346,15 +263,10 @@ foreach row $rows {
     lassign $row name kind well devices
     incr r
     if {$kind eq "passive"} {
-        set y [place_passives $r $devices $y]
-        continue
+        set y [passive_row $r.gate $devices $y]
+    } else {
+        set y [device_row $r $name $kind $well $devices $y]
     }
-    lassign [row_nets $row] gate_nets strip_nets height
-
-    set y [lay_channel $r.gate $gate_nets $y [order_of $name.gate]]
-    set top_y [mos_row $kind $well $devices $y $height $r.strip $r.gate]
-    # strip channel
-    set y [lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}] [order_of $name.strip]]
 }
 
 # ROUTING

@@ -58,80 +58,18 @@ cellname create deglitch
 
 # PLACEMENT
 
-proc lay_channel {channel nets y0} {
-    global track_y track_pitch track_order
-    set order [dict get $track_order $channel]
-    set at [lsearch -exact $order *]
-    if {$at < 0} {set at [llength $order]}
-    set ordered {}
-    foreach n [lrange $order 0 [expr {$at - 1}]] {if {$n in $nets} {lappend ordered $n}}
-    foreach n $nets {if {$n ni $order} {lappend ordered $n}}
-    foreach n [lrange $order [expr {$at + 1}] end] {if {$n in $nets} {lappend ordered $n}}
-    set y [expr {$y0 + 0.6}]
-    foreach n $ordered {
-        dict set track_y $channel/$n $y
-        set y [expr {$y + $track_pitch}]
-    }
-    expr {$y0 + 1.2 + ([llength $ordered] - 1) * $track_pitch}
-}
-
-proc place_row {name kind well devices y {more_nets {}}} {
-    global gate_top
-    set gate_nets [concat [list $well] $more_nets]
-    set strip_nets {}
-    set height 0
-    foreach d $devices {
-        lassign $d dname type w l nf drain gate source
-        if {$gate ni $gate_nets} {lappend gate_nets $gate}
-        foreach n [list $source $drain] {if {$n ni $strip_nets} {lappend strip_nets $n}}
-        lassign [lindex [mos_cell $type $w $l $nf] 3] x0 y0 x1 y1
-        set height [expr {max($height, $y1 - $y0)}]
-    }
-
-    set y [lay_channel $name.gate $gate_nets $y]
-    set gate_top $y
-    set top_y [mos_row $kind $well $devices $y $height $name.strip $name.gate]
-
-    # strip channel
-    lay_channel $name.strip $strip_nets [expr {$top_y + 0.7}]
-}
-
-# The passives stand 3 um above the channel that their ends fall to, well clear of the
-# MIM layer.
-proc place_passives {channel passives x base} {
-    global right
-    foreach p $passives {
-        lassign $p pname kind params plus minus
-        if {![info exists cell($kind)]} {
-            if {$kind eq "res"} {
-                set cell($kind) [generate sky130_fd_pr__res_high_po_0p35 "$params guard 0"]
-            } else {
-                set cell($kind) [generate sky130_fd_pr__cap_mim_m3_1 "$params nx 1 ny 1"]
-            }
-        }
-        set def $cell($kind)
-        set g [read_cell $def]
-        lassign [bounds $g] x0 y0 x1 y1
-        set ox [on_grid [expr {$x - $x0}]]
-        set oy [on_grid [expr {$base - $y0}]]
-        box 0 0 0 0
-        getcell $def child 0 0 parent [um $ox] [um $oy]
-        if {$kind eq "res"} {
-            resistor_pins $g $ox $oy $plus $minus $channel
-        } else {
-            mim_pins $g $ox $oy $plus $minus $channel
-        }
-        set x [expr {$x + ($x1 - $x0) + 2.0}]
-    }
-    set right [expr {max($right, $x)}]
-}
-
 load deglitch
 set right 0.0
-set y [place_row n n VSS $n_row 0.0 {OK}]
+set y [device_row n n n VSS $n_row 0.0 {OK}]
 set filter_base [expr {$gate_top + 3.0}]
-place_row p p VDD $p_row $y
-place_passives n.gate $passives [expr {$right + 2.5}] $filter_base
+device_row p p p VDD $p_row $y
+
+# The passives stand beside the rows, 3 um above the n row's gate channel that their ends
+# fall to, well clear of the MIM layer.
+set x [expr {$right + 2.5}]
+foreach p $passives {
+    lassign [place_passive $p $x $filter_base n.gate] x
+}
 
 # ROUTING
 

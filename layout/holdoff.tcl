@@ -15,9 +15,9 @@ set spine_pitch 0.9
 set device_gap 0.5
 
 # ROWS
-# Each device is {name type w l nf drain gate source}, each passive {name params plus
-# minus}, plus being the resistor's left end or the MIM's top plate. Dummies have every
-# terminal on VSS.
+# Each device is {name type w l nf drain gate source}, each resistor {name params plus
+# minus} and each capacitor {name mim params plus minus}, plus being the resistor's left
+# end or the MIM's top plate. Dummies have every terminal on VSS.
 
 # The long resistors are snakes of about 70 um segments, with both ends on one side. Magic
 # extracts a snake a little shorter or longer than nx times the generator's l, so each l
@@ -51,9 +51,9 @@ set pfets {
 
 # The X capacitor comes first, above the read gate, to keep X short.
 set capacitors {
-    {cx {w 3 l 3} VDD X}
-    {cxb {w 4 l 4} XB VSS}
-    {cres {w 10 l 10} RV VSS}
+    {cx mim {w 3 l 3} VDD X}
+    {cxb mim {w 4 l 4} XB VSS}
+    {cres mim {w 10 l 10} RV VSS}
 }
 
 set rows [list \
@@ -69,21 +69,6 @@ cellname create shovane_scratch
 cellname create holdoff
 
 # PLACEMENT
-
-proc lay_channel {channel nets y0} {
-    global track_y track_pitch
-    set y [expr {$y0 + 0.6}]
-    foreach n $nets {
-        dict set track_y $channel/$n $y
-        set y [expr {$y + $track_pitch}]
-    }
-    expr {$y0 + 1.2 + ([llength $nets] - 1) * $track_pitch}
-}
-
-proc add_net {listname net} {
-    upvar $listname nets
-    if {$net ni $nets} {lappend nets $net}
-}
 
 # The resistors stand upside down, with their ends on a channel above them, so that no
 # spine crosses a resistor's body.
@@ -129,59 +114,6 @@ proc place_resistors {r resistors y} {
     lay_channel $r.strip $nets [expr {$top + 1.0}]
 }
 
-# The capacitors stand on a channel of their own, well clear of the MIM layer.
-proc place_capacitors {r capacitors y} {
-    global passive right
-    set nets {}
-    foreach p $capacitors {
-        foreach n [lrange $p 2 3] {add_net nets $n}
-    }
-    set y [lay_channel $r.gate $nets $y]
-    set base [expr {$y + 3.0}]
-    set top $base
-    set x 1.2
-    foreach p $capacitors {
-        lassign $p pname params plus minus
-        if {![info exists passive($params)]} {
-            set passive($params) [generate sky130_fd_pr__cap_mim_m3_1 "$params nx 1 ny 1"]
-        }
-        set def $passive($params)
-        set g [read_cell $def]
-        lassign [bounds $g] x0 y0 x1 y1
-        set ox [on_grid [expr {$x - $x0}]]
-        set oy [on_grid [expr {$base - $y0}]]
-        box 0 0 0 0
-        getcell $def child 0 0 parent [um $ox] [um $oy]
-
-        mim_pins $g $ox $oy $plus $minus $r.gate
-        set x [expr {$x + ($x1 - $x0) + 2.0}]
-        set top [expr {max($top, $oy + $y1)}]
-    }
-    set right [expr {max($right, $x)}]
-    expr {$top + 1.6}
-}
-
-proc place_devices {r kind well devices y} {
-    global right
-    set gate_nets [list $well]
-    set strip_nets {}
-    set height 0
-    foreach d $devices {
-        lassign $d dname type w l nf drain gate source
-        add_net gate_nets $gate
-        add_net strip_nets $source
-        add_net strip_nets $drain
-        lassign [lindex [mos_cell $type $w $l $nf] 3] x0 y0 x1 y1
-        set height [expr {max($height, $y1 - $y0)}]
-    }
-
-    set y [lay_channel $r.gate $gate_nets $y]
-    set top_y [mos_row $kind $well $devices $y $height $r.strip $r.gate]
-
-    # strip channel
-    lay_channel $r.strip $strip_nets [expr {$top_y + 0.7}]
-}
-
 load holdoff
 set y 0.0
 set right 0.0
@@ -191,8 +123,8 @@ foreach row $rows {
     incr r
     switch $kind {
         resistors {set y [place_resistors $r $devices $y]}
-        capacitors {set y [place_capacitors $r $devices $y]}
-        default {set y [place_devices $r $kind $well $devices $y]}
+        capacitors {set y [passive_row $r.gate $devices $y]}
+        default {set y [device_row $r $name $kind $well $devices $y]}
     }
 }
 

@@ -73,7 +73,7 @@ The offset row is judged at tt only, and a run of the `offset` testbench at the 
 | `spice/holdoff.spice` | detector on two nfet thresholds with hysteresis, HOLD, NRST pull-down | drawn by `layout/holdoff.tcl`, 5,834 µm² (`signoff/holdoff.toml`) |
 | `spice/shovane.spice` | top level, wiring only with estimated wire loads, which also closes the comparator's common-mode loop from VCMP to VCMPIN | not drawn yet (`signoff/pending`) |
 
-`layout/common.tcl` holds the procedures that the block scripts share: the grid, the device cells read back from the PDK's generators, taps, rows of devices, pins, and the pads, tracks, stubs and spines that join them.
+`layout/common.tcl` holds the procedures that the block scripts share: the grid, the device cells read back from the PDK's generators, taps, rows of devices and of passives with their channels, pins, and the pads, tracks, stubs and spines that join them.
 
 The strings, ladders and trees of divider and refdiv are typed out by `spice/gen_trim_tree.py` into a marked section of each file. The start-up string and its window in refdiv are written by hand outside that section. Every device is nfet_01v8, pfet_01v8, res_high_po or cap_mim_m3_1.
 
