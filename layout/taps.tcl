@@ -577,7 +577,6 @@ foreach e $ends net {VDD WINDOWRC} {
     set cx [on_grid [expr {$ox + ($ex0 + $ex1) / 2}]]
     set cy [on_grid [expr {$oy + $ey0 + 0.3}]]
     rect viali [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
-    rect m1 [expr {$cx - 0.16}] [expr {$cy - 0.13}] [expr {$cx + 0.16}] [expr {$cy + 0.13}]
     via1 $cx $cy
     set u [g_u [dict get $gate_slot $net]]
     m2v $cx $cy [band_y $u]
