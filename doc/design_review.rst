@@ -365,3 +365,8 @@ not met yet are listed in ``signoff/pending``.
        capacitance, and it held again at 0.5 pF (``doc/failures.md``). The untrimmed trip at
        code 16 reads -20.4 to +24.3 mV with the taps drawn (30 samples, tt).
      - rows ``taps_drift``, ``trip``, ``untrimmed_stretch``, ``glitch_reaches_ok``
+   * - 27
+     - A fall from 1.8 to 0.7 V in 2 µs left NRST at 0.75 V 19 µs after VDD settled, at ss_cold.
+     - high
+     - Hold-off reservoir raised to 1.8 pF, with 0.2 pF on DET.
+     - rows ``brownout_falls``, ``brownout_return``

@@ -53,7 +53,8 @@ set pfets {
 set capacitors {
     {cx mim {w 3 l 3} VDD X}
     {cxb mim {w 4 l 4} XB VSS}
-    {cres mim {w 10 l 10} RV VSS}
+    {cdet mim {w 10 l 10} DET VSS}
+    {cres mim {w 30 l 30} RV VSS}
 }
 
 set rows [list \

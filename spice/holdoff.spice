@@ -4,12 +4,16 @@
 xmd1 VDD VDD DET VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first threshold, sets the release with xmr1 and xmr2
 xrtop DET RS VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ 0.1 MOhm left while HOLD is high
 xrbot RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2090 $ 1.9 MOhm, about 0.45 uA at 1.8 V
+xcdet DET VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, DET falls through the string only, so a short dip leaves the read gate on
 xmset RS HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 times the current while HOLD is high gives the hysteresis
 
 * RESERVOIR
-* RV lags VDD by 0.2 us, so a fast drop of VDD turns xmld hard on and sets X at any supply.
+* RV and DET both follow a falling VDD through their resistors, RV about three times more
+* slowly, so through a fall of 0.1 to 100 us xmld is driven well past its threshold and sets X
+* as soon as the read gate lets go. Without that lift xmld carries only nanoamps at 0.7 V and
+* -40 C, and X takes tens of us.
 xrres VDD RV VSS sky130_fd_pr__res_high_po w=0.35 l=1080 $ 1 MOhm, also limits the current of xmld at 1.8 V
-xcres RV VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, far above the X node
+xcres RV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the largest side the generator draws
 
 * READ GATE
 xmr1 X DET MID VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second threshold, large for matching

@@ -37,20 +37,22 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | loading, mV | ≤ 2 | 0.11 | 0.12 | 0.10 | 1.88 mV (94%) | yes |
 | loading_offset (12 mV offset, code 8, own row), mV | ≤ 2 | 0.47 | 0.36 | 0.59 | 1.41 mV (71%) | yes |
 | brownout_deep (errors, own row) | 0 | 0 | 0 | 0 | | yes |
+| brownout_falls (errors, falls of 1, 2 and 5 µs, own row) | 0 | 0 | 0 | 0 | | yes |
+| brownout_return (highest NRST after 5 µs at 0.6 V, own row), V | ≤ 0.2 | 1.8e-5 | 1.8e-5 | 1.6e-5 | 0.2 V (100%) | yes |
 | glitch (lowest NRST, 0.35 µs dip to 1.50 V, own row), V | ≥ 1.2 | 1.499 | 1.500 | 1.499 | 0.30 V (25%) | yes |
 | glitch_reaches_ok (OK low in that dip, own row), µs | ≥ 0.1 at tt and ff_hot | 0.40 | | 0.56 | 0.30 µs (300%) | yes |
 | alive_below_dip (own row), V | ≤ 1.5 | 1.371 | 1.366 | 1.346 | 0.13 V (8.6%) | yes |
-| alive_above_hold (own row), V | ≥ 0 | 0.267 | 0.254 | 0.371 | 0.254 V | yes |
-| ramp_fast, 1 µs power-up (own row), V | ≤ 0.2 | 2.2e-5 | 4.9e-3 | 2.1e-5 | 0.195 V (98%) | yes |
+| alive_above_hold (own row), V | ≥ 0 | 0.264 | 0.223 | 0.371 | 0.223 V | yes |
+| ramp_fast, 1 µs power-up (own row), V | ≤ 0.2 | 2.1e-5 | 6.7e-3 | 2.0e-5 | 0.193 V (97%) | yes |
 | ramp_slow, 1 ms power-up (own row), V | ≤ 0.2 | 3.5e-6 | 3.1e-6 | 4.0e-6 | 0.2 V (100%) | yes |
-| ref_late, REF absent until 60 µs (own row), V | ≤ 0.2 | 8.1e-6 | 8.0e-6 | 5.5e-6 | 0.2 V (100%) | yes |
+| ref_late, REF absent until 60 µs (own row), V | ≤ 0.2 | 5.9e-6 | 6.4e-6 | 4.9e-6 | 0.2 V (100%) | yes |
 | hyst_edges (own row) | ≤ 1 | 1 | 1 | 1 | | yes |
 | taps_drift (divider and refdiv alone, code 16), mV | ≤ 2 | 0.53 | 0.47 | 0.62 | 1.38 mV (69%) | yes |
 | deglitch_reject (deglitch alone, 1 pF), µs | ≥ 0.6 | 0.93 | 1.10 | 0.85 | 0.25 µs (42%) | yes |
-| holdoff_release (holdoff alone, 1 V/ms), V | 0.7 to 1.5 | 1.311 | 1.396 | 1.192 | 0.104 V (6.9%) | yes |
+| holdoff_release (holdoff alone, 1 V/ms), V | 0.7 to 1.5 | 1.312 | 1.396 | 1.193 | 0.104 V (6.9%) | yes |
 | DRC errors and LVS of comparator, divider, refdiv, deglitch and holdoff | 0, match | 0, match | | | | yes |
 
-The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.10, 1.11 and 0.97 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4.1 µs at the three corners. With the divider and refdiv extracted it takes 4.08 µs at tt, against 3.83 µs with them as schematics, which is over the project's own target of 4 µs, and at the crossing corner ss, -40 °C with low passives it takes 8.7 µs (`doc/failures.md`). The deglitch filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (`doc/failures.md`). The response therefore reads 2.55 µs at ss_cold, under the 3 µs limit but over the project's own target of 2.4 µs. The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter's capacitor units with their length typed as 3.0 for 30 µm, in the schematic and in the layout drawn from it, are caught by the `glitch` row, the filter's HOLD pin wired to VDD at the top level by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Of the layout faults, half of a first-gate input strapped to the wrong summed node is caught by LVS in `signoff/comparator.toml`, and two gates of the divider's tree exchanged by LVS in `signoff/taps.toml`. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic). The top level is not drawn yet, and stands in `signoff/pending`.
+The offset row is judged at tt only, and a run of the `offset` testbench at the other corners (`signoff sim signoff/comparator.toml offset --corner ss_cold,ff_hot --samples 30`, extracted core) gives σ = 2.61 mV at ss_cold and 3.80 mV at ff_hot. The replica current is 0.71 µA at tt, 0.29 µA at ss_cold and 1.27 µA at ff_hot (`signoff sim benches/blocks.toml replica_tb --corner tt,ss_cold,ff_hot`, schematic), a spread of 4.4. HOLD falls at 1.11, 1.14 and 0.98 V on a slow ramp down, and summer-alive at 1.37, 1.37 and 1.35 V (`bias` testbench). The `deepdrop` testbench drops VDD from 1.8 V to 1.3, 1.1, 0.9 and 0.7 V in 100 ns, and the `deepfall` testbench makes the same drops in 1, 2 and 5 µs. Each level is held for 20 µs, and NRST must be under 0.2 V about 10 and 19 µs after VDD reaches it and above 1.44 V 38 µs after VDD is back at 1.8 V. In `deepfall` NRST falls under 0.2 V at most 1.21, 0.19 and 0.79 µs after VDD reaches its level at tt, ss_cold and ff_hot, and 0.22 µs at ss, -40 °C with low passives (`signoff sim` of `deepfall` with that corner added). The same testbench then takes VDD to 0.6 V in 1 µs, holds it for 5 µs and brings it back in 1 µs, and NRST stays under 0.2 V from 1.0 V up to the rising trip (`brownout_return`). After a 1 µs power-up a start-up string in refdiv holds REFLO at its value for about 2 µs, and READY waits until the first gates have settled, so VCMP settles within 4.1 µs at the three corners. With the divider and refdiv extracted it takes 4.08 µs at tt, against 3.83 µs with them as schematics, which is over the project's own target of 4 µs, and at the crossing corner ss, -40 °C with low passives it takes 8.7 µs (`doc/failures.md`). The deglitch filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (`doc/failures.md`). The response therefore reads 2.55 µs at ss_cold, under the 3 µs limit but over the project's own target of 2.4 µs. The `glitch` row dips VDD from 1.70 to 1.50 V for 0.35 µs, which takes OK low at tt and ff_hot for less than the filter rejects, so it exercises the filter. Of the planted circuit faults, the deglitch filter's capacitor units with their length typed as 3.0 for 30 µm, in the schematic and in the layout drawn from it, are caught by the `glitch` row, the filter's HOLD pin wired to VDD at the top level by the `dip` row, and the divider's TRIM pins wired in reverse bit order by the `model` row. Of the layout faults, half of a first-gate input strapped to the wrong summed node is caught by LVS in `signoff/comparator.toml`, and two gates of the divider's tree exchanged by LVS in `signoff/taps.toml`. Each block testbench was also run once at the crossing corners (`doc/crossings.md`, schematic). The top level is not drawn yet, and stands in `signoff/pending`.
 
 ## Ports
 
@@ -70,7 +72,7 @@ The offset row is judged at tt only, and a run of the `offset` testbench at the 
 | `spice/refdiv.spice` | 0.75 of REF from the same unit (2.3 MΩ at tt), replica ladder and tree on the same code so REFLO's impedance follows SENSE's within 0.7 kΩ, 0.5 pF on REFLO, and a start-up string of 24 units switched onto REFLO for about 2 µs after a fast rise of VDD | drawn by `layout/taps.tcl`, 39,933 µm² (`signoff/taps.toml`) |
 | `spice/comparator.spice` | replica nfet on REFLO, NMOS summer, first gates with a unit-diode load, second gates, common-mode loop with a pfet accumulation capacitor, VCMP precharge, bias start-up, bias-ready, summer-alive, latch, hysteresis switch | drawn by `layout/comparator.tcl`, 86,297 µm² (`signoff/comparator.toml`) |
 | `spice/deglitch.spice` | 0.9 µs RC filter from OK (0.42 MΩ res_high_po on two MIM units of 0.97 pF), HOLD discharge, Schmitt trigger (RESET), NRST driver | drawn by `layout/deglitch.tcl`, 2,805 µm² (`signoff/deglitch.toml`) |
-| `spice/holdoff.spice` | detector on two nfet thresholds with hysteresis, HOLD, NRST pull-down | drawn by `layout/holdoff.tcl`, 5,834 µm² (`signoff/holdoff.toml`) |
+| `spice/holdoff.spice` | detector on two nfet thresholds with hysteresis, a 1.8 pF reservoir that sets it through a falling VDD, HOLD, NRST pull-down | drawn by `layout/holdoff.tcl`, 9,344 µm² (`signoff/holdoff.toml`) |
 | `spice/shovane.spice` | top level, wiring only with estimated wire loads, which also closes the comparator's common-mode loop from VCMP to VCMPIN | not drawn yet (`signoff/pending`) |
 
 `layout/common.tcl` holds the procedures that the block scripts share: the grid, the device cells read back from the PDK's generators, taps, rows of devices and of passives with their channels, pins, and the pads, tracks, stubs and spines that join them.
@@ -114,7 +116,7 @@ The divider is 25,515 µm² with 622 fF of wiring, and refdiv 39,933 µm² with 
 
 ### Hold-off
 
-`layout/holdoff.tcl` stacks, from the bottom, the three resistors, the nfets, the pfets and the MIM capacitors. The resistors are snakes turned over, with their ends on the channel above them, so that no spine crosses a resistor body. The detector (xmd1) and the read gate's two nfets (xmr1, xmr2) stand side by side in one orientation between dummies. DET, RS, X and XB each run on a spine of their own near the left edge with tracks of 5 µm or less, and X carries 13.6 fF of wiring, 3.25 fF of it to VDD, which helps its MIM lift X in a fast power-up (`signoff extract signoff/holdoff.toml`). The cell is 5,834 µm².
+`layout/holdoff.tcl` stacks, from the bottom, the three resistors, the nfets, the pfets and the MIM capacitors. The resistors are snakes turned over, with their ends on the channel above them, so that no spine crosses a resistor body. The detector (xmd1) and the read gate's two nfets (xmr1, xmr2) stand side by side in one orientation between dummies. DET, RS, X and XB each run on a spine of their own near the left edge, the tracks of X and XB no longer than 5.4 µm, and X carries 13.9 fF of wiring, 3.48 fF of it to VDD, which helps its MIM lift X in a fast power-up (`signoff extract signoff/holdoff.toml`). The MIM row holds, in order, the capacitors of X, XB and DET and the 30 by 30 µm reservoir. The cell is 9,344 µm².
 
 `make layout-plot` draws `doc/CELL_layout.png` for every drawn cell with a Python that has the klayout module (`PYTHON_EXE`).
 

@@ -84,20 +84,37 @@ Every figure below comes from `signoff run signoff/shovane.toml`, run by `make t
 | VCMP settled after a 1 µs power-up | ≤ 5 µs | 4.08 | 1.83 | 2.40 | extracted blocks | `startup` |
 | summer loading drift, codes 0, 16, 31 | ≤ 2 mV | 0.11 | 0.12 | 0.10 | extracted blocks | `loading` |
 | summer loading drift with 12 mV offset, code 8 | ≤ 2 mV | 0.47 | 0.36 | 0.59 | extracted blocks | `loading` |
-| deep brown-out checkpoints wrong | 0 | 0 | 0 | 0 | extracted blocks | `deepdrop` |
+| deep brown-out checkpoints wrong, 100 ns falls | 0 | 0 | 0 | 0 | extracted blocks | `deepdrop` |
+| deep brown-out checkpoints wrong, falls of 1, 2 and 5 µs | 0 | 0 | 0 | 0 | extracted blocks | `deepfall` |
+| longest time from VDD at its low level to NRST under 0.2 V, falls of 1, 2 and 5 µs | | 1.21 µs | 0.19 µs | 0.79 µs | extracted blocks | `deepfall` |
+| highest NRST from 1.0 V to the rising trip, after 5 µs at 0.6 V | ≤ 0.2 V | 1.8e-5 | 1.8e-5 | 1.6e-5 | extracted blocks | `deepfall` |
 | summer-alive falls, slow ramp down | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted blocks | `bias` |
-| summer-alive above HOLD's fall | ≥ 0 V | 0.267 | 0.254 | 0.371 | extracted blocks | `bias` |
-| highest NRST, 1 µs power-up | ≤ 0.2 V | 2.2e-5 | 4.9e-3 | 2.1e-5 | extracted blocks | `ramp_fast` |
+| summer-alive above HOLD's fall | ≥ 0 V | 0.264 | 0.223 | 0.371 | extracted blocks | `bias` |
+| highest NRST, 1 µs power-up | ≤ 0.2 V | 2.1e-5 | 6.7e-3 | 2.0e-5 | extracted blocks | `ramp_fast` |
 | highest NRST, 1 ms power-up | ≤ 0.2 V | 3.5e-6 | 3.1e-6 | 4.0e-6 | extracted blocks | `ramp_slow` |
-| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 8.1e-6 | 8.0e-6 | 5.5e-6 | extracted blocks | `reflate` |
+| highest NRST, REF absent until 60 µs | ≤ 0.2 V | 5.9e-6 | 6.4e-6 | 4.9e-6 | extracted blocks | `reflate` |
 | OK edges on each slope of the hysteresis triangle | ≤ 1 | 1 | 1 | 1 | extracted blocks | `hyst` |
 | trip jitter at VDD, rms, 27 °C (estimate) | | 0.96 | 0.93 | 0.98 | model (`.noise`, extracted blocks) | `model` |
 | divider and refdiv trip drift, -40 to 125 °C, code 16 | ≤ 2 mV | 0.53 | 0.47 | 0.62 | extracted divider and refdiv | `taps` in `signoff/taps.toml` |
 | longest OK low pulse that leaves NRST above 0.9 VDD, 1 pF | ≥ 0.6 µs | 0.93 | 1.10 | 0.85 | extracted deglitch | `deglitch` in `signoff/deglitch.toml` |
-| VDD where HOLD falls, 1 V/ms rising ramp | 0.7 to 1.5 V | 1.311 | 1.396 | 1.192 | extracted holdoff | `holdoff` in `signoff/holdoff.toml` |
-| cell areas: comparator, divider, refdiv, deglitch, holdoff | | 86,297, 25,515, 39,933, 2,805 and 5,834 µm² | | | layout | `signoff run` of each block's configuration |
+| VDD where HOLD falls, 1 V/ms rising ramp | 0.7 to 1.5 V | 1.312 | 1.396 | 1.193 | extracted holdoff | `holdoff` in `signoff/holdoff.toml` |
+| cell areas: comparator, divider, refdiv, deglitch, holdoff | | 86,297, 25,515, 39,933, 2,805 and 9,344 µm² | | | layout | `signoff run` of each block's configuration |
 
-The offset, untrimmed-trip and supply-current rows are judged at tt alone, as the specification asks, and their figures at ss_cold and ff_hot come from the runs named in the table, which judge nothing. HOLD falls at 1.10, 1.11 and 0.97 V on a slow ramp down (`bias`). Every drawn block has no DRC error and matches its schematic in LVS (`signoff run` of `signoff/comparator.toml`, `signoff/taps.toml`, `signoff/deglitch.toml` and `signoff/holdoff.toml`, each SIGNOFF PASS). The top level is not drawn yet, so the areas are those of the blocks alone, 160,384 µm² in all.
+The offset, untrimmed-trip and supply-current rows are judged at tt alone, as the specification asks, and their figures at ss_cold and ff_hot come from the runs named in the table, which judge nothing. HOLD falls at 1.11, 1.14 and 0.98 V on a slow ramp down (`bias`). Every drawn block has no DRC error and matches its schematic in LVS (`signoff run` of `signoff/comparator.toml`, `signoff/taps.toml`, `signoff/deglitch.toml` and `signoff/holdoff.toml`, each SIGNOFF PASS). The top level is not drawn yet, so the areas are those of the blocks alone, 163,894 µm² in all.
+
+## Brown-out
+
+The comparator decides down to about 1.37 V, where summer-alive resets the latch, and the hold-off takes over below HOLD's falling threshold. The hold-off's detector is static, so on a slow fall it asserts HOLD at that threshold. Its reservoir (RV, 1 MΩ on 1.8 pF) follows VDD about three times more slowly than DET, so through a faster fall the pfet between them is driven well past its threshold and sets HOLD as soon as the read gate lets go.
+
+Two testbenches take VDD from 1.8 V to 1.3, 1.1, 0.9 and 0.7 V, hold each level for 20 µs and return in 1 µs, with 1 pF on NRST at code 16. `deepdrop` makes each fall in 100 ns, and `deepfall` makes each in 1, 2 and 5 µs. At every level NRST must be under 0.2 V about 10 and 19 µs after VDD reaches it, and above 1.44 V 38 µs after VDD is back at 1.8 V. `deepfall` then takes VDD to 0.6 V in 1 µs, holds it for 5 µs and brings it back in 1 µs, and its highest NRST from 1.0 V up to the rising trip is judged against 0.2 V, as in the power-up rows.
+
+| `deepfall`, extracted blocks | tt | ss_cold | ff_hot | ss, -40 °C, low passives |
+|---|---|---|---|---|
+| checkpoints wrong | 0 | 0 | 0 | 0 |
+| longest time from VDD at its low level to NRST under 0.2 V | 1.21 µs | 0.19 µs | 0.79 µs | 0.22 µs |
+| highest NRST on the return from 0.6 V | 1.8e-5 V | 1.8e-5 V | 1.6e-5 V | 1.8e-5 V |
+
+The last column is a crossing corner outside the sign-off corners (`signoff sim` of `deepfall` with that corner of `benches/crossings.toml` added to `signoff/shovane.toml`), and the other three come from `signoff run`. The time counts as zero where NRST is under 0.2 V before VDD reaches its level.
 
 ## Trip model
 
@@ -194,4 +211,4 @@ The plots are drawn by `make plots` from the run folders of a `signoff sim` or `
 - The response reads 2.55 µs at ss_cold against the 3 µs limit. The filter's resistor and MIM capacitor spread together, so its delay at ss_cold is 1.8 times its shortest rejection (0.63 µs at ss, -40 °C with low passives, `deglitch_tb` on the schematic, `doc/crossings.md`), and a shorter response needs a faster comparator at ss_cold (`doc/failures.md`).
 - With every block extracted, VCMP settles 4.08 µs after a 1 µs power-up at tt, against 3.83 µs with the divider and refdiv as schematics. The limit is 5 µs (`doc/failures.md`).
 - A fall of about 100 mV/µs that ends within a few mV above the trip can reset the latch, because it pulls both summed nodes down together. NRST follows only if OK stays low for longer than the filter rejects.
-- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.7 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` with that corner of `benches/crossings.toml` added to `signoff/shovane.toml`, extracted blocks). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 6.8e-3 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted blocks), so the cost is a later first decision, not a false release.
+- At ss, -40 °C with low resistors and capacitors, a crossing corner outside the sign-off corners, VCMP settles 8.7 µs after a 1 µs power-up, against 5 µs at the sign-off corners (`signoff sim` of `startup` with that corner of `benches/crossings.toml` added to `signoff/shovane.toml`, extracted blocks). READY's timer is a MIM capacitor and follows the capacitor corner, while the first gates it waits for do not. NRST stays low meanwhile: the `ramp_fast` testbench at the same crossing corner reads a highest NRST of 6.1e-3 V up to the rising trip (`signoff sim` of `ramp_fast` there, extracted blocks), so the cost is a later first decision, not a false release.

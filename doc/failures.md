@@ -135,7 +135,7 @@ With REFLO fast, READY rose about 5 µs into the `startup` testbench at ss_cold,
 
 ## Start-up at ss with low passives (open)
 
-The READY timer is a MIM capacitor, which follows the kit's capacitor corner, while the first gates slew on their own device capacitance. At the crossing corner ss, -40 °C, 1.62 V with low resistors and capacitors, READY again comes before AP and AN have settled, and the `startup` testbench reads 8.79 µs against 5 µs (`signoff sim` of `startup` with the crossing corners of `benches/crossings.toml`, extracted core). Before the start-up divider and the larger timer, the same run read 7.44 µs there and 6.22 µs at ss, -40 °C, 1.5 V (now 1.85 µs). In probed copies a timer capacitor of 9 by 9 µm took ss_cold to 8.6 µs and one of 11 by 11 µm took tt to 4.8 µs, so the timer sits in a narrow window. A READY that waits for AP and AN themselves, or a precharge level that follows SENSE as the loop's rest point does, would remove the dependence. Neither has been built, and the sign-off corners are met. NRST stays low through that start: `ramp_fast` at the same crossing corner reads a highest NRST of 2.1e-5 V up to the rising trip. With every block drawn the same two runs read 8.69 µs and 6.8e-3 V (`signoff sim` of `startup` and `ramp_fast` at that corner, with the crossing corners added to `signoff/shovane.toml`).
+The READY timer is a MIM capacitor, which follows the kit's capacitor corner, while the first gates slew on their own device capacitance. At the crossing corner ss, -40 °C, 1.62 V with low resistors and capacitors, READY again comes before AP and AN have settled, and the `startup` testbench reads 8.79 µs against 5 µs (`signoff sim` of `startup` with the crossing corners of `benches/crossings.toml`, extracted core). Before the start-up divider and the larger timer, the same run read 7.44 µs there and 6.22 µs at ss, -40 °C, 1.5 V (now 1.85 µs). In probed copies a timer capacitor of 9 by 9 µm took ss_cold to 8.6 µs and one of 11 by 11 µm took tt to 4.8 µs, so the timer sits in a narrow window. A READY that waits for AP and AN themselves, or a precharge level that follows SENSE as the loop's rest point does, would remove the dependence. Neither has been built, and the sign-off corners are met. NRST stays low through that start: `ramp_fast` at the same crossing corner reads a highest NRST of 2.1e-5 V up to the rising trip. With every block drawn and the hold-off's 1.8 pF reservoir, the same two runs read 8.69 µs and 6.1e-3 V (`signoff sim` of `startup` and `ramp_fast` at that corner, with the crossing corners added to `signoff/shovane.toml`).
 
 ## Deglitch filter spread with the MIM corner (open)
 
@@ -196,3 +196,15 @@ Once the deglitch filter is simulated from its extraction, a fault that patches 
 ## Start-up slower with the taps extracted (open)
 
 With the divider and refdiv as schematics, and the other three blocks extracted, VCMP settled 3.83 µs after a 1 µs power-up at tt (`signoff run signoff/shovane.toml`). With all five blocks extracted it takes 4.08 µs, which meets the 5 µs limit but not the project's own target of 4 µs. The extracted strings and trees carry 0.6 and 0.8 pF of wiring (`divider.wiring_fF` and `refdiv.wiring_fF`), which slows SENSE and REFLO behind their 0.5 MΩ, but no probed run has traced which node sets the extra 0.25 µs. The READY timer sits in a narrow window (the entry on start-up at ss with low passives), and it was not moved.
+
+## Brown-outs falling in 1 to 5 µs at ss_cold
+
+The `deepdrop` testbench drops VDD in 100 ns, which kicks the hold-off's reservoir, and no other testbench took VDD below 1 V at a slower rate. The `deepfall` testbench adds falls of 1, 2 and 5 µs from 1.8 V to 1.3, 1.1, 0.9 and 0.7 V, and a 1 µs fall to 0.6 V with a 1 µs return. On the hold-off as it was, three of its checkpoints were wrong at ss_cold (NRST at 0.77 and 0.75 V 10 and 19 µs after a 2 µs fall reached 0.7 V, and 0.71 V 10 µs after a 5 µs fall), none at tt and ff_hot, and five at ss, -40 °C with low passives, where NRST also reached 1.25 V on the return (`signoff sim` of `deepfall`, extracted blocks, that crossing corner added to `signoff/shovane.toml`). RV lagged VDD by about 0.2 µs, so only a fall much faster than that drove xmld past its threshold. A slower fall left xmld near its threshold, where it carries nanoamps at 0.7 V and -40 °C, while xcx pulled X down with the falling VDD, so X and HOLD rose tens of µs after VDD had settled.
+
+Three changes were tried first, in probed decks with the schematic hold-off, the extracted deglitch filter and OK held at VDD:
+
+- The reservoir alone at 1.8 pF. Falls to 0.7 V in 1 to 200 µs raised HOLD before VDD reached 0.7 V at tt, ss_cold, ff_hot and ss with low passives, but a dip from 1.70 to 1.40 V set HOLD after 0.2 µs at ss_cold and 0.1 µs with low passives, where the hold-off had held for 3 µs. That would have cut the macro's transient immunity at 1.40 V below the comparator's own.
+- A res_high_po pull-up of 5 to 20 MΩ on X in place of xcx. The resistor's own capacitance made X a slow RC line, so with 10 and 20 MΩ HOLD rose 4 to 28 µs after falls of 0.1 to 5 µs reached 0.7 V at ss_cold, and with 5 MΩ the release at ss with low passives rose to 1.51 V, over the 1.5 V limit.
+- A longer xmld (l = 0.5 to 2 µm) to bound the lift in a dip. HOLD then no longer rose on a slow ramp down at ss_cold, because the falling threshold rests on xmld.
+
+The reservoir is now 1.8 pF, and DET carries 0.2 pF, which gives DET about a third of RV's time constant as both follow a falling VDD. Through a fall xmld is driven well past its threshold, while a dip of a few hundred ns leaves DET, and so the read gate, near its level. In the same probed decks, falls to 0.7 V in 1 to 100 µs raise HOLD before VDD reaches 0.7 V at those four corners, NRST is under 0.2 V within 3.4 µs of a 0.1 µs fall reaching 0.7 V, and dips from 1.70 to 1.40 V of up to 1 µs leave HOLD low. HOLD's falling threshold on the slow ramp of `bias` rose by up to 31 mV (1.143 V at ss_cold), and its release in `holdoff` moved by under 1 mV. `deepfall` makes no error at tt, ss_cold, ff_hot and ss with low passives (`signoff sim`, extracted blocks), and its rows `brownout_falls` and `brownout_return` stand in `signoff/shovane.toml`. A copy of the testbench with the fall to 0.6 V made in 0.1 µs read a highest NRST of 1.0 mV on the return at ss with low passives and 0.86 mV at ss_cold. `make glitch` reads the same tolerated dips as before. The cell grew from 5,834 to 9,344 µm².
