@@ -11,7 +11,7 @@ given as its least and greatest value (a..b).
 Note that a testbench which sets its own supply sees only the process, temperature and
 passives of a corner.
 
-This file is written by `benches/crossings.py` (`make crossings`) from commit 1d0e883.
+This file is written by `benches/crossings.py` (`make crossings`) from commit fc3eb84.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit 1d
 | trip16_hot_v | 1.6211 | 1.6194 | 1.6191 | 1.6213 |
 | drift_mv | 0.47428 | 0.61494 | 0.63546 | 0.45952 |
 
-- ss_cold_1v5: `signoff sim benches/crossings.toml divider_tb --corner ss_cold_1v5`, 7 s
+- ss_cold_1v5: `signoff sim benches/crossings.toml divider_tb --corner ss_cold_1v5`, 8 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml divider_tb --corner ff_hot_1v5`, 4 s
 - ss_passives_low: `signoff sim benches/crossings.toml divider_tb --corner ss_passives_low`, 7 s
 - ff_passives_high: `signoff sim benches/crossings.toml divider_tb --corner ff_passives_high`, 4 s
@@ -78,9 +78,9 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit 1d
 | idd_low_state_ua | -5.7506e-06 | -9.6859e-06 | -3.1697e-06 | -9.845e-06 |
 | idd_ua | 5.7506 | 9.686 | 3.1697 | 9.845 |
 
-- ss_cold_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ss_cold_1v5`, 15 s
+- ss_cold_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ss_cold_1v5`, 13 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml comparator_tb --corner ff_hot_1v5`, 15 s
-- ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 14 s
+- ss_passives_low: `signoff sim benches/crossings.toml comparator_tb --corner ss_passives_low`, 16 s
 - ff_passives_high: `signoff sim benches/crossings.toml comparator_tb --corner ff_passives_high`, 15 s
 
 ## deglitch_tb
@@ -125,34 +125,34 @@ This file is written by `benches/crossings.py` (`make crossings`) from commit 1d
 
 | Figure | ss_cold_1v5 | ff_hot_1v5 | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| t_ho | 0.00040495..0.00046657 | 0.00039771..0.00046207 | 0.00041836..0.00047542 | 0.0003842..0.00045282 |
-| t_hf | 0.0009123..0.00097215 | 0.00089931..0.00097341 | 0.00090326..0.00096013 | 0.00090705..0.00098557 |
+| t_ho | 0.00040544..0.00046615 | 0.00039822..0.00046239 | 0.00041865..0.0004752 | 0.00038509..0.00045333 |
+| t_hf | 0.00090998..0.00097183 | 0.00089916..0.00097358 | 0.00090201..0.00096001 | 0.00090676..0.0009857 |
 | idd | 4.6007e-07..5.9899e-07 | 6.7964e-07..1.007e-06 | 6.0626e-07..7.8301e-07 | 5.1607e-07..8.0242e-07 |
 | hold_before | 2.3284e-08..0.0001165 | 2.4298e-07..0.001906 | 2.3284e-08..0.0001165 | 2.4298e-07..0.001906 |
-| hold_early | 1.7442e-08..1.2 | 6.5869e-08..1.2 | 1.7442e-08..1.2 | 6.5869e-08..1.2 |
-| hold_late | 1.7442e-08..1.2 | 6.5869e-08..1.2 | 1.7442e-08..1.2 | 6.5869e-08..1.2 |
+| hold_early | 1.7442e-08..1.3 | 1.0783e-07..1.3 | 1.7442e-08..1.3 | 1.0783e-07..1.3 |
+| hold_late | 1.7442e-08..1.3 | 1.0783e-07..1.3 | 1.7442e-08..1.3 | 1.0783e-07..1.3 |
 | level | 0.7..1.5 | 0.7..1.5 | 0.7..1.5 | 0.7..1.5 |
-| dip_max | 0.00044979..0.0011653 | 0.00036407..0.0041781 | 0.0004784..0.0011669 | 0.00034821..0.0048167 |
-| pulse_max | 1.3465..1.5938 | 1.2702..1.501 | 1.3498..1.5884 | 1.2396..1.5043 |
-| hold_end | 2.3284e-08..0.0001165 | 2.4298e-07..0.001906 | 2.3284e-08..0.0001165 | 2.4298e-07..0.001906 |
-| v_ho_v | 1.3253 | 1.3043 | 1.3575 | 1.2716 |
-| v_hf_v | 1.1077 | 1.1147 | 1.135 | 1.0868 |
-| hyst_v | 0.21758 | 0.18965 | 0.22245 | 0.18488 |
-| v_ho_cold_v | 1.3997 | 1.3862 | 1.4263 | 1.3585 |
-| v_hf_cold_v | 1.1631 | 1.2021 | 1.1902 | 1.1788 |
-| v_ho_hot_v | 1.2148 | 1.1931 | 1.2551 | 1.1526 |
-| v_hf_hot_v | 0.98356 | 0.97976 | 1.0196 | 0.9433 |
-| v_ho_max_v | 1.3997 | 1.3862 | 1.4263 | 1.3585 |
-| v_ho_min_v | 1.2148 | 1.1931 | 1.2551 | 1.1526 |
-| v_hf_max_v | 1.1631 | 1.2021 | 1.1902 | 1.1788 |
-| v_hf_min_v | 0.98356 | 0.97976 | 1.0196 | 0.9433 |
-| hyst_min_v | 0.21758 | 0.18414 | 0.22245 | 0.17961 |
-| dip_hold_max_v | 0.0011653 | 0.0041781 | 0.0011669 | 0.0048167 |
-| startup_hold_peak_v | 1.3465 | 1.2702 | 1.3498 | 1.2396 |
+| dip_max | 0.00043672..0.0011294 | 0.00036045..0.0042087 | 0.00047068..0.0011499 | 0.00033903..0.0047676 |
+| pulse_max | 1.3497..1.5956 | 1.2284..1.5004 | 1.3373..1.5915 | 1.2383..1.5061 |
+| hold_end | 2.3283e-08..0.0001165 | 2.4298e-07..0.001906 | 2.3284e-08..0.0001165 | 2.4298e-07..0.001906 |
+| v_ho_v | 1.3257 | 1.3056 | 1.3578 | 1.2738 |
+| v_hf_v | 1.1105 | 1.1143 | 1.1366 | 1.0864 |
+| hyst_v | 0.21522 | 0.19132 | 0.22122 | 0.18732 |
+| v_ho_cold_v | 1.3984 | 1.3872 | 1.4256 | 1.36 |
+| v_hf_cold_v | 1.1701 | 1.2025 | 1.194 | 1.1797 |
+| v_ho_hot_v | 1.2163 | 1.1947 | 1.2559 | 1.1553 |
+| v_hf_hot_v | 0.9845 | 0.97927 | 1.02 | 0.94289 |
+| v_ho_max_v | 1.3984 | 1.3872 | 1.4256 | 1.36 |
+| v_ho_min_v | 1.2163 | 1.1947 | 1.2559 | 1.1553 |
+| v_hf_max_v | 1.1701 | 1.2025 | 1.194 | 1.1797 |
+| v_hf_min_v | 0.9845 | 0.97927 | 1.02 | 0.94289 |
+| hyst_min_v | 0.21522 | 0.18466 | 0.22122 | 0.18028 |
+| dip_hold_max_v | 0.0011294 | 0.0042087 | 0.00115 | 0.0047676 |
+| startup_hold_peak_v | 1.3497 | 1.2284 | 1.3373 | 1.2383 |
 | idd_ua | 0.51692 | 0.76549 | 0.67895 | 0.58298 |
 | errors | 0 | 0 | 0 | 0 |
 
 - ss_cold_1v5: `signoff sim benches/crossings.toml holdoff_tb --corner ss_cold_1v5`, 2 s
 - ff_hot_1v5: `signoff sim benches/crossings.toml holdoff_tb --corner ff_hot_1v5`, 2 s
 - ss_passives_low: `signoff sim benches/crossings.toml holdoff_tb --corner ss_passives_low`, 2 s
-- ff_passives_high: `signoff sim benches/crossings.toml holdoff_tb --corner ff_passives_high`, 2 s
+- ff_passives_high: `signoff sim benches/crossings.toml holdoff_tb --corner ff_passives_high`, 3 s
