@@ -349,7 +349,7 @@ not met yet are listed in ``signoff/pending``.
        own configuration and row on its extraction. Every testbench of
        ``signoff/shovane.toml`` simulates all five extracted blocks, and every row holds. The
        taps drift 0.53, 0.47 and 0.62 mV, the filter rejects 0.93, 1.10 and 0.85 µs and HOLD
-       falls at 1.311, 1.396 and 1.192 V at tt, ss_cold and ff_hot. The top level, its LEF and
+       falls at 1.312, 1.396 and 1.193 V at tt, ss_cold and ff_hot. The top level, its LEF and
        the ``macro_function`` row wait for the macro's drawing and stand in
        ``signoff/pending``.
      - rows ``taps_drift``, ``deglitch_reject``, ``holdoff_release``, every row of

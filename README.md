@@ -30,7 +30,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | response, µs | ≤ 3 | 1.76 | 2.55 | 1.47 | 0.45 µs (15%) | yes |
 | dip (lowest NRST), V | ≥ 1.2 | 1.500 | 1.500 | 1.499 | 0.30 V (25%) | yes |
 | supply_current, µA | ≤ 20 | 5.10 | | | 14.9 µA (74%) | yes |
-| model (model against transistors, trimmed trip), mV | ≤ 5 | 0.013 | 0.022 | 0.011 | 4.98 mV (99.6%) | yes |
+| model (model against transistors, trimmed trip), mV | ≤ 5 | 0.013 | 0.022 | 0.031 | 4.97 mV (99.4%) | yes |
 | function_typical, function (errors) | 0 | 0 | 0 | 0 | | yes |
 | cmfb_stability at 1.5 / 1.98 V, degrees | ≥ 45 | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | 15.1° (34%) | yes |
 | cmfb_startup, µs | ≤ 5 | 4.08 | 1.83 | 2.40 | 0.92 µs (18%) | yes |
@@ -42,7 +42,7 @@ Figures printed by `signoff run` on this tree, which `make test` runs. In every 
 | glitch (lowest NRST, 0.35 µs dip to 1.50 V, own row), V | ≥ 1.2 | 1.499 | 1.500 | 1.499 | 0.30 V (25%) | yes |
 | glitch_reaches_ok (OK low in that dip, own row), µs | ≥ 0.1 at tt and ff_hot | 0.40 | | 0.56 | 0.30 µs (300%) | yes |
 | alive_below_dip (own row), V | ≤ 1.5 | 1.371 | 1.366 | 1.346 | 0.13 V (8.6%) | yes |
-| alive_above_hold (own row), V | ≥ 0 | 0.264 | 0.223 | 0.371 | 0.223 V | yes |
+| alive_above_hold (own row), V | ≥ 0 | 0.264 | 0.223 | 0.370 | 0.223 V | yes |
 | ramp_fast, 1 µs power-up (own row), V | ≤ 0.2 | 2.1e-5 | 6.7e-3 | 2.0e-5 | 0.193 V (97%) | yes |
 | ramp_slow, 1 ms power-up (own row), V | ≤ 0.2 | 3.5e-6 | 3.1e-6 | 4.0e-6 | 0.2 V (100%) | yes |
 | ref_late, REF absent until 60 µs (own row), V | ≤ 0.2 | 5.9e-6 | 6.4e-6 | 4.9e-6 | 0.2 V (100%) | yes |

@@ -77,7 +77,7 @@ Every figure below comes from `signoff run signoff/shovane.toml`, run by `make t
 | lowest NRST through a 0.35 µs dip from 1.70 to 1.50 V, code 16 | ≥ 1.2 V | 1.499 | 1.500 | 1.499 | extracted blocks | `glitch` |
 | time OK spends below VDD/2 in that dip | ≥ 0.1 µs at tt and ff_hot | 0.40 | 0.00 | 0.56 | extracted blocks | `glitch` (ss_cold not judged, because the dip is shorter than the comparator's delay there) |
 | supply current at 1.8 V, at the corner's temperature | ≤ 20 µA | 5.10 | 2.92 | 9.19 | extracted blocks | `current`, ss_cold and ff_hot by `signoff sim signoff/shovane.toml current --corner ss_cold,ff_hot` |
-| model against transistors, trimmed trip | ≤ 5 mV | 0.013 | 0.022 | 0.011 | model and extracted blocks | `model` |
+| model against transistors, trimmed trip | ≤ 5 mV | 0.013 | 0.022 | 0.031 | model and extracted blocks | `model` |
 | code chosen by the production trim on the model | | 15 | 15 | 15 | model | `model` |
 | function checkpoints wrong | 0 | 0 | 0 | 0 | extracted blocks | `function` |
 | common-mode loop phase margin at 1.5 / 1.98 V | ≥ 45° | 60.2 / 112 | 62.4 / 154 | 60.1 / 96.3 | extracted core alone | `cmfb` |
@@ -89,7 +89,7 @@ Every figure below comes from `signoff run signoff/shovane.toml`, run by `make t
 | longest time from VDD at its low level to NRST under 0.2 V, falls of 1, 2 and 5 µs | | 1.21 µs | 0.19 µs | 0.79 µs | extracted blocks | `deepfall` |
 | highest NRST from 1.0 V to the rising trip, after 5 µs at 0.6 V | ≤ 0.2 V | 1.8e-5 | 1.8e-5 | 1.6e-5 | extracted blocks | `deepfall` |
 | summer-alive falls, slow ramp down | ≤ 1.5 V | 1.371 | 1.366 | 1.346 | extracted blocks | `bias` |
-| summer-alive above HOLD's fall | ≥ 0 V | 0.264 | 0.223 | 0.371 | extracted blocks | `bias` |
+| summer-alive above HOLD's fall | ≥ 0 V | 0.264 | 0.223 | 0.370 | extracted blocks | `bias` |
 | highest NRST, 1 µs power-up | ≤ 0.2 V | 2.1e-5 | 6.7e-3 | 2.0e-5 | extracted blocks | `ramp_fast` |
 | highest NRST, 1 ms power-up | ≤ 0.2 V | 3.5e-6 | 3.1e-6 | 4.0e-6 | extracted blocks | `ramp_slow` |
 | highest NRST, REF absent until 60 µs | ≤ 0.2 V | 5.9e-6 | 6.4e-6 | 4.9e-6 | extracted blocks | `reflate` |
@@ -176,13 +176,13 @@ Below about 1.37 V summer-alive resets the latch at once, so the tolerated width
 
 ## Hysteresis over the trim range
 
-`make hyst-codes` (outside CI) runs the `hyst` testbench's triangle at codes 0, 8, 16, 24 and 31, each moved onto its code's falling trip as the production fit predicts it from codes 8 and 24. The hysteresis stays within 30 to 50 mV at every code and corner, and grows with the code by about 0.25 mV a step, because the segment is fixed while the tap ratio moves. OK makes one edge on each slope everywhere. At code 16 the figures equal the `hysteresis` row's. Every figure is from the whole macro with every block extracted.
+`make hyst-codes` (outside CI) runs the `hyst` testbench's triangle at codes 0, 8, 16, 24 and 31, each moved onto its code's falling trip as the production fit predicts it from codes 8 and 24. The hysteresis stays within 30 to 50 mV at every code and corner, and grows with the code by about 0.25 mV a step, because the segment is fixed while the tap ratio moves. OK makes one edge on each slope everywhere. At code 16 the figures are within 0.02 mV of the `hysteresis` row's. Every figure is from the whole macro with every block extracted.
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0 | 34.7 mV | 31.8 mV | 39.2 mV |
 | 8 | 36.6 mV | 33.6 mV | 41.2 mV |
-| 16 | 38.6 mV | 35.6 mV | 43.3 mV |
+| 16 | 38.6 mV | 35.6 mV | 43.4 mV |
 | 24 | 40.6 mV | 37.6 mV | 45.4 mV |
 | 31 | 42.4 mV | 39.4 mV | 47.2 mV |
 
